@@ -77,18 +77,106 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - Minor
      - Accepted as an exception of the specification's supply conditions.
      - Recorded in the datasheet's conditions. The stress bench does not yet report it apart.
-   * - 14
+
+A second review of the plan found three more cases, lettered here so that they do not collide with the numbered findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+
+   * - A
      - Enabling at SET 12 with CODE at 50 runs three stages for 0.6 us and drives VOUT to about -2.7 V, far past -1.2 V.
      - Serious
      - EN high is accepted only after the discharge timer has run out, and CODE is loaded from SET as the first stage is enabled.
      - ``startup_12`` bench (peak_v, row startup_shallow_peak).
-   * - 15
+   * - B
      - A SET change from 31 to 32 sampled with skew reads as 63, clamps to 50 and drives VOUT towards -4.0 V.
      - Serious
      - SET is synchronised and a new word is accepted only when two successive samples agree.
      - Not built yet: the skewed 31-to-32 case in the sequencer's self-checking bench.
-   * - 16
+   * - C
      - A 2 us window can hold no pump transfer at idle, so the idle current can read 30 uA low.
      - Serious
      - Idle current is averaged over at least five whole transfer periods, and the measurement fails with fewer.
      - ``idle`` row (renvra.efficiency --idle) and its tests.
+
+Review of the first cut
+-----------------------
+
+The first cut of the whole macro was read against its clean-clone sign-off run, and one finding was simulated on its own. None of these findings is fixed yet. Each stays open with the run that will cover it, and the rows they touch are listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - Parked flying nodes sit up to 0.55 V (tt) and 0.74 V (ff_cold) below their p-well at SET 12, and the same happens when a new stage pumps into its closed bypass, in the mode step and at EN low.
+     - Serious
+     - Open. Each transfer is to toggle the branches so that no node parks low, the body is to follow the lower channel node within 0.3 V, and the p-well to deep n-well junctions go into the schematic with drawn areas.
+     - ``stress`` bench over regulation at SET 12 and 50, start-up, mode step and EN low, at tt and ff_cold (not built yet; start-up and EN low at tt run now and read 1.15 V).
+   * - 15
+     - A transfer costs 12.9 pJ at tt and 18.8 pJ at 1.98 V against 5 pJ, most of the loss at -1.2 V.
+     - Serious
+     - Open. The gate path is to move VDD rather than twice VDD, the flying-capacitor edges to slow to about 4 ns, the phase lines to be gated per stage, and the bottom plates to share charge.
+     - ``stage_rout`` (energy_pj) and the efficiency rows run now. The clock generator's fixed power as a row is not built yet.
+   * - 16
+     - The sequencer reads PUMP only in one half period, so a limit cycle in the other half freezes CODE.
+     - Serious
+     - Open. CODE is to step shallower after a decision to pump in either half.
+     - ``modestep`` at every corner writing CODE, STAGES and PUMP, and the sequencer bench's unread-half case (not built yet).
+   * - 17
+     - EN low puts 6.43 V on the bypass gate at tt, TRIM 0, and about 7.3 V is expected at ff_cold at no load.
+     - Serious
+     - Open. The strong pull-up is to be current-limited and the clamp sized for it, with the latch still switching at ss_cold.
+     - ``stress`` bench at tt (gate_max_v). The ss_cold, ff_cold, TRIM 31 and no-load cases are not built yet.
+   * - 18
+     - Settled starts come from one tt profile, the ripple and trim benches do not check regulation, the idle window holds no whole cycle, start-up stops at its first crossing, and the deep n-well under C_OUT is missing.
+     - Serious
+     - Open. Settled states per corner, setpoint and load from a committed generator, regulation checks in every settled post, a longer idle window, a post-crossing window in start-up, and the deep n-well junctions in the schematic.
+     - The rows themselves and each post's own check (not built yet, apart from the efficiency post's whole-cycle check).
+   * - 19
+     - The clean-clone run took 83 minutes and 487 CPU minutes, and the sweep alone 43 to 65 minutes of one thread.
+     - Serious
+     - Open. No bench may take more than 15 minutes of one thread, and the cost per simulated microsecond is to be cut.
+     - The README records the CI time, its CPU minutes and the cost per simulated microsecond.
+   * - 20
+     - The series MIM midpoints have no DC path, so in silicon leakage sets the split.
+     - Minor
+     - Open. A high-value tie or a written argument for each stack.
+     - ``stress`` bench (mim_max_v).
+   * - 21
+     - Clamp currents are about 9 uA at tt and 15 uA at ff_cold, against 6 uA.
+     - Minor
+     - Open.
+     - ``idle`` row.
+   * - 22
+     - C_OUT, an inversion-mode HV NMOS with its gate at VSS, loses capacitance near -1.2 V at ss_cold.
+     - Minor
+     - Open. Its capacitance at -1.2 V and ss_cold is to be checked.
+     - ``eff_1v2`` and ``sweep`` rows at -1.2 V.
+   * - 23
+     - The clock generator says that a late decision shortens a transfer, while the plan says a transfer is never cut short.
+     - Minor
+     - Open. One rule, written in both.
+     - ``clockgen`` bench.
+   * - 24
+     - At SET 12 the start-up reaches only -0.94 V 3.8 us after EN and is still falling, while the peak row passes.
+     - Serious
+     - Open. The bench is to print the time to within 2 % of -1.2 V and fail when it is not reached, and the cause is to be found.
+     - ``startup_12`` with both figures as rows (only peak_v is a row now).
+   * - 25
+     - In the ff_cold mode step the loop holds VOUT near -3.4 V at CODE 32, with TAP 32 mV to 46 mV below VT at each firing decision.
+     - Serious
+     - Open. The in-loop offset at mid codes is to be traced, and the divider and comparator benches run at SET 25, 32 and 38 with the loop's timing.
+     - ``divider`` and ``comparator`` benches at mid codes, ``modestep`` at ff_cold writing TAP, VT, CODE and PUMP (not built yet).
