@@ -149,7 +149,7 @@ The first cut of the whole macro was read against its clean-clone sign-off run, 
      - The clean-clone run took 83 minutes and 487 CPU minutes, and the sweep alone 43 to 65 minutes of one thread.
      - Serious
      - Open. No bench may take more than 15 minutes of one thread, and the cost per simulated microsecond is to be cut.
-     - The README records the CI time, its CPU minutes and the cost per simulated microsecond.
+     - The README records the CI time, its CPU minutes and the cost per simulated microsecond (104 minutes, 634 CPU minutes and 93 CPU seconds per simulated microsecond in the clean-clone run of revision 63a7b41).
    * - 20
      - The series MIM midpoints have no DC path, so in silicon leakage sets the split.
      - Minor
@@ -173,7 +173,7 @@ The first cut of the whole macro was read against its clean-clone sign-off run, 
    * - 24
      - At SET 12 the start-up reaches only -0.94 V 3.8 us after EN and is still falling, while the peak row passes.
      - Serious
-     - Open. The bench is to print the time to within 2 % of -1.2 V and fail when it is not reached, and the cause is to be found.
+     - Open. The bench is to print the time to within 2 % of -1.2 V and fail when it is not reached. The first suspect is now the bypass latches, which are not set at a start from 0 V, so VOUT sits at +0.6 V when EN is accepted (design notes).
      - ``startup_12`` with both figures as rows (only peak_v is a row now).
    * - 25
      - In the ff_cold mode step the loop holds VOUT near -3.4 V at CODE 32, with TAP 32 mV to 46 mV below VT at each firing decision.

@@ -23,7 +23,7 @@ The design follows the stage-selective negative voltage generator of Lin and Ker
 
 ## Results
 
-Every figure below is from the schematic (no layout is extracted yet), simulated by `signoff run signoff/renvra.toml` in a clean-clone CI run of the same cells, at the corners of the locked limits: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, 0 C) and ff_cold (1.98 V, 0 C). None comes from the model, which is not built yet. A row marked open is listed in `signoff/pending` with its reason. Rows marked signoff sim were simulated after that run with `signoff sim` on this revision, as described below the table.
+Every figure below is from the schematic (no layout is extracted yet), simulated by `signoff run signoff/renvra.toml` in one clean-clone CI run of revision 63a7b41 (`.ci/run` in a fresh clone with an empty HOME, 8 cores, verdict SIGNOFF OPEN), at the corners of the locked limits: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, 0 C) and ff_cold (1.98 V, 0 C). None comes from the model, which is not built yet. The commits after that revision change only documents, plots and the reasons in `signoff/pending`. A row marked open is listed in `signoff/pending` with its reason. The table is printed by `python3 -m renvra.results build/signoff/renvra/spec/values.csv`, with two cells filled by hand from the same run: efficiency_5v0 at ff_cold, from the post log of a bench that gave no value at the other corners, and the idle row, whose post found no whole transfer period.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
@@ -35,7 +35,7 @@ Every figure below is from the schematic (no layout is extracted yet), simulated
 | startup_time | max 10 us | 5.38 | 7.31 | 7.43 | 5.06 | met |
 | ripple | max 80 mV | 88.4 | 57.4 | 63.8 | 76.7 | open |
 | idle_supply_current | max 100 uA | not measured |  |  |  | open |
-| regulation_typical | max 3 % | 1.86 (signoff sim) |  |  |  | met |
+| regulation_typical | max 3 % | 1.86 |  |  |  | met |
 | regulation_corners | max 3 % | 1.97 | 1.99 | 1.95 | 179 | open |
 | model_agreement | max 4 pp |  |  |  |  | open |
 | sequencer_bench | max 0 |  |  |  |  | open |
@@ -51,34 +51,38 @@ Every figure below is from the schematic (no layout is extracted yet), simulated
 | stage_output_resistance_typical | max 1000 Ohm | 819 |  |  |  | met |
 | stage_output_resistance | max 1200 Ohm | 819 | 954 | 933 | 717 | met |
 | stage_parasitic_ratio | max 3 % | 3.59 | 3.89 | 3.68 | 3.62 | open |
-| stage_transfer_energy | max 5 pJ at ff_cold | 12.9 | 10.0 | 9.7 | 18.8 | open |
+| stage_transfer_energy | max 5 pJ |  |  |  | 18.8 | open |
 | bypass_resistance | max 50 Ohm | 25.5 | 37.5 | 29.2 | 19.5 | met |
 | bypass_switch_on_time | max 200 ns | 3.35 | 4.89 | 3.5 | 2.51 | met |
 | bypass_switch_off_time | max 200 ns | 61.6 | 63.4 | 62.5 | 60.8 | met |
 | bypass_static_current | max 0.5 uA | 0.622 | 0.356 | 0.328 | 1.06 | open |
 | clock_edge | max 2 ns | 1.35 | 1.61 | 1.56 | 1.14 | met |
 | clock_nonoverlap | min 1 ns | 2.27 | 1.89 | 2.2 | 3.03 | met |
-| comparator_decision | max 5 ns | 1.49 | 2.14 | 2.48 | 1.07 | met (signoff sim) |
-| comparator_kickback_12 | min -2 mV and max 2 mV | 0.66 | 0.47 | 0.47 | 0.84 | met (signoff sim) |
-| comparator_kickback_50 | min -2 mV and max 2 mV | -1.03 | -1.34 | -1.09 | -0.78 | met (signoff sim) |
-| divider_error_12 | min -0.3 % and max 0.3 % | -0.013 | -0.029 | -0.111 | 0.010 | met (signoff sim) |
-| divider_error_50 | min -0.3 % and max 0.3 % | -0.016 | -0.028 | -0.077 | -0.000 | met (signoff sim) |
-| divider_settling_12 | max 10 ns | 1.73 | 1.77 | 1.77 | 1.69 | met (signoff sim) |
-| divider_settling_50 | max 10 ns | 0.75 | 0.75 | 0.75 | 0.96 | met (signoff sim) |
+| comparator_decision | max 5 ns | 1.49 | 2.14 | 2.48 | 1.07 | met |
+| comparator_kickback_12 | min -2 mV and max 2 mV | 0.656 | 0.469 | 0.469 | 0.844 | met |
+| comparator_kickback_50 | min -2 mV and max 2 mV | -1.03 | -1.34 | -1.09 | -0.781 | met |
+| divider_error_12 | min -0.3 % and max 0.3 % | -0.0134 | -0.029 | -0.111 | 0.00967 | met |
+| divider_error_50 | min -0.3 % and max 0.3 % | -0.016 | -0.0285 | -0.0773 | -0.0003 | met |
+| divider_settling_12 | max 10 ns | 1.73 | 1.77 | 1.77 | 1.69 | met |
+| divider_settling_50 | max 10 ns | 0.748 | 0.754 | 0.754 | 0.956 | met |
 | stress_gate | max 5.5 V | 6.43 |  |  |  | open |
 | stress_drain | max 10.5 V | 5.3 |  |  |  | met |
 | stress_mim | max 5 V | 2.88 |  |  |  | met |
 | stress_pwell_forward | max 0.3 V | 1.15 |  |  |  | open |
 | stress_tap | min -0.1 V | -0.0301 |  |  |  | met |
-| startup_shallow_peak | max 1.32 V | 0.944 (signoff sim) |  |  |  | met |
+| startup_shallow_peak | max 1.32 V | 0.944 |  |  |  | met |
 
-The mismatch rows draw 8 fixed-seed samples at tt and give the worst. The comparator and divider rows were not wired into that run. Their figures come from `signoff sim` of `benches/comparator.sp` and `benches/divider.sp` at each corner on this revision's cells (divider at all four corners, comparator at ss_hot), and from the same comparator bench at tt, ss_cold and ff_cold before it gained its closing `quit`. The comparator decides in 1.5 ns (tt) to 2.5 ns (ss_cold) at 1 mV, with a kickback offset within 1.4 mV at SET 12 and 50. The divider's regulation point lies within 0.12 % of 0.1 V x SET, and TAP settles within 2 ns.
+The mismatch rows draw 8 fixed-seed samples at tt and give the worst. The comparator decides in 1.5 ns (tt) to 2.5 ns (ss_cold) at 1 mV, with a kickback offset within 1.4 mV at SET 12 and 50. The divider's regulation point lies within 0.12 % of 0.1 V x SET, and TAP settles within 2 ns.
 
 Efficiency is the weak part of this first cut. At -5.0 V it reaches 36.4 % at ff_cold, and at tt, ss_hot and ss_cold the 4 us settled run has not reached regulation, so no whole cycle is found. The stage bench puts the overhead at 12.9 pJ per transfer at tt and 18.8 pJ at ff_cold, against a 5 pJ budget.
 
-The clean-clone CI run took about 56 minutes on 8 cores, 55 of them in `signoff run`. Its longest bench, the sweep, took about 60 CPU seconds per simulated microsecond (a single ngspice thread on a fully loaded machine). The sweep in that run stepped down after only 2.5 us and read 6.17 %. With 5 us for each step down it reads 1.86 % worst (`signoff sim signoff/renvra.toml sweep --corner tt` on this revision, 41.5 us, about 43 CPU minutes), and that is the figure in the table. The plot below is from that run.
+Some benches do not yet measure what their rows claim, as the review of the first cut found (`doc/design_review.rst`, finding 18). The review put most of the ripple figure at tt down to the settling of the start, and the same deck reads 88.4 mV with ngspice's default solver and 66.0 mV with KLU (`signoff sim`, tt). In the start-up and stress benches every stage output rises 0.6 V to 0.8 V above ground before EN is accepted, because the bypass latches are not set when the macro starts from 0 V (`doc/design_notes.md`). The stress row sees it, and the start-up row does not yet check for it.
+
+The CI run took 104 minutes on 8 cores (6218 s for `make test`), and 634 CPU minutes in all. Its longest bench, the 41.5 us sweep, ran 64 minutes on one ngspice thread, about 93 CPU seconds per simulated microsecond, and started 39 minutes into the run. That is close to CI's 120-minute limit on this machine and far beyond it on a 2-core machine, so cutting the cost per simulated microsecond and the longest bench comes first in the next round of work. The plots below are drawn by `renvra.plots` from that run's waveforms.
 
 ![Setpoint sweep at tt](doc/sweep.png)
+
+![Start-up at tt](doc/startup.png)
 
 ## Using the macro
 

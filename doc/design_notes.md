@@ -133,6 +133,14 @@ The stress bench saw 6.43 V on the gate of stage 1's bypass switch, 0.8 us after
 
 In the first 0.2 us after EN is accepted, a stage's parked flying nodes sit at VIN - VDD while its p-well, tied to the stage's own output, is still near 0 V, so the junction takes up to 1.15 V of forward bias. The p-well tie or the order in which a new stage's phases start has to change.
 
+### The bypass latches are not set at a start from 0 V
+
+In the clean-clone run of revision 63a7b41, VOUT rose to +0.6 V in the 2.2 us before EN was accepted in the start-up bench, although reset holds every BYP high. The stress bench saw the stage outputs 0.61 V to 0.81 V above ground in the same interval (fwd_vl1 to fwd_vl4). The latch of the level shifter is set only by the strong pull-up pulse that follows a BYP edge, and the weak hold pull-up cannot overturn a latch that starts the other way. From a start with every node at 0 V the delay chain of the edge detector already looks like a settled high BYP, so no pulse fires and the switch stays off while the load lifts VOUT onto the p-well junctions. A scratch deck of the bypass cell alone at tt, with BYP high from the start and 200 uA into its output, confirmed it: no pulse, the gate at 0.42 V and the output at +0.40 V after 1 us (not committed). The same happens in silicon whenever the latch powers up in the pumping state. A level-sensitive set of the latch, or a BYP edge issued by the sequencer once reset is released, is needed, and it is the first suspect for the slow shallow start-up of finding 24 in the design review.
+
+### The ripple figure depends on the linear solver
+
+The ripple deck at tt read 88.4 mV with ngspice's default Sparse solver and 66.0 mV with KLU (`signoff sim` of the same revision, run for its CPU time, which KLU cut from 231 s to 158 s). Two direct solvers should agree far more closely on a settled waveform, so the 1 us window still holds the transient of the start that finding 18 of the design review describes. The solver stays the default until the settled benches prove their own settling.
+
 ### The mode step does not settle at ff_cold
 
 At ff_cold VOUT had risen only to -3.35 V 21 us after the step to SET = 12, about three times slower than at the other corners. The cause is not traced yet.
