@@ -23,7 +23,7 @@ The design follows the stage-selective negative voltage generator of Lin and Ker
 
 ## Results
 
-Every figure below is from the schematic (no layout is extracted yet), simulated by `signoff run signoff/renvra.toml` in one clean-clone CI run of revision 63a7b41 (`.ci/run` in a fresh clone with an empty HOME, 8 cores, verdict SIGNOFF OPEN), at the corners of the locked limits: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, 0 C) and ff_cold (1.98 V, 0 C). None comes from the model, which is not built yet. The commits after that revision change only documents, plots and the reasons in `signoff/pending`. A row marked open is listed in `signoff/pending` with its reason. The table is printed by `python3 -m renvra.results build/signoff/renvra/spec/values.csv`, with two cells filled by hand from the same run: efficiency_5v0 at ff_cold, from the post log of a bench that gave no value at the other corners, and the idle row, whose post found no whole transfer period.
+Every figure below is from the schematic (no layout is extracted yet), simulated by `signoff run signoff/renvra.toml` in one clean-clone CI run of revision 63a7b41 (`.ci/run` in a fresh clone with an empty HOME, 8 cores, verdict SIGNOFF OPEN), at the corners of the locked limits: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, 0 C) and ff_cold (1.98 V, 0 C). None comes from the model, which is not built yet. The commits after that revision change only documents, plots and the reasons in `signoff/pending`. A row marked open is listed in `signoff/pending` with its reason. The table is printed by `python3 -m renvra.results build/signoff/renvra/spec/values.csv`, with a few cells filled by hand from the same run: efficiency_5v0 at ff_cold, from the post log of a bench that gave no value at the other corners, the idle row, whose post found no whole transfer period, and the transfer energy at tt, ss_hot and ss_cold, which the stage bench printed although its row is judged at ff_cold alone.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
@@ -51,7 +51,7 @@ Every figure below is from the schematic (no layout is extracted yet), simulated
 | stage_output_resistance_typical | max 1000 Ohm | 819 |  |  |  | met |
 | stage_output_resistance | max 1200 Ohm | 819 | 954 | 933 | 717 | met |
 | stage_parasitic_ratio | max 3 % | 3.59 | 3.89 | 3.68 | 3.62 | open |
-| stage_transfer_energy | max 5 pJ |  |  |  | 18.8 | open |
+| stage_transfer_energy | max 5 pJ at ff_cold | 12.9 | 10.0 | 9.7 | 18.8 | open |
 | bypass_resistance | max 50 Ohm | 25.5 | 37.5 | 29.2 | 19.5 | met |
 | bypass_switch_on_time | max 200 ns | 3.35 | 4.89 | 3.5 | 2.51 | met |
 | bypass_switch_off_time | max 200 ns | 61.6 | 63.4 | 62.5 | 60.8 | met |
