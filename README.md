@@ -76,7 +76,7 @@ The mismatch rows draw 8 fixed-seed samples at tt and give the worst. The compar
 
 Efficiency is the weak part of this first cut. At -5.0 V it reaches 36.4 % at ff_cold, and at tt, ss_hot and ss_cold the 4 us settled run has not reached regulation, so no whole cycle is found. The stage bench puts the overhead at 12.9 pJ per transfer at tt and 18.8 pJ at ff_cold, against a 5 pJ budget.
 
-Some benches do not yet measure what their rows claim, as the review of the first cut found (`doc/design_review.rst`, finding 18). The review put most of the ripple figure at tt down to the settling of the start, and the same deck reads 88.4 mV with ngspice's default solver and 66.0 mV with KLU (`signoff sim`, tt). In the start-up and stress benches every stage output rises 0.6 V to 0.8 V above ground before EN is accepted, because the bypass latches are not set when the macro starts from 0 V (`doc/design_notes.md`). The stress row sees it, and the start-up row does not yet check for it.
+Some benches do not yet measure what their rows claim, as the review of the first cut found (`doc/design_review.rst`, finding 18). The review put most of the ripple figure at tt down to the settling of the start, and the same deck reads 88.4 mV with ngspice's default solver and 66.0 mV with KLU (`signoff sim`, tt). Before EN is accepted, VOUT rises to +0.6 V in the start-up bench and the stage outputs to 0.61 V to 0.81 V in the stress bench, because the bypass latches are not set when the macro starts from 0 V (`doc/design_notes.md`). The stress row sees it, and the start-up row does not yet check for it.
 
 The CI run took 104 minutes on 8 cores (6218 s for `make test`), and 634 CPU minutes in all. Its longest bench, the 41.5 us sweep, ran 64 minutes on one ngspice thread, about 93 CPU seconds per simulated microsecond, and started 39 minutes into the run. That is close to CI's 120-minute limit on this machine and far beyond it on a 2-core machine, so cutting the cost per simulated microsecond and the longest bench comes first in the next round of work. The plots below are drawn by `renvra.plots` from that run's waveforms.
 
