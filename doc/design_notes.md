@@ -148,3 +148,23 @@ At ff_cold VOUT had risen only to -3.35 V 21 us after the step to SET = 12, abou
 ### The sweep's steps down needed more time
 
 With 2.5 us per step down, the sweep read -2.35 V at SET 25 (6.2 % error), because a newly enabled stage first has to charge its node. The steps down now last 5 us.
+
+## Bypass switch, second cut
+
+These fixes were simulated on the bypass cell alone (`bypass` bench at tt, ss_hot, ss_cold and ff_cold). The whole-macro stress and start-up benches have not been rerun with the new cell, so `stress_gate` and `stress_pwell_forward` stay in `signoff/pending` until they are.
+
+### The latch was set only by an edge
+
+The first cut set its latch with a strong pulse after each BYP edge, so a latch that started in the pumping state stayed there while BYP was high. With the new start case in the bypass bench (BYP high from time zero, 200 uA into 60 pF, uic), the old cell left its switch gate 0.09 V to 0.43 V above VL, and VL rose to 0.53 V to 0.67 V. The switch side now has a pull-up that stays on for as long as BYP is high, so the bypassed state no longer depends on an edge. Only the pumping side still uses a pulse after BYP falls, and its timer node starts at 0 V, so a start with BYP low gets the pulse as well. VL now stays below 24 mV in the start case at every corner.
+
+### The strong pull-up overpowered the clamp
+
+The 60 um strong pull-ups had to beat 1/0.5 um latch devices whose gates sat on the clamp, and they carried milliamperes into three 1/0.5 um diodes while VL was deep. Bypassed from -5.3 V through 1 kOhm and 300 pF, the old cell put 4.75 V (ss_cold) to 6.78 V (ff_cold) between the switch gate and VL. The pull-ups are now 1.8 V PMOS whose current is limited to 35 uA at ss_cold and 105 uA at ff_cold, the latch devices are 0.42/4 um, and the clamp diodes are 4 um wide. The largest gate-to-VL voltage is now 3.96 V (ff_cold), including a DC sweep of VL from 0 V to -5.4 V in the bypassed state. The pull-up still turns the latch over at ss_cold with a quarter of its current.
+
+### The hold current and the pulse logic leaked into the static current
+
+A pumping stage drew 0.62 uA at tt and 1.06 uA at ff_cold, mostly through the 0.42/8 um HV PMOS hold and the kit gates of the edge detector. The hold is now two 0.42/20 um HV PMOS in series, and the kit gates are gone. The pulse is timed by one starved inverter on a 5 x 5 um MIM capacitor. The static current is 0.07 uA to 0.21 uA over the four corners.
+
+### The set pulse was barely longer than the fall of the gate
+
+With the longer latch devices, the switch gate takes 26 ns to 50 ns to fall to VL after BYP falls, and the first pulse timer (0.42/8 um starved PMOS) gave only 48 ns to 81 ns. The timer PMOS is now 16 um long, which gives 105 ns to 185 ns. The 0.42/20 um size of the 1.8 V PMOS could not be used for it, because its model bin has a negative Pclm at the ss corners and ngspice stops with a fatal error.
