@@ -110,6 +110,7 @@ XRB4 rb4 reset_return_b sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 .ic v(ca1_mid)=0 v(cb1_mid)=0 v(ca2_mid)=0 v(cb2_mid)=0 v(ca3_mid)=0 v(cb3_mid)=0
 + v(ca4_mid)=0 v(cb4_mid)=0
 
+.options klu
 .tran 0.05n 615n
 
 .control

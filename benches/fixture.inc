@@ -1,5 +1,10 @@
 * Renvra testbench fixture
 
+* solve with KLU
+* KLU factors the whole macro's matrix in half the time of Sparse and gives
+* the same figures on the stage bench.
+.options klu
+
 * supply with the 50 MHz aggressor, through the bond and package
 Vsupply vdd_source 0 sin({vdd} {aggressor} 50meg)
 Rsupply vdd_source VDD 0.2

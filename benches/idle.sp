@@ -8,7 +8,7 @@ Renvra supply current at -5.0 V, no load
 .include settled.inc
 .include $ROOT/build/rtl/logic_settled.spice
 
-.tran 1n 12u uic
+.tran 1n 12u 0 5n uic
 .meas tran vout_mean avg v(VOUT) from=1u to=12u
 
 .control

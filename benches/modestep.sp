@@ -17,7 +17,7 @@ Vset3 set_source3 0 pwl(0 0 1.5u 0 1.501u {vdd})
 Vset4 set_source4 0 pwl(0 {vdd} 1.5u {vdd} 1.501u 0)
 Vset5 set_source5 0 pwl(0 {vdd} 1.5u {vdd} 1.501u 0)
 
-.tran 1n 23u uic
+.tran 1n 23u 0 5n uic
 
 * settled means before and after the step
 * The load lifts VOUT from -5.0 V to -1.2 V at about 0.2 V/us.

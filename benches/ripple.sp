@@ -8,7 +8,7 @@ Renvra ripple at -5.0 V, 200 uA, with a supply aggressor
 .include settled.inc
 .include $ROOT/build/rtl/logic_settled.spice
 
-.tran 1n 2.5u uic
+.tran 1n 2.5u 0 5n uic
 .meas tran vpp pp v(VOUT) from=1.5u to=2.5u
 .meas tran vout_mean avg v(VOUT) from=1.5u to=2.5u
 

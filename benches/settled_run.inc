@@ -5,7 +5,7 @@
 .include $ROOT/benches/settled.inc
 .include $ROOT/build/rtl/logic_settled.spice
 
-.tran 1n $STOP uic
+.tran 1n $STOP 0 5n uic
 
 .control
 set wr_singlescale

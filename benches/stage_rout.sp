@@ -29,6 +29,7 @@ XCOUT VOUT 0 VOUT VOUT sky130_fd_pr__nfet_g5v0d10v5 w=50 l=10 m=40 ad=25 as=25 p
 
 .ic v(VOUT)=-1.6 v(xstage.xpump.a)=-1.6 v(xstage.xpump.b)=-1.6 v(xstage.xpump.fa)=-0.8 v(xstage.xpump.fb)=-0.8
 .ic v(xstage.xpump.ga)=-1.6 v(xstage.xpump.gb)=-1.6 v(xstage.xbypass.x)=-1.6 v(xstage.xbypass.y)={vdd}
+.options klu
 .tran 0.2n 4u uic
 
 .meas tran v_light avg v(VOUT) from=1.4u to=2u

@@ -16,7 +16,7 @@ Vset3 set_source3 0 0
 Vset4 set_source4 0 {vdd}
 Vset5 set_source5 0 {vdd}
 
-.tran 1n 12.5u uic
+.tran 1n 12.5u 0 5n uic
 .control
 set wr_singlescale
 set wr_vecnames

@@ -16,7 +16,7 @@ Vset3 set_source3 0 0
 Vset4 set_source4 0 {vdd}
 Vset5 set_source5 0 {vdd}
 
-.tran 1n 11u uic
+.tran 1n 11u 0 5n uic
 
 * stress on every MIM half, gate oxide and p-well junction
 .meas tran mim_fa1_top max par('abs(v(xdut.xstage1.xpump.a)-v(xdut.xstage1.xpump.fa))') from=0 to=11u

@@ -21,7 +21,7 @@ Vset3 set_source3 0 pwl(0 {vdd} 2.5u {vdd} 2.501u {vdd} 7.5u {vdd} 7.501u 0 12.5
 Vset4 set_source4 0 pwl(0 0 2.5u 0 2.501u {vdd} 7.5u {vdd} 7.501u 0 12.5u 0 12.501u {vdd} 17.5u {vdd} 17.501u 0 25.5u 0 25.501u {vdd} 33.5u {vdd} 33.501u 0)
 Vset5 set_source5 0 pwl(0 0 2.5u 0 2.501u 0 7.5u 0 7.501u {vdd} 12.5u {vdd} 12.501u {vdd} 17.5u {vdd} 17.501u {vdd} 25.5u {vdd} 25.501u 0 33.5u 0 33.501u 0)
 
-.tran 1n 41.5u uic
+.tran 1n 41.5u 0 5n uic
 
 * settled means, last 0.6 us of each setpoint
 .meas tran mean0 avg v(VOUT) from=1.9u to=2.5u
