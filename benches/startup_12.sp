@@ -1,4 +1,4 @@
-Renvra start-up at SET = 12, peak output
+Renvra start-up at SET = 12, time and peak output
 
 .param trimcode=16 load=200u aggressor=0
 
@@ -16,9 +16,11 @@ Vset3 set_source3 0 {vdd}
 Vset4 set_source4 0 0
 Vset5 set_source5 0 0
 
-.tran 1n 6u uic
+.tran 1n 6u 0 5n uic
+.meas tran t_settled when v(VOUT)=-1.176 fall=1
 .meas tran vmin min v(VOUT) from=2.2u to=6u
 .meas tran vend avg v(VOUT) from=5.4u to=6u
 
+.meas tran time_us param='1e6*(t_settled - 2.2e-6)'
 .meas tran peak_v param='-vmin'
 .end
