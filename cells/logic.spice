@@ -32,25 +32,34 @@ AOUT [d_clken4 d_clken3 d_clken2 d_clken1 d_byp4 d_byp3 d_byp2 d_byp1
 + pin_drive
 .model pin_drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
 
-* Buffer every output in the kit
-XBCLKEN1 a_clken1 VSS VSS VDD VDD CLKEN1 sky130_fd_sc_hd__buf_2
-XBCLKEN2 a_clken2 VSS VSS VDD VDD CLKEN2 sky130_fd_sc_hd__buf_2
-XBCLKEN3 a_clken3 VSS VSS VDD VDD CLKEN3 sky130_fd_sc_hd__buf_2
-XBCLKEN4 a_clken4 VSS VSS VDD VDD CLKEN4 sky130_fd_sc_hd__buf_2
-XBBYP1 a_byp1 VSS VSS VDD VDD BYP1 sky130_fd_sc_hd__buf_2
-XBBYP2 a_byp2 VSS VSS VDD VDD BYP2 sky130_fd_sc_hd__buf_2
-XBBYP3 a_byp3 VSS VSS VDD VDD BYP3 sky130_fd_sc_hd__buf_2
-XBBYP4 a_byp4 VSS VSS VDD VDD BYP4 sky130_fd_sc_hd__buf_2
-XBCODE0 a_code0 VSS VSS VDD VDD CODE0 sky130_fd_sc_hd__buf_2
-XBCODE1 a_code1 VSS VSS VDD VDD CODE1 sky130_fd_sc_hd__buf_2
-XBCODE2 a_code2 VSS VSS VDD VDD CODE2 sky130_fd_sc_hd__buf_2
-XBCODE3 a_code3 VSS VSS VDD VDD CODE3 sky130_fd_sc_hd__buf_2
-XBCODE4 a_code4 VSS VSS VDD VDD CODE4 sky130_fd_sc_hd__buf_2
-XBCODE5 a_code5 VSS VSS VDD VDD CODE5 sky130_fd_sc_hd__buf_2
-XBSTAGES0 a_stages0 VSS VSS VDD VDD STAGES0 sky130_fd_sc_hd__buf_2
-XBSTAGES1 a_stages1 VSS VSS VDD VDD STAGES1 sky130_fd_sc_hd__buf_2
-XBSTAGES2 a_stages2 VSS VSS VDD VDD STAGES2 sky130_fd_sc_hd__buf_2
-XBREADY a_ready VSS VSS VDD VDD READY sky130_fd_sc_hd__buf_2
-XBGATE_EN a_gate_en VSS VSS VDD VDD GATE_EN sky130_fd_sc_hd__buf_2
+* Buffer every output
+* Each output leaves through a two-inverter buffer, the drive of a kit buf_2.
+XBCLKEN1 a_clken1 CLKEN1 VDD VSS logic_buffer
+XBCLKEN2 a_clken2 CLKEN2 VDD VSS logic_buffer
+XBCLKEN3 a_clken3 CLKEN3 VDD VSS logic_buffer
+XBCLKEN4 a_clken4 CLKEN4 VDD VSS logic_buffer
+XBBYP1 a_byp1 BYP1 VDD VSS logic_buffer
+XBBYP2 a_byp2 BYP2 VDD VSS logic_buffer
+XBBYP3 a_byp3 BYP3 VDD VSS logic_buffer
+XBBYP4 a_byp4 BYP4 VDD VSS logic_buffer
+XBCODE0 a_code0 CODE0 VDD VSS logic_buffer
+XBCODE1 a_code1 CODE1 VDD VSS logic_buffer
+XBCODE2 a_code2 CODE2 VDD VSS logic_buffer
+XBCODE3 a_code3 CODE3 VDD VSS logic_buffer
+XBCODE4 a_code4 CODE4 VDD VSS logic_buffer
+XBCODE5 a_code5 CODE5 VDD VSS logic_buffer
+XBSTAGES0 a_stages0 STAGES0 VDD VSS logic_buffer
+XBSTAGES1 a_stages1 STAGES1 VDD VSS logic_buffer
+XBSTAGES2 a_stages2 STAGES2 VDD VSS logic_buffer
+XBREADY a_ready READY VDD VSS logic_buffer
+XBGATE_EN a_gate_en GATE_EN VDD VSS logic_buffer
 
 .ends logic
+
+* Output buffer
+.subckt logic_buffer A X VDD VSS
+XP1 middle A VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.9 ps=1.9
+XN1 middle A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XP2 X middle VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XN2 X middle VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=2 ad=0.19 as=0.38 pd=1.88 ps=3.76
+.ends logic_buffer
