@@ -95,6 +95,7 @@ module sequencer #(
     logic       start_bypass;
     logic       discharged;
     logic       inputs_moved;
+    logic       pump_first;
 
     // Release reset on the free clock
     always_ff @(posedge clk_free or negedge rst_n) begin
@@ -127,6 +128,17 @@ module sequencer #(
             set_sync <= set_meta;
             set_last <= set_sync;
         end
+    end
+
+    // Hold the decision of the first half
+    // The comparator decides at both clock edges, and its latch holds the
+    // first half's decision only until the falling edge, so the rising edge
+    // alone would miss it.
+    always_ff @(negedge clk or negedge rst_sync_n) begin
+        if (!rst_sync_n)
+            pump_first <= 1'b0;
+        else
+            pump_first <= pump;
     end
 
     // Derive targets and step conditions
@@ -180,13 +192,13 @@ module sequencer #(
                 step_stage  <= 4'b0001;
                 dwell_count <= DWELL_LOAD;
             end else begin
-                // Move CODE deeper at once, shallower one step per pump
+                // Move CODE deeper at once, shallower one step per pumping period
                 // PUMP is sampled without a synchroniser because the latched
                 // comparator output only changes a few ns after each CLK edge.
                 if (en_on) begin
                     if (code_target > code)
                         code <= code_target;
-                    else if (code_target < code && pump)
+                    else if (code_target < code && (pump || pump_first))
                         code <= code - 6'd1;
                 end
 

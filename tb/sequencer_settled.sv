@@ -53,6 +53,7 @@ module sequencer_settled (
         force dut.step_enable     = 1'b0;
         force dut.step_stage      = '0;
         force dut.discharge_count = '0;
+        force dut.pump_first      = 1'b0;
 
         // Release into normal operation
         #1;
@@ -74,6 +75,7 @@ module sequencer_settled (
         release dut.step_enable;
         release dut.step_stage;
         release dut.discharge_count;
+        release dut.pump_first;
     end
 
 endmodule
