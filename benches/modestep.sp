@@ -27,4 +27,17 @@ Vset5 set_source5 0 pwl(0 {vdd} 1.5u {vdd} 1.501u 0)
 .meas tran error_deep param='100*abs(mean_deep + 5.0)/5.0'
 .meas tran error_shallow param='100*abs(mean_shallow + 1.2)/1.2'
 .meas tran worst_error_pct param='max(error_deep, error_shallow)'
+.control
+set wr_singlescale
+set wr_vecnames
+run
+let vout = v(VOUT)
+let stages = 4*(v(STAGES2) gt 0.9) + 2*(v(STAGES1) gt 0.9) + (v(STAGES0) gt 0.9)
+let code = 32*(v(xdut.code5) gt 0.9) + 16*(v(xdut.code4) gt 0.9) + 8*(v(xdut.code3) gt 0.9) + 4*(v(xdut.code2) gt 0.9) + 2*(v(xdut.code1) gt 0.9) + (v(xdut.code0) gt 0.9)
+let pump = v(xdut.pump)
+let tap = v(xdut.tap)
+let vt = v(xdut.vt)
+wrdata waves.txt vout stages code pump tap vt
+quit
+.endc
 .end
