@@ -21,12 +21,26 @@ Vset5 set_source5 0 {vdd}
 set wr_singlescale
 set wr_vecnames
 
-* stop once VOUT is well inside the band, to save run time
-stop when v(VOUT) lt -4.95
+* run on for 1.5 us after VOUT first enters the band
+stop when v(VOUT) lt -4.9
 run
-meas tran t_settled when v(VOUT)=-4.9 fall=1
-let time_us = 1e6*(t_settled - 2.2e-6)
-echo "time_us = $&time_us"
+let window_end = time[length(time) - 1] + 1.5e-6
+delete all
+stop when time > $&window_end
+resume
+
+* time of the last entry into the 2 % band, which VOUT must not leave again
+meas tran t_settled when v(VOUT)=-4.9 fall=last
+let after = t_settled + 5e-9
+meas tran vmin_after min v(VOUT) from=$&after to=$&window_end
+meas tran vmax_after max v(VOUT) from=$&after to=$&window_end
+let held_us = 1e6*(window_end - t_settled)
+if (held_us ge 1) and (vmin_after ge -5.1) and (vmax_after le -4.9)
+  let time_us = 1e6*(t_settled - 2.2e-6)
+  echo "time_us = $&time_us"
+else
+  echo "VOUT did not hold within 2 % of -5.0 V for 1 us: in band $&held_us us, from $&vmin_after V to $&vmax_after V"
+end
 let vout = v(VOUT)
 let stages = 4*(v(STAGES2) gt 0.9) + 2*(v(STAGES1) gt 0.9) + (v(STAGES0) gt 0.9)
 wrdata waves.txt vout stages

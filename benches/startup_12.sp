@@ -23,4 +23,18 @@ Vset5 set_source5 0 0
 
 .meas tran time_us param='1e6*(t_settled - 2.2e-6)'
 .meas tran peak_v param='-vmin'
+.control
+set wr_singlescale
+set wr_vecnames
+run
+let vout = v(VOUT)
+let stages = 4*(v(STAGES2) gt 0.9) + 2*(v(STAGES1) gt 0.9) + (v(STAGES0) gt 0.9)
+let code = 32*(v(xdut.code5) gt 0.9) + 16*(v(xdut.code4) gt 0.9) + 8*(v(xdut.code3) gt 0.9) + 4*(v(xdut.code2) gt 0.9) + 2*(v(xdut.code1) gt 0.9) + (v(xdut.code0) gt 0.9)
+let pump = v(xdut.pump)
+let tap = v(xdut.tap)
+let vt = v(xdut.vt)
+let vl2 = v(xdut.vl2)
+wrdata waves.txt vout stages code pump tap vt vl2
+quit
+.endc
 .end

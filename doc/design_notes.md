@@ -36,6 +36,14 @@ After the delay chain was rebuilt with an odd number of inversions, each strong 
 
 In ngspice batch mode a deck with `run` in its .control section simulates twice. The second run found the Icarus simulation already used and reported no ports, so the logic stopped. Every deck that has a .control section now ends it with `quit`, and the others measure with `.meas` alone.
 
+### The whole macro cost 93 CPU seconds per simulated microsecond
+
+The clean-clone run of revision 63a7b41 took 634 CPU minutes, and its 41.5 us sweep ran 64 minutes on one thread. The cost was taken apart on 1 us of the `eff_1v2` deck at tt, run alone with `rusage all`. That deck holds about 960 MOSFET instances and 5,700 equations, and it takes about 2,700 accepted and 700 rejected time points per microsecond, at about 6.6 Newton iterations each. Two thirds of the time went into loading the device models, which ngspice does for every device at every iteration whether it switches or not. Removing three idle clock-generator stage drivers (276 MOSFETs) cut the load time by 37 %, so the cost follows the device count almost linearly. The kit's standard cells draw each finger as its own instance. The 19 kit buf_2 output buffers of the logic cost 25 % of the run, and the same buffers hand-drawn with one instance per device cost 11 %.
+
+These changes were kept. KLU factors the matrix in half the time of Sparse, and it gave the stage bench's figures to five digits (819.3 Ohm, 3.593 %, 12.865 pJ with both). A 5 ns cap on the time step, in place of the 1 ns that ngspice takes from the print step, removes about 11 % of the time points. The logic's output buffers are hand-drawn. Together these brought the 1 us deck from 80 s to 46 s. Other runs shared the machine, so these times are good to about 10 %.
+
+Device bypass (`.options bypass=1`) cut the time by a further 40 %, but it moved the stage bench to 700 Ohm, 4.38 % and 11.65 pJ, against 821 Ohm, 3.58 % and 12.71 pJ with reltol tightened to 1e-4. It was dropped, because it is an error of 15 %, not a tolerance.
+
 ## Clock generator
 
 ### The kit delay cells were too short
