@@ -48,7 +48,7 @@ CN outn 0 20f
 
 .control
 
-foreach setpoint 12 25 38 50
+foreach setpoint 12 25 32 38 50
 
   * set the code
   let code = $setpoint
@@ -74,22 +74,38 @@ foreach setpoint 12 25 38 50
   echo "SET $setpoint regulates at $&vout_balance V"
 
   * step the output 100 mV deeper from its regulation point
-  if code = 12 or code = 50
-    let last = length(v(tap)) - 1
-    let gain = (v(tap)[last] - v(tap)[0]) / (v(vout)[last] - v(vout)[0])
-    set gain = "$&gain"
-    set start = "$&vout_balance"
-    alter VO dc = $start
-    tran 50p 80n
-    let tap_start = v(tap)[0]
-    let tap_end = tap_start - 0.1 * $gain
-    let tap_90 = tap_start - 0.09 * $gain
-    meas tran t90 when v(tap)=$&tap_90 fall=1
-    meas tran tap_low min v(tap) from=20n to=80n
-    let settle_{$setpoint}_ns = (t90 - 20n) * 1e9
-    let overshoot_{$setpoint}_pct = 100 * (tap_end - tap_low) / (tap_start - tap_end)
-    print settle_{$setpoint}_ns overshoot_{$setpoint}_pct
+  let last = length(v(tap)) - 1
+  let gain = (v(tap)[last] - v(tap)[0]) / (v(vout)[last] - v(vout)[0])
+  set gain = "$&gain"
+  set start = "$&vout_balance"
+  alter VO dc = $start
+  tran 50p 6u 0 1n
+  let tap_start = v(tap)[0]
+  let tap_end = tap_start - 0.1 * $gain
+  let tap_90 = tap_start - 0.09 * $gain
+  meas tran t90 when v(tap)=$&tap_90 fall=1
+  meas tran tap_low min v(tap) from=20n to=6u
+  meas tran tap_final avg v(tap) from=5.8u to=6u
+
+  * check that the tail has died out
+  if abs(tap_final - tap_end) > 0.02 * abs(tap_start - tap_end)
+    echo "TAP has not settled 6 us after the step at SET $setpoint"
+    quit 1
   end
+
+  * first crossing of 90 % and the overshoot
+  let settle = (t90 - 20n) * 1e9
+  let settle_{$setpoint}_ns = settle
+  let overshoot_{$setpoint}_pct = 100 * (tap_end - tap_low) / (tap_start - tap_end)
+
+  * time after which TAP stays within 10 % of its final change
+  let outside = abs(v(tap) - tap_end) gt 0.1 * abs(tap_start - tap_end)
+  let band = (vecmax(time * outside) - 20n) * 1e9
+  if band < settle
+    let band = settle
+  end
+  let band_{$setpoint}_ns = band
+  print settle_{$setpoint}_ns band_{$setpoint}_ns overshoot_{$setpoint}_pct
   destroy all
 end
 
