@@ -178,5 +178,5 @@ The first cut of the whole macro was read against its clean-clone sign-off run, 
    * - 25
      - In the ff_cold mode step the loop holds VOUT near -3.4 V at CODE 32, with TAP 32 mV to 46 mV below VT at each firing decision.
      - Serious
-     - Open. The in-loop offset at mid codes is to be traced, and the divider and comparator benches run at SET 25, 32 and 38 with the loop's timing.
-     - ``divider`` and ``comparator`` benches at mid codes, ``modestep`` at ff_cold writing TAP, VT, CODE and PUMP (not built yet).
+     - Open. Traced to the divider: C_FF, sized for SET 12, makes TAP overshoot a VOUT step by 78 % to 100 % at SET 32, and a shallower code step leaves TAP high for about a microsecond (at the carry from 32 to 31 at ff_cold it rises by 89 mV, to 115 mV above its final value). The kickback offset is within 1.3 mV at every code and corner. A code-dependent feed-forward is needed (design notes).
+     - ``divider`` (error, settle and band at SET 12, 25, 32, 38, 50) and ``comparator`` (kick at the same codes) benches; ``modestep`` at ff_cold writing TAP, VT, CODE and PUMP (not built yet).

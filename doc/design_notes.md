@@ -148,3 +148,29 @@ At ff_cold VOUT had risen only to -3.35 V 21 us after the step to SET = 12, abou
 ### The sweep's steps down needed more time
 
 With 2.5 us per step down, the sweep read -2.35 V at SET 25 (6.2 % error), because a newly enabled stage first has to charge its node. The steps down now last 5 us.
+
+## Divider and comparator at mid codes
+
+These entries come from the divider and comparator benches, which now run at SET 12, 25, 32, 38 and 50, and from scratch decks of the divider and comparator alone. No whole-macro bench was run for them.
+
+### The offset in the loop is not kickback
+
+With a static VOUT the kickback offset stays within -1.3 mV to +0.7 mV at every code and corner, and the divider's static error within 0.11 %. A 4 us scratch run at SET 32 and ff_cold, with the 40 MHz decision clock, put the mean of TAP minus VT within 0.03 mV of its operating-point value, so the kick is not rectified into TAP either. The comparator alone is therefore not the source of the tens of millivolts seen in the ff_cold mode step (design review, finding 25).
+
+### C_FF over-gains TAP at mid codes
+
+C_FF is sized for SET 12, so at higher codes TAP first moves by the capacitive ratio and then relaxes to the resistive one, which takes 0.2 us to 1.3 us to come within 10 %. After a 100 mV step of VOUT, TAP overshoots its final change by 47 % to 65 % at SET 25, 78 % to 100 % at SET 32 and 99 % to 118 % at SET 38 (100 % at SET 32 and ff_cold). The old settling figure, the first crossing of 90 %, hid this. The divider bench now also prints band_XX_ns, the time after which TAP stays within 10 % of its final change, and it is 220 ns to 1250 ns at SET 25 to 50.
+
+A bang-bang loop acts on the peaks of TAP, so the over-gained step of each transfer moves the regulation point. In a scratch loop at SET 32 and ff_cold, with the real divider and comparator, 520 pF, 200 uA and a bench current source that takes a fixed charge for each pump decision (about 160 mV of VOUT a transfer), VOUT averaged -3.32 V and TAP sat 30 mV below VT on average. With C_FF shrunk to 0.35 pF, which matches the ratio at SET 32 only, the same loop averaged -3.24 V.
+
+### Shallower code steps leave TAP high
+
+Switching a branch off leaves TAP at its old voltage, and it relaxes to the new value through the same slow path. At ff_cold and VOUT = -3.2 V, a step from CODE 33 to 32 left TAP 24 mV above its final value after 25 ns and 6 mV after 1 us. At a carry the branches that switch on also dump the charge of their own parasitic capacitance, held at VREF, into TAP: from CODE 32 to 31 TAP rose from 62 mV to 151 mV, although its final value is 36 mV, and was still 88 mV after 1 us. While CODE walks down in a mode step, each step therefore makes the comparator pump for up to a microsecond, which fits the 33 mV by which TAP sat above the resistor ratio in the review's run.
+
+### A capacitor across every DAC branch
+
+The first attempt put a MIM capacitor from VREF to every branch node, 80 fF a unit so that each branch has the time constant of R_BOT with C_FF, and removed the 0.81 pF from TAP to VSS. The overshoot fell to within 11 % at every code at ff_cold, but the code step from 32 to 31 then lifted TAP to 0.87 V, because the branches switched on bring their capacitors charged to VREF while the branch switched off takes its charge away. The attempt was dropped and is not in the cell. A code-dependent feed-forward needs branch capacitors that are parked near TAP's voltage while off and moved by their far plate, so that switching a branch on or off moves TAP by its resistive step. TAP's capacitance then also changes 2.6 times across the codes, so VT needs a matching change or both nodes need several picofarads more to keep the kick common-mode.
+
+### The comparator bench ran more than five minutes
+
+With five dividers and six comparators the bench took 5.4 minutes at tt with the default solver. It now uses KLU, bisects over 8 mV either side in 7 steps (0.125 mV resolution), holds each bisection run for 167 ns and takes the decision time at the seventh clock edge, which brings ff_cold to 2.2 minutes. The shorter window moved the kick figures at tt by at most 0.125 mV.
