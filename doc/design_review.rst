@@ -25,7 +25,7 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
    * - 3
      - Releasing BYP before CLKEN left the node between two stages undriven, which forward-biased the isolated p-well.
      - Serious
-     - CLKEN rises before BYP falls, BYP rises before CLKEN falls, and the level shifter switches with a strong pulsed pull-up (3 ns to 4 ns in the ``bypass`` bench).
+     - CLKEN rises before BYP falls, BYP rises before CLKEN falls, and the level shifter switches with a current-limited pull-up (8 ns to 20 ns in the ``bypass`` bench).
      - ``stress`` bench (pwell_forward_v through start-up and discharge). The sequencer's self-checking bench is not built yet.
    * - 4
      - A sequencer acting on SET events left stages running or half enabled after reversals and EN toggles.
@@ -133,13 +133,13 @@ The first cut of the whole macro was read against its clean-clone sign-off run, 
    * - 16
      - The sequencer reads PUMP only in one half period, so a limit cycle in the other half freezes CODE.
      - Serious
-     - Open. CODE is to step shallower after a decision to pump in either half.
-     - ``modestep`` at every corner writing CODE, STAGES and PUMP, and the sequencer bench's unread-half case (not built yet).
+     - Fixed in the RTL. The decision of the first half is held on the falling edge of GCLK, and CODE steps shallower after a decision in either half. In the ff_cold mode step (``signoff sim``) CODE now falls from 50 to 12 in about 13 us and VOUT reaches -1.23 V to -1.28 V, against -3.35 V before. The row still misses 3 % there because of finding 25.
+     - ``modestep`` at every corner, which now writes CODE, STAGES, PUMP, TAP and VT. The sequencer bench's unread-half case is not built yet.
    * - 17
      - EN low puts 6.43 V on the bypass gate at tt, TRIM 0, and about 7.3 V is expected at ff_cold at no load.
      - Serious
-     - Open. The strong pull-up is to be current-limited and the clamp sized for it, with the latch still switching at ss_cold.
-     - ``stress`` bench at tt (gate_max_v). The ss_cold, ff_cold, TRIM 31 and no-load cases are not built yet.
+     - Fixed in the bypass cell. The pull-ups are 1.8 V PMOS limited to 35 uA (ss_cold) to 105 uA (ff_cold) behind HV cascodes, and the clamp diodes are 4 um wide. Bypassed from -5.3 V, the switch gate stays within 3.6 V to 3.8 V of VL at every corner, and the stress bench at tt now reads 5.30 V, set by the drain of the switch (``signoff sim``).
+     - ``bypass`` bench at every corner (gate_max_v, oxide_max_v) and ``stress`` bench at tt. The stress bench's ss_cold, ff_cold, TRIM 31 and no-load cases are not built yet.
    * - 18
      - Settled starts come from one tt profile, the ripple and trim benches do not check regulation, the idle window holds no whole cycle, start-up stops at its first crossing, and the deep n-well under C_OUT is missing.
      - Serious
@@ -148,7 +148,7 @@ The first cut of the whole macro was read against its clean-clone sign-off run, 
    * - 19
      - The clean-clone run took 83 minutes and 487 CPU minutes, and the sweep alone 43 to 65 minutes of one thread.
      - Serious
-     - Open. No bench may take more than 15 minutes of one thread, and the cost per simulated microsecond is to be cut.
+     - Partly fixed. The whole-macro decks solve with KLU and cap the time step at 5 ns, and the logic's output buffers are hand-drawn. On 1 us of the ``eff_1v2`` deck this took the cost from 80 s to 46 s. Device bypass was tried and dropped because it moved the stage figures by 15 % (design notes). The sweep still takes longer than 15 minutes of one thread.
      - The README records the CI time, its CPU minutes and the cost per simulated microsecond (104 minutes, 634 CPU minutes and 93 CPU seconds per simulated microsecond in the clean-clone run of revision 63a7b41).
    * - 20
      - The series MIM midpoints have no DC path, so in silicon leakage sets the split.
@@ -173,8 +173,8 @@ The first cut of the whole macro was read against its clean-clone sign-off run, 
    * - 24
      - At SET 12 the start-up reaches only -0.94 V 3.8 us after EN and is still falling, while the peak row passes.
      - Serious
-     - Open. The bench is to print the time to within 2 % of -1.2 V and fail when it is not reached. The first suspect is now the bypass latches, which are not set at a start from 0 V, so VOUT sits at +0.6 V when EN is accepted (design notes).
-     - ``startup_12`` with both figures as rows (only peak_v is a row now).
+     - Fixed. The cause was the bypass latches, which were not set at a start from 0 V, so VOUT sat at +0.6 V when EN was accepted. With the level-sensitive set of the bypass cell the start-up at SET 12 reaches -1.176 V 0.96 us after EN (tt, ``signoff sim``). It now overshoots to -1.44 V, so the peak row is missed. At -1.37 V, 1.2 us after CODE stepped from 50 to 12, TAP still sat 46 mV above VT, which fits the slow recovery of TAP after a code step found under finding 25.
+     - ``startup_12`` with both figures as rows (time_us and peak_v).
    * - 25
      - In the ff_cold mode step the loop holds VOUT near -3.4 V at CODE 32, with TAP 32 mV to 46 mV below VT at each firing decision.
      - Serious
