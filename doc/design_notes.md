@@ -98,6 +98,10 @@ With a 100 ps d_cosim delay, the reset values that Icarus sends at time zero gav
 
 ivlng runs one Icarus simulation per ngspice process, so a second `logic` instance crashes ngspice. Every netlist holds exactly one.
 
+### CODE froze when the loop fired in the unread half
+
+The comparator decides at both clock edges, but the sequencer read PUMP only on the rising edge of GCLK, where the latch holds the second half's decision. A limit cycle that fired only in the first half left CODE where it was, and in the clean-clone run the ff_cold mode step stalled at -3.35 V. The sequencer now holds PUMP on the falling edge of GCLK and steps CODE shallower after a decision in either half, still one step per clock period. Rerun at ff_cold with `signoff sim`, CODE fell from 50 to 12 in about 13 us and VOUT reached -1.23 V to -1.28 V, where the slow recovery of TAP after a code step (see Divider and comparator at mid codes) holds it.
+
 ## Whole macro
 
 ### Stages sharing charge through bare nodes
@@ -131,11 +135,11 @@ The stage bench puts the overhead at 12.9 pJ per transfer at tt against a 5 pJ b
 
 ## Open failures from the clean-clone run
 
-These are listed in `signoff/pending` and are not fixed yet.
+These were found in the clean-clone run of revision 63a7b41. Where a later section fixes one, its entry says so.
 
 ### The level-shifter pull-up overrides its clamp
 
-The stress bench saw 6.43 V on the gate of stage 1's bypass switch, 0.8 us after EN fell at TRIM 0. The strong pull-up (60 um HV PMOS) drives the gate node harder than the three-diode clamp can hold it at VL + 3 V while VOUT is still near -4.6 V. A clamp sized for the strong pulse, or a pulse that ends before the clamp is reached, is needed.
+The stress bench saw 6.43 V on the gate of stage 1's bypass switch, 0.8 us after EN fell at TRIM 0. The strong pull-up (60 um HV PMOS) drives the gate node harder than the three-diode clamp can hold it at VL + 3 V while VOUT is still near -4.6 V. A clamp sized for the strong pulse, or a pulse that ends before the clamp is reached, is needed. Fixed in the bypass cell's second cut below, and the stress bench at tt now reads 5.30 V (`signoff sim`).
 
 ### Parked flying nodes forward-bias the p-well at start-up
 
@@ -143,15 +147,15 @@ In the first 0.2 us after EN is accepted, a stage's parked flying nodes sit at V
 
 ### The bypass latches are not set at a start from 0 V
 
-In the clean-clone run of revision 63a7b41, VOUT rose to +0.6 V in the 2.2 us before EN was accepted in the start-up bench, although reset holds every BYP high. The stress bench saw the stage outputs 0.61 V to 0.81 V above ground in the same interval (fwd_vl1 to fwd_vl4). The latch of the level shifter is set only by the strong pull-up pulse that follows a BYP edge, and the weak hold pull-up cannot overturn a latch that starts the other way. From a start with every node at 0 V the delay chain of the edge detector already looks like a settled high BYP, so no pulse fires and the switch stays off while the load lifts VOUT onto the p-well junctions. A scratch deck of the bypass cell alone at tt, with BYP high from the start and 200 uA into its output, confirmed it: no pulse, the gate at 0.42 V and the output at +0.40 V after 1 us (not committed). The same happens in silicon whenever the latch powers up in the pumping state. A level-sensitive set of the latch, or a BYP edge issued by the sequencer once reset is released, is needed, and it is the first suspect for the slow shallow start-up of finding 24 in the design review.
+In the clean-clone run of revision 63a7b41, VOUT rose to +0.6 V in the 2.2 us before EN was accepted in the start-up bench, although reset holds every BYP high. The stress bench saw the stage outputs 0.61 V to 0.81 V above ground in the same interval (fwd_vl1 to fwd_vl4). The latch of the level shifter is set only by the strong pull-up pulse that follows a BYP edge, and the weak hold pull-up cannot overturn a latch that starts the other way. From a start with every node at 0 V the delay chain of the edge detector already looks like a settled high BYP, so no pulse fires and the switch stays off while the load lifts VOUT onto the p-well junctions. A scratch deck of the bypass cell alone at tt, with BYP high from the start and 200 uA into its output, confirmed it: no pulse, the gate at 0.42 V and the output at +0.40 V after 1 us (not committed). The same happens in silicon whenever the latch powers up in the pumping state. A level-sensitive set of the latch, or a BYP edge issued by the sequencer once reset is released, is needed, and it is the first suspect for the slow shallow start-up of finding 24 in the design review. Fixed in the bypass cell's second cut below. With it the stress bench at tt keeps the stage outputs within 6 mV of ground before EN, and the start-up at SET 12 reaches -1.176 V 0.96 us after EN (`signoff sim`), which confirms the suspicion.
 
 ### The ripple figure depends on the linear solver
 
-The ripple deck at tt read 88.4 mV with ngspice's default Sparse solver and 66.0 mV with KLU (`signoff sim` of the same revision, run for its CPU time, which KLU cut from 231 s to 158 s). Two direct solvers should agree far more closely on a settled waveform, so the 1 us window still holds the transient of the start that finding 18 of the design review describes. The solver stays the default until the settled benches prove their own settling.
+The ripple deck at tt read 88.4 mV with ngspice's default Sparse solver and 66.0 mV with KLU (`signoff sim` of the same revision, run for its CPU time, which KLU cut from 231 s to 158 s). Two direct solvers should agree far more closely on a settled waveform, so the 1 us window still holds the transient of the start that finding 18 of the design review describes. The benches now use KLU for its speed (see Simulation). The ripple figure stays doubtful under either solver until the settled benches prove their own settling.
 
 ### The mode step does not settle at ff_cold
 
-At ff_cold VOUT had risen only to -3.35 V 21 us after the step to SET = 12, about three times slower than at the other corners. The cause is not traced yet.
+At ff_cold VOUT had risen only to -3.35 V 21 us after the step to SET = 12, about three times slower than at the other corners. The sequencer read PUMP in only one half period, and the fix is under Sequencer in ngspice.
 
 ### The sweep's steps down needed more time
 
