@@ -1,6 +1,6 @@
 Renvra mode step, settled at -5.0 V, then SET = 12
 
-.param trimcode=16 load=200u aggressor=0
+.param setcode=50 all=0 trimcode=16 load=200u aggressor=0
 .param v1=-5.0 v2=-3.6 v3=-2.3 v4=-1.1 on1=1 on2=1 on3=1 on4=1
 
 .include fixture.inc

@@ -1,6 +1,6 @@
 Renvra setpoint sweep through the sequencer, -1.2 V to -5.0 V and back
 
-.param trimcode=16 load=200u aggressor=0
+.param setcode=12 all=0 trimcode=16 load=200u aggressor=0
 .param v1=-1.2 v2=0 v3=0 v4=0 on1=1 on2=0 on3=0 on4=0
 
 .include fixture.inc

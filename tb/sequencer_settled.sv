@@ -2,9 +2,9 @@
 
 `timescale 1ns/1ps
 
-// Bench-only wrapper for decks that start from the regulated state. At time
-// zero it presets the sequencer's registers to what they hold after a long
-// run with the pins as they are then, and releases them 1 ns later.
+// Bench-only wrapper for decks that start from the regulated state. At 0.1 ns
+// it presets the sequencer's registers to what they hold after a long run
+// with the pins as they are then, and releases them 1 ns later.
 module sequencer_settled (
     input  logic       clk,
     input  logic       clk_free,
@@ -28,7 +28,10 @@ module sequencer_settled (
     logic [4:1] start_active;
 
     initial begin
-        #0.001;
+        // Sample the pins after their bridges have delivered them
+        // The first pin events reach Icarus a few ps after time zero, so a
+        // preset taken at 1 ps read SET as 0 and started with one stage.
+        #0.1;
         start_code  = set < 6'd12 ? 6'd12 : set > 6'd50 ? 6'd50 : set;
         start_count = all_stages ? 3'd4 : start_code <= 6'd12 ? 3'd1 : start_code <= 6'd25 ? 3'd2
                       : start_code <= 6'd38 ? 3'd3 : 3'd4;
