@@ -8,8 +8,8 @@ Renvra efficiency at -1.2 V, one stage, 200 uA
 .include settled.inc
 .include $ROOT/build/rtl/logic_settled.spice
 
-.tran 1n 4u 0 5n uic
-.meas tran vout_mean avg v(VOUT) from=1.5u to=4u
+.tran 1n 6u 0 5n uic
+.meas tran vout_mean avg v(VOUT) from=1.5u to=6u
 
 .control
 set wr_singlescale

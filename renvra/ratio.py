@@ -13,7 +13,7 @@ SETTLE = 1.5e-6
 
 
 def measure(name, folder, header_text, netlist, all_stages):
-    waves = runner.settled(name, folder, header_text, netlist, setcode=12, all_stages=all_stages, stop=4e-6)
+    waves = runner.settled(name, folder, header_text, netlist, setcode=12, all_stages=all_stages, stop=6e-6)
     time, columns = waveform.read(waves, efficiency.COLUMNS)
     time, columns = efficiency.window(time, columns, SETTLE)
     return efficiency.efficiency(time, columns)["efficiency_pct"]
