@@ -13,7 +13,9 @@ Xclockinv clock_in 0 0 bench bench clk sky130_fd_sc_hd__inv_2
 
 * comparator decisions, one bit a half period, changed during reset
 * Half periods 2 to 5 ask to pump with every stage parked, 9 to 16 hold six
-* transfers for the energy, and 18 to 21 carry the CLKEN2 changes.
+* transfers for the energy, and 18 to 21 carry the CLKEN2 changes. From 22 on
+* the comparator answers no with every stage enabled, and the logic clock gate
+* opens in 28.
 Vpattern pattern_source 0 pwl(0 0 63.8n 0 64.1n {vdd} 213.8n {vdd} 214.1n 0
 + 238.8n 0 239.1n {vdd} 338.8n {vdd} 339.1n 0 363.8n 0 364.1n {vdd} 413.8n {vdd}
 + 414.1n 0 463.8n 0 464.1n {vdd} 563.8n {vdd} 564.1n 0)
@@ -38,7 +40,7 @@ XCcmpclk cmpclk 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 Vclken clken_source 0 pwl(0 0 170.8n 0 171.1n {vdd})
 Vclken2 clken2_source 0 pwl(0 0 170.8n 0 171.1n {vdd} 474.8n {vdd} 475.1n 0
 + 524.8n 0 525.1n {vdd})
-Vgate gate_source 0 pwl(0 0 567.8n 0 568.1n {vdd})
+Vgate gate_source 0 pwl(0 0 717.8n 0 718.1n {vdd})
 XRclken clken_source clken_in 0 sky130_fd_pr__res_high_po w=0.35 l=10
 XRclken2 clken2_source clken2_in 0 sky130_fd_pr__res_high_po w=0.35 l=10
 XRgate gate_source gate_in 0 sky130_fd_pr__res_high_po w=0.35 l=10
@@ -111,7 +113,7 @@ XRB4 rb4 reset_return_b sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 + v(ca4_mid)=0 v(cb4_mid)=0
 
 .options klu
-.tran 0.05n 615n
+.tran 0.05n 765n
 
 .control
 save v(vdd) v(clk) v(gclk) v(cmpclk) i(vdd) i(vreturna) i(vreturnb) i(vreseta) i(vresetb)
@@ -236,8 +238,21 @@ let start = first + 20 * period + 3e-9
 let stop = first + 21 * period
 meas tran enable_runt max charge2 from=$&start to=$&stop
 
+* clock running with every stage enabled and no transfer
+* The window holds whole clock periods and starts a half period after the last
+* transfer. The figure is left out if a phase moves or the clock stops.
+echo "clockgen bench: clock power"
+let start = first + 23 * period
+let stop = first + 27 * period
+meas tran idle_cmpclk_fall when v(cmpclk)=$&mid fall=4 from=$&start
+meas tran idle_swing_a pp v(ca1) from=$&start to=$&stop
+meas tran idle_swing_b pp v(cb1) from=$&start to=$&stop
+meas tran idle_charge integ i(vdd) from=$&start to=$&stop
+let clock_power = -idle_charge * supply / (stop - start)
+let idle_swing = (idle_swing_a + idle_swing_b + abs(idle_swing_a - idle_swing_b)) / 2
+
 * logic clock after its gate opens
-let start = first + 22 * period
+let start = first + 28 * period
 meas tran gclk_delay trig v(clk) val=$&mid rise=1 from=$&start targ v(gclk) val=$&mid rise=1 from=$&start
 
 * figures
@@ -259,6 +274,12 @@ echo "gap_b_c_ns = $&gap_b_c_ns"
 echo "etransfer_pj = $&etransfer_pj"
 echo "eload_pj = $&eload_pj"
 echo "pfixed_uw = $&pfixed_uw"
+let pclock_uw = clock_power * 1e6
+if idle_swing lt low
+  echo "pclock_uw = $&pclock_uw"
+else
+  echo "clockgen bench: a phase moved in the clock power window, no pclock_uw"
+end
 echo "enable_cut_ns = $&enable_cut_ns"
 echo "enable_runt_v = $&enable_runt_v"
 echo "gclk_delay_ns = $&gclk_delay_ns"

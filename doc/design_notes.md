@@ -168,3 +168,27 @@ A pumping stage drew 0.62 uA at tt and 1.06 uA at ff_cold, mostly through the 0.
 ### The set pulse was barely longer than the fall of the gate
 
 With the longer latch devices, the switch gate takes 26 ns to 50 ns to fall to VL after BYP falls, and the first pulse timer (0.42/8 um starved PMOS) gave only 48 ns to 81 ns. The timer PMOS is now 16 um long, which gives 105 ns to 185 ns. The 0.42/20 um size of the 1.8 V PMOS could not be used for it, because its model bin has a negative Pclm at the ss corners and ngspice stops with a fatal error.
+
+## Clock generator with hand-drawn gates
+
+The kit gates of the clock generator were replaced by hand-drawn static CMOS gates, one instance per device, which cut the cell from 571 to 338 MOSFET instances. Only the logic clock gate (sky130_fd_sc_hd__dlclkp_1) is still a kit cell. The phase lines leave the shared part in whichever polarity lets each stage gate them with a single NAND2 or NOR2, and the enable and toggle registers are transmission-gate latches with weak keepers. These entries were found on the `clockgen` bench and on `stage_rout`.
+
+### The register output fell 1 ns late
+
+In the first cut both latches of each register had 0.42 um transmission gates against 0.42/1 um keepers. A rising input fought the keeper through the weak PMOS of the gate, so the stage enable fell 1.2 ns after CMPCLK rose, against 0.2 ns for a rising enable, and reached the phase gates 2.6 ns after CMPCLK. That is later than the fastest comparator decision. The transmission-gate PMOS is now 1 um, and the enable falls 0.1 ns after CMPCLK rises.
+
+### The first cut kept the old delay lengths
+
+Hand-drawn gates are faster than the kit gates they replace, but the new reset and charge paths have a different number of stages. With the old RC lengths, RA stayed high for 4.6 ns instead of 3.6 ns and CA rose 1.9 ns after RA instead of 1.3 ns at tt. The lengths were set again against the old cell's edges, measured from PUMPD on the same bench.
+
+### A shorter charge delay let CA fall too soon after BA
+
+A symmetric charge delay that gave CA its 1.3 ns after RA also moved the end of CA up, and the gap from the fall of BA to the fall of CA shrank from 1.8 ns to 1.3 ns at tt. The first inverter of the charge delay now has a low threshold, so the delay is longer for the end of CA than for its start. The gap is 1.9 ns at tt (1.1 ns between the 10 % and 90 % points, against 0.94 ns before).
+
+### The NOR2 into the charge driver cost energy
+
+The second cut gated CA with a NOR2 that drove the 48/16 um inverter directly. Its slow series pull-up raised the driver energy on the `clockgen` bench from 4.47 pJ to 4.72 pJ per stage and transfer at ff_cold, and the `stage_rout` energy from 12.83 pJ to 13.29 pJ at tt. CA is now gated by a NAND2 ahead of the three inverters of the old chain, which brought the `stage_rout` figure back to 13.06 pJ at tt. A third attempt, long-channel first inverters in every RC delay to cut their crowbar current, gave 13.10 pJ and made the delays uneven between edges, so it was dropped.
+
+### Latches at the operating point
+
+The operating point can leave a register's master latch at its midpoint (0.64 V in one run, with 188 uA through the keepers), or resolve it either way. The transient settles it within about 10 ns, and the first CMPCLK low period loads CLKEN. In some runs the enable registers come up set, where the kit register came up clear, so a comparator that asks to pump before the first clock edge can start a transfer in every stage.
