@@ -39,17 +39,17 @@ Xfireb fire_n select_a fire_b VDD VSS clockgen_nor2 wn=0.84 wp=1.68
 * which keeps BA low before CA falls.
 Xfireinva fire_a fire_a_n VDD VSS clockgen_inv wn=0.65 wp=1.3
 Xchargedelaya fire_a charge_early_a_n charge_a VDD VSS clockgen_delay length=28 wn1=1 wp1=0.42 wn2=2 wp2=4 $ CA about 1.3 ns after RA, line of 100 fF and four NAND2
-Xresetdelaya charge_a reset_end_a_n VDD VSS clockgen_delay_n length=72 $ RA high for about 3.6 ns
-Xboostdelaya reset_end_a_n boost_early_a boost_start_a_n VDD VSS clockgen_delay length=84 $ BA about 2 ns after RA ends
-Xreseta fire_a reset_end_a_n reset_a_n VDD VSS clockgen_nand2 wn=2 wp=2 $ line of 100 fF and four NOR2
+Xresetdelaya charge_a reset_end_a_n VDD VSS clockgen_delay_n length=75 $ RA high for about 3.6 ns
+Xboostdelaya reset_end_a_n boost_early_a boost_start_a_n VDD VSS clockgen_delay length=86 $ BA 2.3 ns after RA ends at tt, 1.6 ns at ss_hot
+Xreseta fire_a reset_end_a_n reset_a_n VDD VSS clockgen_nand2 wn=3 wp=4 $ line of 100 fF and four NOR2
 Xboosta fire_a_n boost_start_a_n boost_a VDD VSS clockgen_nor2 wn=2 wp=8 $ line of 100 fF and four NAND2
 
 * time the branch B phases
 Xfireinvb fire_b fire_b_n VDD VSS clockgen_inv wn=0.65 wp=1.3
 Xchargedelayb fire_b charge_early_b_n charge_b VDD VSS clockgen_delay length=28 wn1=1 wp1=0.42 wn2=2 wp2=4
-Xresetdelayb charge_b reset_end_b_n VDD VSS clockgen_delay_n length=72
-Xboostdelayb reset_end_b_n boost_early_b boost_start_b_n VDD VSS clockgen_delay length=84
-Xresetb fire_b reset_end_b_n reset_b_n VDD VSS clockgen_nand2 wn=2 wp=2
+Xresetdelayb charge_b reset_end_b_n VDD VSS clockgen_delay_n length=75
+Xboostdelayb reset_end_b_n boost_early_b boost_start_b_n VDD VSS clockgen_delay length=86
+Xresetb fire_b reset_end_b_n reset_b_n VDD VSS clockgen_nand2 wn=3 wp=4
 Xboostb fire_b_n boost_start_b_n boost_b VDD VSS clockgen_nor2 wn=2 wp=8
 
 * load the phase lines
@@ -85,8 +85,8 @@ Xregister CLKEN CMPCLK CMPCLK_N enabled VDD VSS clockgen_register
 Xenabledelay enabled enable_late_n enable_late VDD VSS clockgen_delay length=25 wn1=0.65 wp1=1.3 wn2=1 wp2=2 $ about 1 ns
 
 * gate the six phases
-Xreseta reset_a_n enable_late_n RA VDD VSS clockgen_nor2 wn=1.3 wp=3 $ 0.3 pF edge in about 0.8 ns, as with the kit and2_2
-Xresetb reset_b_n enable_late_n RB VDD VSS clockgen_nor2 wn=1.3 wp=3
+Xreseta reset_a_n enable_late_n RA VDD VSS clockgen_nor2 wn=2 wp=3 $ 0.3 pF, rise in about 0.8 ns as with the kit and2_2
+Xresetb reset_b_n enable_late_n RB VDD VSS clockgen_nor2 wn=2 wp=3
 Xboosta boost_a enable_late BA VDD VSS clockgen_boost_driver
 Xboostb boost_b enable_late BB VDD VSS clockgen_boost_driver
 Xchargea charge_a enable_late CA VDD VSS clockgen_charge_driver

@@ -187,8 +187,12 @@ A symmetric charge delay that gave CA its 1.3 ns after RA also moved the end of 
 
 ### The NOR2 into the charge driver cost energy
 
-The second cut gated CA with a NOR2 that drove the 48/16 um inverter directly. Its slow series pull-up raised the driver energy on the `clockgen` bench from 4.47 pJ to 4.72 pJ per stage and transfer at ff_cold, and the `stage_rout` energy from 12.83 pJ to 13.29 pJ at tt. CA is now gated by a NAND2 ahead of the three inverters of the old chain, which brought the `stage_rout` figure back to 13.06 pJ at tt. A third attempt, long-channel first inverters in every RC delay to cut their crowbar current, gave 13.10 pJ and made the delays uneven between edges, so it was dropped.
+The second cut gated CA with a NOR2 that drove the 48/16 um inverter directly. Its slow series pull-up raised the driver energy on the `clockgen` bench from 4.47 pJ to 4.72 pJ per stage and transfer at ff_cold, and the `stage_rout` energy from 12.83 pJ to 13.29 pJ at tt. CA is now gated by a NAND2 ahead of the three inverters of the old chain, which brought the `stage_rout` figure to 13.06 pJ at tt. A third attempt, long-channel first inverters in every RC delay to cut their crowbar current, gave 13.10 pJ and made the delays uneven between edges, so it was dropped. The final cell gives 13.07 pJ at tt, still 0.24 pJ above the kit-cell version, and 18.66 pJ at ff_cold, where the `stage_transfer_energy` row is judged, against 18.8 pJ before.
+
+### The reset-to-boost gap shrank at the slow corners
+
+With the first sizes of the reset gates, the gap from the end of RA to the start of BA (10 % points) was 1.87 ns at tt but only 1.04 ns at ss_hot and 1.27 ns at ss_cold, against 1.61 ns and 1.78 ns with the kit cells. The 2 um reset NAND2 drove 100 fF of line and four NOR2, and the 1.3 um pull-down of each RA gate left a slow tail on RA. Both slow down at low supply while the RC delays shrink at the low resistor and capacitor corner. The reset NAND2 is now 3/4 um, the RA pull-down 2 um and the boost delay 86 um long. The gap is now 1.63 ns at ss_hot, 1.89 ns at ss_cold, 2.32 ns at tt and 3.24 ns at ff_cold (2.36 ns before), so BA starts later in the transfer at the fast corner.
 
 ### Latches at the operating point
 
-The operating point can leave a register's master latch at its midpoint (0.64 V in one run, with 188 uA through the keepers), or resolve it either way. The transient settles it within about 10 ns, and the first CMPCLK low period loads CLKEN. In some runs the enable registers come up set, where the kit register came up clear, so a comparator that asks to pump before the first clock edge can start a transfer in every stage.
+The operating point can leave a register's master latch at its midpoint (0.64 V in one run, with 188 uA through the keepers), or resolve it either way. The transient settles it within about 10 ns, and the first CMPCLK low period loads CLKEN. In the final `clockgen` runs the enable registers come up set at tt, ss_hot and ss_cold and clear at ff_cold, while the kit register came up clear at tt. Where the comparator asks to pump before the first clock edge, every stage can then start a transfer in that first half period. The whole-macro benches have not been run with this cell.
