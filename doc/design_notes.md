@@ -206,3 +206,31 @@ The first attempt put a MIM capacitor from VREF to every branch node, 80 fF a un
 ### The comparator bench ran more than five minutes
 
 With five dividers and six comparators the bench took 5.4 minutes at tt with the default solver. It now uses KLU, bisects over 8 mV either side in 7 steps (0.125 mV resolution), holds each bisection run for 167 ns and takes the decision time at the seventh clock edge, which brings ff_cold to 2.2 minutes. The shorter window moved the kick figures at tt by at most 0.125 mV.
+
+## Clock generator with hand-drawn gates
+
+The kit gates of the clock generator were replaced by hand-drawn static CMOS gates, one instance per device, which cut the cell from 571 to 338 MOSFET instances. Only the logic clock gate (sky130_fd_sc_hd__dlclkp_1) is still a kit cell. The phase lines leave the shared part in whichever polarity lets each stage gate them with a single NAND2 or NOR2, and the enable and toggle registers are transmission-gate latches with weak keepers. These entries were found on the `clockgen` bench and on `stage_rout`.
+
+### The register output fell 1 ns late
+
+In the first cut both latches of each register had 0.42 um transmission gates against 0.42/1 um keepers. A rising input fought the keeper through the weak PMOS of the gate, so the stage enable fell 1.2 ns after CMPCLK rose, against 0.2 ns for a rising enable, and reached the phase gates 2.6 ns after CMPCLK. That is later than the fastest comparator decision. The transmission-gate PMOS is now 1 um, and the enable falls 0.1 ns after CMPCLK rises.
+
+### The first cut kept the old delay lengths
+
+Hand-drawn gates are faster than the kit gates they replace, but the new reset and charge paths have a different number of stages. With the old RC lengths, RA stayed high for 4.6 ns instead of 3.6 ns and CA rose 1.9 ns after RA instead of 1.3 ns at tt. The lengths were set again against the old cell's edges, measured from PUMPD on the same bench.
+
+### A shorter charge delay let CA fall too soon after BA
+
+A symmetric charge delay that gave CA its 1.3 ns after RA also moved the end of CA up, and the gap from the fall of BA to the fall of CA shrank from 1.8 ns to 1.3 ns at tt. The first inverter of the charge delay now has a low threshold, so the delay is longer for the end of CA than for its start. The gap is 1.9 ns at tt (1.1 ns between the 10 % and 90 % points, against 0.94 ns before).
+
+### The NOR2 into the charge driver cost energy
+
+The second cut gated CA with a NOR2 that drove the 48/16 um inverter directly. Its slow series pull-up raised the driver energy on the `clockgen` bench from 4.47 pJ to 4.72 pJ per stage and transfer at ff_cold, and the `stage_rout` energy from 12.83 pJ to 13.29 pJ at tt. CA is now gated by a NAND2 ahead of the three inverters of the old chain, which brought the `stage_rout` figure to 13.06 pJ at tt. A third attempt, long-channel first inverters in every RC delay to cut their crowbar current, gave 13.10 pJ and made the delays uneven between edges, so it was dropped. The final cell gives 13.07 pJ at tt, still 0.24 pJ above the kit-cell version, and 18.66 pJ at ff_cold, where the `stage_transfer_energy` row is judged, against 18.8 pJ before.
+
+### The reset-to-boost gap shrank at the slow corners
+
+With the first sizes of the reset gates, the gap from the end of RA to the start of BA (10 % points) was 1.87 ns at tt but only 1.04 ns at ss_hot and 1.27 ns at ss_cold, against 1.61 ns and 1.78 ns with the kit cells. The 2 um reset NAND2 drove 100 fF of line and four NOR2, and the 1.3 um pull-down of each RA gate left a slow tail on RA. Both slow down at low supply while the RC delays shrink at the low resistor and capacitor corner. The reset NAND2 is now 3/4 um, the RA pull-down 2 um and the boost delay 86 um long. The gap is now 1.63 ns at ss_hot, 1.89 ns at ss_cold, 2.32 ns at tt and 3.24 ns at ff_cold (2.36 ns before), so BA starts later in the transfer at the fast corner.
+
+### Latches at the operating point
+
+The operating point can leave a register's master latch at its midpoint (0.64 V in one run, with 188 uA through the keepers), or resolve it either way. The transient settles it within about 10 ns, and the first CMPCLK low period loads CLKEN. In the final `clockgen` runs the enable registers come up set at tt, ss_hot and ss_cold and clear at ff_cold, while the kit register came up clear at tt. Where the comparator asks to pump before the first clock edge, every stage can then start a transfer in that first half period. The whole-macro benches have not been run with this cell.
