@@ -129,7 +129,7 @@ The first cut of the whole macro was read against its clean-clone sign-off run, 
      - A transfer costs 12.9 pJ at tt and 18.8 pJ at 1.98 V against 5 pJ, most of the loss at -1.2 V.
      - Serious
      - Open. The gate path is to move VDD rather than twice VDD, the flying-capacitor edges to slow to about 4 ns, the phase lines to be gated per stage, and the bottom plates to share charge.
-     - ``stage_rout`` (energy_pj) and the efficiency rows run now. The clock generator's fixed power as a row is not built yet.
+     - ``stage_rout`` (energy_pj) and the efficiency rows. The clock generator bench prints its fixed power (pclock_uw) as the row clock_fixed_power, at most 40 uW at ff_cold.
    * - 16
      - The sequencer reads PUMP only in one half period, so a limit cycle in the other half freezes CODE.
      - Serious
@@ -143,8 +143,8 @@ The first cut of the whole macro was read against its clean-clone sign-off run, 
    * - 18
      - Settled starts come from one tt profile, the ripple and trim benches do not check regulation, the idle window holds no whole cycle, start-up stops at its first crossing, and the deep n-well under C_OUT is missing.
      - Serious
-     - Open. Settled states per corner, setpoint and load from a committed generator, regulation checks in every settled post, a longer idle window, a post-crossing window in start-up, and the deep n-well junctions in the schematic.
-     - The rows themselves and each post's own check (not built yet, apart from the efficiency post's whole-cycle check).
+     - Partly fixed. The start-up bench now runs 1.5 us past the crossing and prints no time unless VOUT regulates inside the band and never overshoots it. The settled benches start their pins at their levels, and the logic preset waits for them, because a preset taken at 1 ps read SET as 0 and started with one stage. The efficiency windows run to 6 us. Settled states per corner, setpoint and load, regulation checks in the ripple and trim benches, a longer idle window and the deep n-well junctions are not built yet.
+     - The rows themselves, the start-up bench's band check and the efficiency post's whole-cycle check.
    * - 19
      - The clean-clone run took 83 minutes and 487 CPU minutes, and the sweep alone 43 to 65 minutes of one thread.
      - Serious
@@ -168,7 +168,7 @@ The first cut of the whole macro was read against its clean-clone sign-off run, 
    * - 23
      - The clock generator says that a late decision shortens a transfer, while the plan says a transfer is never cut short.
      - Minor
-     - Open. One rule, written in both.
+     - The clock generator keeps its rule and states it once: a transfer starts when the decision arrives and always ends at the next clock edge, so a late decision gives a shorter transfer. This differs from the plan's wording, which is kept here as the exception.
      - ``clockgen`` bench.
    * - 24
      - At SET 12 the start-up reaches only -0.94 V 3.8 us after EN and is still falling, while the peak row passes.

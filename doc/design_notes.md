@@ -120,6 +120,18 @@ Two causes kept the settled benches from starting in regulation. The nodes betwe
 
 The regulation cycle at SET = 50 is 0.3 us to 0.6 us long and irregular, so a 1 us window held 0 to 1 whole cycles and the trim failed at most points. The trim now takes the plain time average over 1 us to 2.5 us, whose error from a part cycle is about 0.1 %.
 
+### The logic preset read SET before the pins arrived
+
+Once the bypass cells obeyed BYP from any start, the settled runs at SET = 50 lost 0.5 V in their first 0.7 us, and the trim at tt read 3.3 % after trim (`signoff sim`, tt). The bench wrapper of the sequencer presets its registers at 1 ps, but the first pin events reach Icarus a few ps after time zero, so it read SET as 0, started with one stage, and bypassed stages 2 to 4 until the sequencer had enabled them again 400 ns to 800 ns later. With the first-cut bypass cell the same wrong BYP levels had no effect, because its latch ignored a level without an edge, so the old figures were right by accident. The wrapper now presets at 0.1 ns, and the settled initial conditions set the pins to their levels. Rerun at tt, the trim reads 0.56 % and the mode step 0.76 %.
+
+### A start-up that ends at its first crossing
+
+The start-up bench stopped when VOUT first reached -4.95 V, so an overshoot or a sag after the crossing went unseen. It now runs 1.5 us past the crossing of -4.9 V and prints the time only if the mean of the last 1 us lies within 2 % of -5.0 V and VOUT never goes beyond -5.1 V. A first version that asked every point after the crossing to stay inside the band failed on the ripple alone, which reaches -4.90 V at tt.
+
+### The -5.0 V efficiency run drifts by 60 mV
+
+With the settled start fixed, the efficiency bench at -5.0 V and tt still drifts from -4.95 V to -5.01 V over its 6 us run, and the post finds only two whole cycles. The nodes between stages start at shares taken from one run at tt, and finding 18 of the design review asks for settled states per corner, setpoint and load from a committed generator. That generator is not built yet.
+
 ## Attempts on the efficiency rows
 
 Attempts 1, 3 and 4 are the efficiency benches on the schematic, over whole regulation cycles (attempt 3 in a CI run that was interrupted later, attempt 4 in the clean-clone run). Attempt 2 is the supply current of a scratch run from 0.5 us to 1 us after a settled start, not the efficiency bench.
