@@ -126,7 +126,7 @@ Once the bypass cells obeyed BYP from any start, the settled runs at SET = 50 lo
 
 ### A start-up that ends at its first crossing
 
-The start-up bench stopped when VOUT first reached -4.95 V, so an overshoot or a sag after the crossing went unseen. It now runs 1.5 us past the crossing of -4.9 V and prints the time only if the mean of the last 1 us lies within 2 % of -5.0 V and VOUT never goes beyond -5.1 V. A first version that asked every point after the crossing to stay inside the band failed on the ripple alone, which reaches -4.90 V at tt.
+The start-up bench stopped when VOUT first reached -4.95 V, so an overshoot or a sag after the crossing went unseen. It now runs 1.5 us past the crossing of -4.9 V and prints the time only if the mean of the last 1 us lies within 2 % of -5.0 V and VOUT never goes beyond -5.1 V. A first version asked every point after the crossing to stay inside the band, and it passed at tt by 1 mV only, because the tops of the ripple reach -4.901 V. That judges the ripple, which has its own row, so the mean is checked instead.
 
 ### The -5.0 V efficiency run drifts by 60 mV
 
