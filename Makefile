@@ -6,7 +6,7 @@ CONFIG := signoff/renvra.toml
 
 include rtl/Makefile.inc
 
-.PHONY: all test pytest signoff sim clean
+.PHONY: all test pytest signoff sim crossings clean
 
 all: rtl
 
@@ -26,6 +26,29 @@ sim: rtl
 	$(SIGNOFF) sim $(CONFIG) startup --corner tt
 	$(SIGNOFF) sim $(CONFIG) sweep --corner tt
 	$(PYTHON) -m renvra.plots build/signoff doc
+
+# Block benches at the crossings of the ranges, outside CI
+# A missed row is recorded, not fatal, so signoff's own exit status is kept in
+# the report and the table must exist.
+CROSSINGS := crossings/renvra.toml
+CROSSING_BENCHES := bypass clockgen comparator divider stage_rout
+
+crossings: rtl
+	mkdir -p build
+	-$(SIGNOFF) sim $(CROSSINGS) $(CROSSING_BENCHES) --samples 0 \
+	    --corner ss_cold_high,ff_hot_low,ss_rc_high,ff_rc_low --out build/crossings/ranges \
+	    > build/crossings.ranges.log 2>&1; echo "exit status $$?" >> build/crossings.ranges.log
+	-$(SIGNOFF) sim $(CROSSINGS) bypass comparator --samples 0 \
+	    --corner sf_cold_low,fs_cold_low --out build/crossings/skew \
+	    > build/crossings.skew.log 2>&1; echo "exit status $$?" >> build/crossings.skew.log
+	test -s build/crossings/ranges/spec/table.md
+	test -s build/crossings/skew/spec/table.md
+	{ cat crossings/header.md; \
+	  echo; echo "## Range crossings"; echo; cat build/crossings/ranges/spec/table.md; \
+	  echo; echo "## Skewed devices"; echo; cat build/crossings/skew/spec/table.md; \
+	  echo; echo "## Exit status of signoff sim"; echo; \
+	  tail -n 1 build/crossings.ranges.log | sed 's/^/- ranges: /'; \
+	  tail -n 1 build/crossings.skew.log | sed 's/^/- skew: /'; } > doc/crossings.md
 
 clean:
 	rm -rf build
