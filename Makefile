@@ -28,17 +28,17 @@ sim: rtl
 	$(PYTHON) -m renvra.plots build/signoff doc
 
 # Block benches at the crossings of the ranges, outside CI
-# A missed row is recorded, not fatal, so signoff's own exit status is kept in
-# the report and the table must exist.
+# A missed row is recorded, not fatal: each run's exit status goes into its log
+# and the report, and the report is made only if both tables exist.
 CROSSINGS := crossings/renvra.toml
 CROSSING_BENCHES := bypass clockgen comparator divider stage_rout
 
 crossings: rtl
 	mkdir -p build
-	-$(SIGNOFF) sim $(CROSSINGS) $(CROSSING_BENCHES) --samples 0 \
+	$(SIGNOFF) sim $(CROSSINGS) $(CROSSING_BENCHES) --samples 0 \
 	    --corner ss_cold_high,ff_hot_low,ss_rc_high,ff_rc_low --out build/crossings/ranges \
 	    > build/crossings.ranges.log 2>&1; echo "exit status $$?" >> build/crossings.ranges.log
-	-$(SIGNOFF) sim $(CROSSINGS) bypass comparator --samples 0 \
+	$(SIGNOFF) sim $(CROSSINGS) bypass comparator --samples 0 \
 	    --corner sf_cold_low,fs_cold_low --out build/crossings/skew \
 	    > build/crossings.skew.log 2>&1; echo "exit status $$?" >> build/crossings.skew.log
 	test -s build/crossings/ranges/spec/table.md
