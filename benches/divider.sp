@@ -41,6 +41,7 @@ XD vref vout tap vt c0 c1 c2 c3 c4 c5 t0 t1 t2 t3 t4 vdd 0 divider
 VCK ck_src 0 {vdd}
 XCK ck_src 0 0 vdd vdd ck sky130_fd_sc_hd__buf_2
 XC tap vt ck outp outn out vdd 0 comparator
+.ic v(xc.xa)=0 v(xc.xb)={vdd} v(xc.da)={vdd} v(xc.db)={vdd}
 CP outp 0 20f
 CN outn 0 20f
 

@@ -17,13 +17,15 @@ XBF3 F2 F3 VSS divider_chain2
 XBF4 F3 F4 VSS divider_segment
 XRF F4 NF VSS sky130_fd_pr__res_high_po w=0.35 l=218.09 $ last 0.61 segment
 
-* branch switches
-XM0 TAP CODE0 N0 VSS sky130_fd_pr__nfet_01v8 w=0.68 l=0.15 ad=0.1972 as=0.1972 pd=1.94 ps=1.94 $ 0.68 um per unit, so on-resistance scales with the branch
-XM1 TAP CODE1 N1 VSS sky130_fd_pr__nfet_01v8 w=1.36 l=0.15 ad=0.3944 as=0.3944 pd=3.3 ps=3.3
-XM2 TAP CODE2 N2 VSS sky130_fd_pr__nfet_01v8 w=2.72 l=0.15 ad=0.7888 as=0.7888 pd=6.02 ps=6.02
-XM3 TAP CODE3 N3 VSS sky130_fd_pr__nfet_01v8 w=5.44 l=0.15 ad=1.5776 as=1.5776 pd=11.46 ps=11.46
-XM4 TAP CODE4 N4 VSS sky130_fd_pr__nfet_01v8 w=10.88 l=0.15 ad=3.1552 as=3.1552 pd=22.34 ps=22.34
-XM5 TAP CODE5 N5 VSS sky130_fd_pr__nfet_01v8 w=21.76 l=0.15 ad=6.3104 as=6.3104 pd=44.1 ps=44.1
+* branch switches and feed-forward that follows the code
+* Each branch carries about 75 fF per unit from its node to a plate held at VREF, so the capacitive ratio at TAP follows the resistive one at every code.
+* The sides are 3 % under the exact unit because the branch lines and the comparator add about 0.2 pF at TAP.
+XS0 CODE0 N0 TAP VT VREF VDD VSS divider_branch switch_width=0.68 cap_side=6 hold_width=0.84 hold_length=0.15 pull_width=0.42 pull_length=1
+XS1 CODE1 N1 TAP VT VREF VDD VSS divider_branch switch_width=1.36 cap_side=8.5 hold_width=1.68 hold_length=0.15 pull_width=0.42 pull_length=0.5
+XS2 CODE2 N2 TAP VT VREF VDD VSS divider_branch switch_width=2.72 cap_side=12.1 hold_width=3.36 hold_length=0.15 pull_width=0.42 pull_length=0.3
+XS3 CODE3 N3 TAP VT VREF VDD VSS divider_branch switch_width=5.44 cap_side=17.2 hold_width=6.72 hold_length=0.15 pull_width=1.26 pull_length=0.15
+XS4 CODE4 N4 TAP VT VREF VDD VSS divider_branch switch_width=10.88 cap_side=24.2 hold_width=13.44 hold_length=0.15 pull_width=2.52 pull_length=0.15
+XS5 CODE5 N5 TAP VT VREF VDD VSS divider_branch switch_width=21.76 cap_side=34.3 hold_width=26.88 hold_length=0.15 pull_width=5.04 pull_length=0.15
 XMF TAP VDD NF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.62 units, always on
 
 * bottom resistor and feed-forward capacitor
@@ -32,12 +34,9 @@ XRB1 TAP B1 VSS sky130_fd_pr__res_high_po w=0.35 l=250.29 $ R_BOT is 1 MOhm, 5 u
 XRB2 B1 CM VSS sky130_fd_pr__res_high_po w=0.35 l=250.29
 XRB3 CM B3 VSS sky130_fd_pr__res_high_po w=0.35 l=250.29
 XRB4 B3 VOUT VSS sky130_fd_pr__res_high_po w=0.35 l=250.29
-XCF2 TAP CM sky130_fd_pr__cap_mim_m3_2 w=30 l=30 $ C_FF 0.91 pF, TAP follows a step at SET 12 without overshoot
+XCF2 TAP CM sky130_fd_pr__cap_mim_m3_2 w=30 l=30 $ C_FF 0.91 pF, 11.38 units of the branch capacitors
 XCF1 CM VOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* TAP and VT capacitors
-* Both comparator inputs get about 1.9 pF, so the kickback of the StrongARM stays common-mode and small.
-XCG TAP VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.81 pF, with C_FF it matches R_BOT to R_TOP at SET 12
 
 * trim ladder
 XRL0 T0 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1.85 $ tap 0 at 2.8 mV
@@ -119,8 +118,8 @@ XS4_0 S3_0 S3_1 SEL TRIM4 TRIMB4 VSS divider_select
 
 * reference output
 XRS SEL VT VSS sky130_fd_pr__res_high_po w=0.35 l=233.21 $ VT source near 0.3 MOhm, between TAP's at SET 12 and 50
-XCT1 VT VSS sky130_fd_pr__cap_mim_m3_1 w=21.3 l=21.3 $ 1.84 pF in all, close to TAP
-XCT2 VT VSS sky130_fd_pr__cap_mim_m3_1 w=21.3 l=21.3
+XCT1 VT VSS sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5 $ 1.1 pF in all, as C_FF and the fixed load at TAP
+XCT2 VT VSS sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5
 .ends
 
 .subckt divider_segment A B VSS
@@ -160,4 +159,29 @@ XMB B S Y VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 
 .subckt divider_inverter A Y VDD VSS
 XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, static select
 XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends
+
+.subckt divider_branch CODE N TAP VT VREF VDD VSS switch_width=0.68 cap_side=6 hold_width=0.84 hold_length=0.15 pull_width=0.42 pull_length=1
+
+* switch, on at once and off late
+* The gate falls through RG, so an opening switch still conducts while its far plate is pulled low, and a closing one lets TAP take its share at once.
+XM TAP GATE N VSS sky130_fd_pr__nfet_01v8 w={switch_width} l=0.15 ad={0.29*switch_width} as={0.29*switch_width} pd={2*switch_width+0.58} ps={2*switch_width+0.58}
+XI CODE CODEB VDD VSS divider_inverter
+XPG GATE CODEB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRG CODE GATE VSS sky130_fd_pr__res_high_po w=0.35 l=400 $ 0.4 MOhm, the gate falls with about 30 ns
+XCG GATE VSS sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ 40 fF, fixes the fall for the small switches
+
+* far plate, held at VREF and pulled low while an opening switch still conducts
+* Pulling the plate low before the switch opens moves TAP by the branch's resistive step, and the plate returns to VREF through RF once the switch is open.
+* An off branch then rests with both plates at VREF, so it brings no charge when it closes.
+XPF FAR CODEB VREF VREF sky130_fd_pr__pfet_01v8 w={hold_width} l={hold_length} ad={0.29*hold_width} as={0.29*hold_width} pd={2*hold_width+0.58} ps={2*hold_width+0.58} $ 0.84 um a unit, about 0.7 ns with the branch capacitor
+XNF1 FAR CODEB MID VSS sky130_fd_pr__nfet_01v8 w={pull_width} l={pull_length} ad={0.29*pull_width} as={0.29*pull_width} pd={2*pull_width+0.58} ps={2*pull_width+0.58}
+XNF2 MID GATE VSS VSS sky130_fd_pr__nfet_01v8 w={pull_width} l={pull_length} ad={0.29*pull_width} as={0.29*pull_width} pd={2*pull_width+0.58} ps={2*pull_width+0.58} $ pulls the plate low in a few ns, slower than a closing switch
+XRF FAR VREF VSS sky130_fd_pr__res_high_po w=0.35 l=500 $ 0.5 MOhm, 2.4 uA only while the plate is pulled low
+XC N FAR sky130_fd_pr__cap_mim_m3_1 w={cap_side} l={cap_side} $ holds at most 1.3 V
+
+* matching load on VT
+* VT takes the same capacitance as the branch adds to TAP, so the kickback of the comparator stays common-mode at every code.
+XMV VT GATE VN VSS sky130_fd_pr__nfet_01v8 w={switch_width} l=0.15 ad={0.29*switch_width} as={0.29*switch_width} pd={2*switch_width+0.58} ps={2*switch_width+0.58}
+XCV VN VSS sky130_fd_pr__cap_mim_m3_1 w={1.07*cap_side} l={1.07*cap_side} $ 15 % above the branch capacitor, for the line and junction load that TAP also carries
 .ends

@@ -173,10 +173,10 @@ The first cut of the whole macro was read against its clean-clone sign-off run, 
    * - 24
      - At SET 12 the start-up reaches only -0.94 V 3.8 us after EN and is still falling, while the peak row passes.
      - Serious
-     - Fixed. The cause was the bypass latches, which were not set at a start from 0 V, so VOUT sat at +0.6 V when EN was accepted. With the level-sensitive set of the bypass cell the start-up at SET 12 reaches -1.176 V 0.96 us after EN (tt, ``signoff sim``). It now overshoots to -1.44 V, so the peak row is missed. At -1.37 V, 1.2 us after CODE stepped from 50 to 12, TAP still sat 46 mV above VT, which fits the slow recovery of TAP after a code step found under finding 25.
+     - Fixed. The cause was the bypass latches, which were not set at a start from 0 V, so VOUT sat at +0.6 V when EN was accepted. With the level-sensitive set of the bypass cell the start-up at SET 12 reaches -1.176 V 0.96 us after EN (tt, ``signoff sim``). It now overshoots to -1.44 V, so the peak row is missed. At -1.37 V, 1.2 us after CODE stepped from 50 to 12, TAP still sat 46 mV above VT, which fits the slow recovery of TAP after a code step found under finding 25. With the divider's feed-forward that follows the code (finding 25), the start-up reaches -1.176 V 2.16 us after EN and peaks at 1.223 V (tt, ``signoff sim``).
      - ``startup_12`` with both figures as rows (time_us and peak_v).
    * - 25
      - In the ff_cold mode step the loop holds VOUT near -3.4 V at CODE 32, with TAP 32 mV to 46 mV below VT at each firing decision.
      - Serious
-     - Open. Traced to the divider: C_FF, sized for SET 12, makes TAP overshoot a VOUT step by 78 % to 100 % at SET 32, and a shallower code step leaves TAP high for about a microsecond (at the carry from 32 to 31 at ff_cold it rises by 89 mV, to 115 mV above its final value). The kickback offset is within 1.3 mV at every code and corner. A code-dependent feed-forward is needed (design notes).
-     - ``divider`` (error, settle and band at SET 12, 25, 32, 38, 50) and ``comparator`` (kick at the same codes) benches; ``modestep`` at ff_cold writing TAP, VT, CODE and PUMP (not built yet).
+     - Partly fixed. Each DAC branch carries its own capacitor to a far plate held at VREF, pulled low before an opening switch lets go, so the capacitive ratio at TAP follows the resistive one at every code, and VT takes a matching switched load for the kickback. TAP now stays within 10 % of a VOUT step after 0.96 ns to 1.56 ns at every code and corner, with at most 17 % overshoot, and a single code step lands within about 1 mV. The kickback offset reads +1.06 mV to -1.31 mV at tt. A carry still leaves TAP about 17 mV high for a microsecond, from the capacitance of the small branches' own resistor lines (design notes).
+     - ``divider`` (error, settle and band at SET 12, 25, 32, 38, 50) at tt, ss_hot, ss_cold and ff_cold, and ``comparator`` (kick at the same codes) benches; ``modestep`` at ff_cold writing TAP, VT, CODE and PUMP (not rerun with the new divider).

@@ -82,7 +82,7 @@ res_high_po at w = 0.35 um simulates as 347 Ohm/sq with a 714 Ohm head at tt and
 
 ### One C_FF cannot compensate both ends of the DAC
 
-C_FF is sized so that TAP follows a VOUT step without overshoot at SET 12. At SET 50, where R_TOP is four times smaller, TAP moves 2.5 times its final change and relaxes with about 0.4 us. A C_FF switched with CODE was not added, because its switching would inject glitches into TAP.
+C_FF is sized so that TAP follows a VOUT step without overshoot at SET 12. At SET 50, where R_TOP is four times smaller, TAP moves 2.5 times its final change and relaxes with about 0.4 us. A C_FF switched with CODE was not added, because its switching would inject glitches into TAP. The feed-forward that follows the code (below) replaces this compromise.
 
 ## Sequencer in ngspice
 
@@ -246,3 +246,31 @@ With the first sizes of the reset gates, the gap from the end of RA to the start
 ### Latches at the operating point
 
 The operating point can leave a register's master latch at its midpoint (0.64 V in one run, with 188 uA through the keepers), or resolve it either way. The transient settles it within about 10 ns, and the first CMPCLK low period loads CLKEN. In the final `clockgen` runs the enable registers come up set at tt, ss_hot and ss_cold and clear at ff_cold, while the kit register came up clear at tt. Where the comparator asks to pump before the first clock edge, every stage can then start a transfer in that first half period. The whole-macro benches have not been run with this cell.
+
+## Feed-forward that follows the code
+
+Every DAC branch now carries its own MIM capacitor, about 75 fF per unit, from its branch node to a far plate that a PMOS holds at VREF while the branch is on. The capacitive ratio at TAP then follows the resistive one at every code, and C_FF (0.91 pF) stands for the 11.38 units of R_BOT. The 0.81 pF from TAP to VSS is gone. The switch gate closes at once through a small PMOS and opens through 0.4 MOhm and 40 fF, about 30 ns. When a branch turns off, its far plate is pulled to VSS while the switch still conducts, which moves TAP by the branch's resistive step, and the plate returns to VREF through 0.5 MOhm once the switch is open. An off branch rests with both plates at VREF, so it brings no charge when it closes. The static divider current is unchanged (idiv_ua 5.06 uA at -5.0 V, `signoff sim ... divider --corner tt`). The cell grew from 6 to 48 MOSFETs in the branches, with 30 passive devices.
+
+With these sizes, band_XX_ns is 0.96 ns to 1.56 ns at SET 12 to 50 at tt, ss_hot, ss_cold and ff_cold, and the overshoot of TAP after a 100 mV step is at most 17 % (SET 50, ss_cold), against 161 % before (`signoff sim signoff/renvra.toml divider --corner C`).
+
+### Weak holds and a latch that resolved in the divider bench
+
+The first sizes held each far plate with 0.21 um of PMOS per unit, about 3 ns with its capacitor, and used 80 fF per unit. The divider bench at tt then read band_12_ns 1065 ns, band_25_ns 976 ns, band_32_ns 647 ns and band_38_ns 738 ns, with 26 % to 89 % overshoot. Two causes were found in scratch decks of the same bench. The holds let TAP jump by the ratio of C_FF alone for a few ns, and the held comparator, released from the operating point with its latch at the midpoint, resolved about 40 ns into the run and kicked TAP by 7 mV. The holds are now 0.84 um per unit (about 0.7 ns), the capacitors 3 % under the exact unit for the 0.2 pF that the branch lines and the comparator add at TAP, and the divider bench starts the held comparator with a settled decision, as the comparator bench already did. The old cell read the same figures with and without that start, because its latch never resolved.
+
+### The kickback followed the capacitance at TAP
+
+The capacitance at TAP now grows from about 2.1 pF at SET 12 to 4.9 pF at SET 50, while VT kept its fixed 1.84 pF. The comparator bench at tt read kick_12_mv -2.8 mV and the other four codes beyond the -8 mV edge of its search (`signoff sim signoff/renvra.toml comparator --corner tt`). Each branch now also switches a capacitor onto VT with the same gate, and the fixed VT load fell to 1.1 pF. With VT capacitors equal to the branch capacitors the figures were -0.06 mV, -1.81 mV, -1.94 mV, -2.19 mV and -2.19 mV at SET 12, 25, 32, 38 and 50 (tt), because TAP also carries the line and junction load of each branch. With VT capacitors 15 % larger they are +1.06 mV, -0.69 mV, -0.94 mV, -1.19 mV and -1.31 mV at tt. The plate of an off VT capacitor keeps its charge through its open switch, so in silicon its leakage decides the small step that VT takes when the branch closes again.
+
+### Steps of the code
+
+A scratch deck (not committed) held VOUT at -3.2 V through 520 pF and walked CODE 33, 32, 31, 30, 29 with 1 us per code at tt. The error of TAP against its value 1 us later is listed below, for the old and the new cell.
+
+| Step | Old cell, 25 ns | Old cell, 300 ns | New cell, 25 ns | New cell, 300 ns |
+|---|---|---|---|---|
+| 33 to 32 | +19.6 mV | +9.9 mV | +1.3 mV | +1.0 mV |
+| 32 to 31 | +63.2 mV | +50.0 mV | -0.5 mV | +17.0 mV |
+| 31 to 30 | +41.5 mV | +22.0 mV | +17.0 mV | +10.7 mV |
+
+A single step now lands within about 1 mV. The carry from 32 to 31 still leaves TAP about 17 mV high for a microsecond, and the tail of the step from 31 to 30 is the same error. Each res_high_po segment of a branch carries about 50 fF of its own capacitance to the substrate, so the 11.4 MOhm unit branch is a line of about 1.6 pF. An off branch rests at VREF along its whole length, and when it closes its line drains into TAP over several microseconds. Only the small branches (bits 0 to 2) are slow enough to matter. A fix needs the off lines held near their conducting profile, which costs reference current, and it is not built.
+
+In the same deck, a start-up step from CODE 50 to 12 with VOUT at 0 V leaves TAP 231 mV below its resistive value after 25 ns, relaxing with about 1 us, where the old cell left it 214 mV above. The far plates of the branches that open are pulled to VSS, while TAP sits near 0.6 V at that moment, so the departing capacitors take too much charge. A low TAP only delays the pump, so the start-up at SET 12 now arrives without overshoot (see the review table for the run).
