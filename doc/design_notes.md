@@ -259,7 +259,7 @@ The first sizes held each far plate with 0.21 um of PMOS per unit, about 3 ns wi
 
 ### The kickback followed the capacitance at TAP
 
-The capacitance at TAP now grows from about 2.1 pF at SET 12 to 4.9 pF at SET 50, while VT kept its fixed 1.84 pF. The comparator bench at tt read kick_12_mv -2.8 mV and the other four codes beyond the -8 mV edge of its search (`signoff sim signoff/renvra.toml comparator --corner tt`). Each branch now also switches a capacitor onto VT with the same gate, and the fixed VT load fell to 1.1 pF. With VT capacitors equal to the branch capacitors the figures were -0.06 mV, -1.81 mV, -1.94 mV, -2.19 mV and -2.19 mV at SET 12, 25, 32, 38 and 50 (tt), because TAP also carries the line and junction load of each branch. With VT capacitors 15 % larger they are +1.06 mV, -0.69 mV, -0.94 mV, -1.19 mV and -1.31 mV at tt. The plate of an off VT capacitor keeps its charge through its open switch, so in silicon its leakage decides the small step that VT takes when the branch closes again.
+The capacitance at TAP now grows from about 2.1 pF at SET 12 to 4.9 pF at SET 50, while VT kept its fixed 1.84 pF. The comparator bench at tt read kick_12_mv -2.8 mV and the other four codes beyond the -8 mV edge of its search (`signoff sim signoff/renvra.toml comparator --corner tt`). Each branch now also switches a capacitor onto VT with the same gate, and the fixed VT load fell to 1.1 pF. With VT capacitors equal to the branch capacitors the figures were -0.06 mV, -1.81 mV, -1.94 mV, -2.19 mV and -2.19 mV at SET 12, 25, 32, 38 and 50 (tt), because TAP also carries the line and junction load of each branch. With VT capacitors 15 % larger they are +1.06 mV, -0.69 mV, -0.94 mV, -1.19 mV and -1.31 mV at tt. At ff_cold the same cell reads +0.81 mV, -1.44 mV, -1.81 mV, -2.06 mV and -2.19 mV, so SET 38 and 50 miss the 2 mV limit there, and the VT load of the larger branches needs a few per cent more. The comparator bench was not run at ss_hot and ss_cold. The plate of an off VT capacitor keeps its charge through its open switch, so in silicon its leakage decides the small step that VT takes when the branch closes again.
 
 ### Steps of the code
 
