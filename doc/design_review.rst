@@ -178,5 +178,5 @@ The first cut of the whole macro was read against its clean-clone sign-off run, 
    * - 25
      - In the ff_cold mode step the loop holds VOUT near -3.4 V at CODE 32, with TAP 32 mV to 46 mV below VT at each firing decision.
      - Serious
-     - Partly fixed. Each DAC branch carries its own capacitor to a far plate held at VREF, pulled low before an opening switch lets go, so the capacitive ratio at TAP follows the resistive one at every code, and VT takes a matching switched load for the kickback. TAP now stays within 10 % of a VOUT step after 0.96 ns to 1.56 ns at every code and corner, with at most 17 % overshoot, and a single code step lands within about 1 mV. The kickback offset reads +1.06 mV to -1.31 mV at tt. A carry still leaves TAP about 17 mV high for a microsecond, from the capacitance of the small branches' own resistor lines (design notes).
+     - Partly fixed. Each DAC branch carries its own capacitor to a far plate held at VREF, pulled low before an opening switch lets go, so the capacitive ratio at TAP follows the resistive one at every code, and VT takes a matching switched load for the kickback. TAP now stays within 10 % of a VOUT step after 0.96 ns to 1.56 ns at every code and corner, with at most 17 % overshoot, and a single code step lands within about 1 mV. The kickback offset reads +1.06 mV to -1.31 mV at tt, but -2.06 mV and -2.19 mV at SET 38 and 50 at ff_cold, which is listed in ``signoff/pending``. A carry still leaves TAP about 17 mV high for a microsecond, from the capacitance of the small branches' own resistor lines (design notes).
      - ``divider`` (error, settle and band at SET 12, 25, 32, 38, 50) at tt, ss_hot, ss_cold and ff_cold, and ``comparator`` (kick at the same codes) benches; ``modestep`` at ff_cold writing TAP, VT, CODE and PUMP (not rerun with the new divider).
