@@ -6,7 +6,7 @@ CONFIG := signoff/renvra.toml
 
 include rtl/Makefile.inc
 
-.PHONY: all test pytest signoff sim crossings clean
+.PHONY: all test pytest signoff sim crossings states clean
 
 all: rtl
 
@@ -49,6 +49,17 @@ crossings: rtl
 	  echo; echo "## Exit status of signoff sim"; echo; \
 	  tail -n 1 build/crossings.ranges.log | sed 's/^/- ranges: /'; \
 	  tail -n 1 build/crossings.skew.log | sed 's/^/- skew: /'; } > doc/crossings.md
+
+# Settled states of the whole macro, outside CI
+# Each case runs once at every corner that has a settled bench, and the runs'
+# last time points become benches/states.
+STATES := states/renvra.toml
+STATE_BENCHES := state_deep state_shallow state_shallow_all state_idle
+
+states: rtl
+	$(SIGNOFF) sim $(STATES) $(STATE_BENCHES) --samples 0 -j 4 \
+	    --corner tt,ss_hot,ss_cold,ff_cold --out build/states
+	$(PYTHON) -m renvra.states collect build/states
 
 clean:
 	rm -rf build

@@ -46,3 +46,28 @@ def whole_cycles(time, vout, hysteresis, least):
     if cycles < least:
         raise CycleError(f"{max(cycles, 0)} whole regulation cycles found, at least {least} needed")
     return edges
+
+
+def drift(time, signal, edges):
+    """Change of a signal's mean from the first half of the whole cycles to the last half.
+
+    With an odd count the middle cycle is left out, so the two halves never
+    share a cycle.
+    """
+    count = len(edges) - 1
+    if count < 2:
+        raise CycleError(f"{max(count, 0)} whole cycles found, at least 2 needed to judge drift")
+    half = count // 2
+    first = cycle_average(time, signal, edges[:half + 1])
+    last = cycle_average(time, signal, edges[count - half:])
+    return last - first
+
+
+def steady(time, columns, edges, names, limit):
+    """The drift of each named column, or CycleError if any moves by more than limit volts."""
+    moved = {name: drift(time, columns[name], edges) for name in names}
+    for name, change in moved.items():
+        if abs(change) > limit:
+            raise CycleError(f"not settled: the mean of {name} moves by {1e3 * change:+.1f} mV from the first "
+                             f"half of the whole cycles to the last, more than {1e3 * limit:g} mV")
+    return moved

@@ -16,6 +16,14 @@ import numpy as np
 from . import cycles, waveform
 
 COLUMNS = ("vout", "iload", "idd", "iref", "vdd", "vref")
+NODES = ("vout", "vl2", "vl3", "vl4")
+# Whole cycles start and end VOUT at the same crossing, so only the nodes
+# between stages can hand stored charge to the window. A settled window moves
+# none of their cycle means by more than 25 mV. On 60 pF of node capacitance
+# and up to 60 pF of flying capacitance that is 3 pC, under 0.5 % of what
+# 200 uA delivers in a 4 us window, and it still catches the 0.2 V offsets of
+# an unsettled start.
+DRIFT = 0.025
 
 
 def window(time, columns, start):
@@ -29,9 +37,14 @@ def hysteresis(vout):
     return max(0.25 * float(np.ptp(vout)), 1e-6)
 
 
+def settled_nodes(columns):
+    return [name for name in NODES[1:] if name in columns]
+
+
 def efficiency(time, columns, least=3):
     """Output power over input power, in percent, and the cycles it spans."""
     edges = cycles.whole_cycles(time, columns["vout"], hysteresis(columns["vout"]), least)
+    moved = cycles.steady(time, columns, edges, settled_nodes(columns), DRIFT)
     power_out = cycles.cycle_average(time, -columns["vout"] * columns["iload"], edges)
     power_in = cycles.cycle_average(time, columns["vdd"] * columns["idd"] + columns["vref"] * columns["iref"], edges)
     if power_out <= 0:
@@ -39,16 +52,18 @@ def efficiency(time, columns, least=3):
     if power_in <= 0:
         raise ValueError(f"input power {power_in:.4g} W is not positive: check the sign of idd and iref")
     return {"efficiency_pct": 100 * power_out / power_in, "cycles": len(edges) - 1,
-            "pin_uw": 1e6 * power_in, "pout_uw": 1e6 * power_out}
+            "pin_uw": 1e6 * power_in, "pout_uw": 1e6 * power_out,
+            "drift_mv": 1e3 * max(moved.values(), key=abs)}
 
 
-def idle_current(time, columns, least=5):
-    """Supply current in uA over whole transfer periods, and how many."""
+def idle_current(time, columns, least=3):
+    """Supply current in uA over whole regulation cycles, and how many."""
     edges = cycles.whole_cycles(time, columns["vout"], hysteresis(columns["vout"]), least)
+    moved = cycles.steady(time, columns, edges, settled_nodes(columns), DRIFT)
     current = cycles.cycle_average(time, columns["idd"], edges)
     if current <= 0:
         raise ValueError(f"supply current {current:.4g} A is not positive: check the sign of idd")
-    return {"idd_ua": 1e6 * current, "transfers": len(edges) - 1}
+    return {"idd_ua": 1e6 * current, "cycles": len(edges) - 1, "drift_mv": 1e3 * max(moved.values(), key=abs)}
 
 
 def main(argv=None):
@@ -60,10 +75,10 @@ def main(argv=None):
     options = parser.parse_args(argv)
 
     print(f"reading {options.file}", file=sys.stderr)
-    time, columns = waveform.read(options.file, COLUMNS)
+    time, columns = waveform.read(options.file, COLUMNS + NODES[1:])
     time, columns = window(time, columns, options.start)
     if options.idle:
-        result = idle_current(time, columns, options.least or 5)
+        result = idle_current(time, columns, options.least or 3)
     else:
         result = efficiency(time, columns, options.least or 3)
     for name, value in result.items():

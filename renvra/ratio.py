@@ -2,19 +2,22 @@
 
     python3 -m renvra.ratio
 
-Runs as a signoff command bench. It simulates the settled macro at
-SET = 12 and 200 uA twice, with one stage and with ALL_STAGES high, and
-prints each efficiency over whole regulation cycles and their ratio.
+Runs as a signoff command bench. It simulates the macro from its settled
+states at SET = 12 and 200 uA twice, with one stage and with ALL_STAGES
+high, and prints each efficiency over whole regulation cycles and their
+ratio.
 """
 
 from . import efficiency, runner, waveform
 
-SETTLE = 1.5e-6
+SETTLE = 1e-6
 
 
 def measure(name, folder, header_text, netlist, all_stages):
-    waves = runner.settled(name, folder, header_text, netlist, setcode=12, all_stages=all_stages, stop=6e-6)
-    time, columns = waveform.read(waves, efficiency.COLUMNS)
+    state = "shallow_all" if all_stages else "shallow"
+    waves = runner.settled(name, folder, header_text, netlist, setcode=12, all_stages=all_stages, stop=6e-6,
+                           state=state)
+    time, columns = waveform.read(waves, efficiency.COLUMNS + efficiency.NODES[1:])
     time, columns = efficiency.window(time, columns, SETTLE)
     return efficiency.efficiency(time, columns)["efficiency_pct"]
 

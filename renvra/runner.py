@@ -65,24 +65,56 @@ def stage_count(setcode, all_stages):
     return 4 if all_stages else 1 if setcode <= 12 else 2 if setcode <= 25 else 3 if setcode <= 38 else 4
 
 
-def settled(name, folder, header_text, netlist, setcode, trimcode=16, all_stages=0, load=200e-6, stop=2e-6):
-    """Run the macro from its settled state and return the waveform file."""
+def state_index(header_text):
+    """The settled-state number of the corner that a header sets up, from its supply and temperature."""
+    from . import states
+
+    temp = re.search(r"(?m)^\.temp (\S+)", header_text)
+    vdd = re.search(r"(?m)^\.param vdd=(\S+)", header_text)
+    if not temp or not vdd:
+        raise ValueError("the header sets no .temp or no .param vdd")
+    for index, supply, temperature in states.CORNERS.values():
+        if abs(float(vdd.group(1)) - supply) < 0.005 and abs(float(temp.group(1)) - temperature) < 0.5:
+            return index
+    raise RuntimeError(f"no settled state at {vdd.group(1)} V and {temp.group(1)} C")
+
+
+def settled(name, folder, header_text, netlist, setcode, trimcode=16, all_stages=0, load=200e-6, stop=2e-6,
+            state=None, start=0.0, control=None, waves=None):
+    """Run the macro from a settled start and return the waveform file.
+
+    With state, the run starts from that case of the committed settled
+    states (benches/states) at the header's corner. Without it, it starts
+    from the rough preset of benches/settled.inc.
+    """
     count = stage_count(setcode, all_stages)
     vout = -0.1 * setcode
     levels = [vout * share for share in STARTS[count]]
     params = {"setcode": setcode, "trimcode": trimcode, "all": all_stages, "load": load, "aggressor": 0}
     params |= {f"v{index}": f"{level:.4f}" for index, level in enumerate(levels, start=1)}
     params |= {f"on{index}": int(index <= count) for index in range(1, 5)}
-    waves = Path(folder) / f"{name}.txt"
+    if state is None:
+        start_file = ROOT / "benches" / "settled.inc"
+    else:
+        from . import states
+
+        start_file = states.state_file(state)
+        params["state"] = state_index(header_text)
+        if f"state_at{params['state']}=1" not in start_file.read_text():
+            raise RuntimeError(f"{start_file} holds no state for this corner: run make states")
+    waves = Path(waves) if waves else Path(folder) / f"{name}.txt"
     logic = link_logic(folder)
     body = TEMPLATE.read_text().replace("$ROOT/build/rtl/logic_settled.spice", str(logic))
+    body = body.replace("$ROOT/benches/settled.inc", str(start_file))
+    if control is not None:
+        body = body[:body.index(".control")] + control.strip() + "\n"
     body = body.replace("$ROOT", str(ROOT)).replace("$WAVES", str(waves))
-    body = body.replace("$STOP", f"{stop:g}").replace("$LOAD", f"{load:g}")
+    body = body.replace("$STOP", f"{stop:g}").replace("$START", f"{start:g}").replace("$LOAD", f"{load:g}")
     lines = " ".join(f"{key}={value}" for key, value in params.items())
     deck = Path(folder) / f"{name}.sp"
     deck.write_text(f"* {name}\n{header_text}\n.include {netlist}\n.param {lines}\n{body}\n.end\n")
 
-    print(f"running {name}: SET {setcode}, TRIM {trimcode}, ALL_STAGES {all_stages}", file=sys.stderr)
+    print(f"running {name}: SET {setcode}, TRIM {trimcode}, ALL_STAGES {all_stages}, {stop * 1e6:g} us", file=sys.stderr)
     log = deck.with_suffix(".log")
     with open(log, "w") as out:
         # The included files name their paths from $ROOT, which ngspice reads from the environment

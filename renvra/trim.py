@@ -2,18 +2,18 @@
 
     python3 -m renvra.trim
 
-Runs as a signoff command bench. It simulates the settled macro once at
-mid-code, 27 C and 1.8 V on the corner's process and mismatch sample,
-computes the trim code from that one measurement, then simulates the
-corner with the computed code and with mid-code, and prints error_pct,
-untrimmed_error_pct and code.
+Runs as a signoff command bench. It simulates the macro from its settled
+state (benches/states/deep.inc) once at mid-code, 27 C and 1.8 V on the
+corner's process and mismatch sample, computes the trim code from that one
+measurement, then simulates the corner with the computed code and with
+mid-code, and prints error_pct, untrimmed_error_pct and code.
 """
 
 import sys
 
 import numpy as np
 
-from . import runner, waveform
+from . import cycles, efficiency, runner, waveform
 
 TARGET = -5.0
 MID_CODE = 16
@@ -22,7 +22,7 @@ CODES = 32
 STEP_FRACTION = 0.004
 TEST_TEMP = 27.0
 TEST_VDD = 1.8
-SETTLE = 1e-6
+SETTLE = 0.5e-6
 
 
 def compute_code(vout, target=TARGET, step_fraction=STEP_FRACTION, mid=MID_CODE):
@@ -43,26 +43,24 @@ def error_pct(vout, target=TARGET):
 
 
 def mean_output(path, start):
-    """Mean VOUT from start to the end of the run.
+    """Mean VOUT over the whole regulation cycles from start to the end of the run.
 
-    The regulation cycle at SET = 50 is 0.3 us to 0.6 us long and irregular,
-    so a 1.5 us window holds too few whole cycles to average over. A plain
-    time average is used instead: a part cycle at either end moves it by at
-    most half the ripple times the part's share of the window, about 0.1 %.
+    The run fails unless VOUT regulates: at least three whole cycles, and no
+    node's cycle mean drifts.
     """
-    time, columns = waveform.read(path, ["vout"])
-    keep = time >= start
-    if np.count_nonzero(keep) < 2:
-        raise ValueError(f"{path}: no samples after {start:g} s")
-    time, vout = time[keep], columns["vout"][keep]
-    return float(np.trapezoid(vout, time) / (time[-1] - time[0]))
+    time, columns = waveform.read(path, efficiency.NODES)
+    time, columns = efficiency.window(time, columns, start)
+    edges = cycles.whole_cycles(time, columns["vout"], efficiency.hysteresis(columns["vout"]), 3)
+    cycles.steady(time, columns, edges, efficiency.settled_nodes(columns), efficiency.DRIFT)
+    return cycles.cycle_average(time, columns["vout"], edges)
 
 
 def main():
     folder, netlist, corner_header = runner.bench_inputs()
 
     def output(name, code, header_text):
-        waves = runner.settled(name, folder, header_text, netlist, setcode=50, trimcode=code, stop=2.5e-6)
+        waves = runner.settled(name, folder, header_text, netlist, setcode=50, trimcode=code, stop=2.5e-6,
+                               state="deep")
         return mean_output(waves, SETTLE)
 
     test_header = runner.header(corner_header, TEST_TEMP, TEST_VDD)

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from renvra import cycles, efficiency, waveform
+from renvra import cycles, efficiency, ripple, waveform
 
 CASES = Path(__file__).parent / "cases"
 PERIOD = 100e-9
@@ -24,7 +24,8 @@ def limit_cycle(count, phase_offset=0.37, charge=60e-12, load=200e-6, vout_mean=
     vout = np.where(phase < 0.02, vout_mean + ripple / 2 - ripple * phase / 0.02,
                     vout_mean - ripple / 2 + ripple * (phase - 0.02) / 0.98)
     idd = np.where(phase < 0.02, charge / (0.02 * PERIOD), 0.0)
-    columns = {"vout": vout, "iload": np.full_like(time, load), "idd": idd,
+    columns = {"vout": vout, "vl2": np.full_like(time, 0.72 * vout_mean), "vl3": np.full_like(time, 0.46 * vout_mean),
+               "vl4": np.full_like(time, 0.22 * vout_mean), "iload": np.full_like(time, load), "idd": idd,
                "iref": np.full_like(time, 1e-6), "vdd": np.full_like(time, 1.8), "vref": np.full_like(time, 1.2)}
     return time, columns
 
@@ -88,14 +89,41 @@ def test_too_few_cycles_fail():
 def test_idle_current_known_answer():
     time, columns = limit_cycle(7, charge=30e-12, load=5e-6)
     result = efficiency.idle_current(time, columns)
-    assert result["transfers"] == 7
+    assert result["cycles"] == 7
     assert result["idd_ua"] == pytest.approx(1e6 * 30e-12 / PERIOD, rel=2e-3)
 
 
-def test_idle_needs_five_transfer_periods():
-    time, columns = limit_cycle(4, charge=30e-12, load=5e-6)
-    with pytest.raises(cycles.CycleError, match="4 whole"):
+def test_idle_needs_three_whole_cycles():
+    time, columns = limit_cycle(2, charge=30e-12, load=5e-6)
+    with pytest.raises(cycles.CycleError, match="2 whole"):
         efficiency.idle_current(time, columns)
+
+
+def test_drifting_inner_node_fails():
+    time, columns = limit_cycle(6)
+    columns["vl3"] = columns["vl3"] + 0.08 * time / time[-1]
+    with pytest.raises(cycles.CycleError, match="not settled: the mean of vl3"):
+        efficiency.efficiency(time, columns)
+
+
+def test_drifting_inner_node_fails_the_idle_current():
+    time, columns = limit_cycle(7, charge=30e-12, load=5e-6)
+    columns["vl4"] = columns["vl4"] - 0.08 * time / time[-1]
+    with pytest.raises(cycles.CycleError, match="not settled: the mean of vl4"):
+        efficiency.idle_current(time, columns)
+
+
+def test_output_that_wanders_between_cycles_is_settled():
+    time, columns = limit_cycle(6)
+    columns["vout"] = columns["vout"] - 0.008 * (time > time[-1] / 2)
+    assert efficiency.efficiency(time, columns)["cycles"] >= 5
+
+
+def test_small_drift_is_reported():
+    time, columns = limit_cycle(6)
+    columns["vl2"] = columns["vl2"] - 0.012 * time / time[-1]
+    result = efficiency.efficiency(time, columns)
+    assert result["drift_mv"] == pytest.approx(-12 * 3 / 6.74, rel=0.05)
 
 
 def write_case(path, columns, time):
@@ -125,3 +153,17 @@ def test_garbled_row_fails():
 def test_missing_file_fails(tmp_path):
     with pytest.raises(waveform.WaveformError, match="no such waveform file"):
         waveform.read(tmp_path / "absent.txt", efficiency.COLUMNS)
+
+
+def test_ripple_known_answer():
+    time, columns = limit_cycle(5)
+    result = ripple.ripple(time, columns)
+    assert result["cycles"] == 5
+    assert result["vpp_mv"] == pytest.approx(40, rel=0.01)
+
+
+def test_ripple_with_a_drifting_inner_node_fails():
+    time, columns = limit_cycle(5)
+    columns["vl2"] = columns["vl2"] + 0.08 * time / time[-1]
+    with pytest.raises(cycles.CycleError, match="not settled"):
+        ripple.ripple(time, columns)

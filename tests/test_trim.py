@@ -1,5 +1,6 @@
 """Production trim code."""
 
+import numpy as np
 import pytest
 
 from renvra import runner, trim
@@ -49,14 +50,38 @@ def test_header_without_temperature_fails():
         runner.header("* x\n.param vdd=1.8\n", 27, 1.8)
 
 
-def test_mean_output_is_the_time_average(tmp_path):
+def write_regulated(path, count, ramp=0.0):
+    """A pulse-skipping output around -5.0 V, with whole cycles of 400 ns and an optional ramp on VL2."""
+    time = np.linspace(0, (count + 0.5) * 400e-9, int((count + 0.5) * 800) + 1)
+    phase = (time / 400e-9 - 0.25) % 1.0
+    vout = np.where(phase < 0.05, -4.98 - 0.04 * phase / 0.05, -5.02 + 0.04 * (phase - 0.05) / 0.95)
+    vl2 = -3.6 + ramp * time / time[-1]
+    rows = [f"{t:.9e} {v:.9e} {n:.9e} -2.3 -1.1" for t, v, n in zip(time, vout, vl2)]
+    path.write_text("time vout vl2 vl3 vl4\n" + "\n".join(rows) + "\n")
+
+
+def test_mean_output_is_the_whole_cycle_average(tmp_path):
     path = tmp_path / "run.txt"
-    path.write_text("time vout\n0 -4.0\n1e-6 -5.0\n2e-6 -5.0\n3e-6 -4.0\n")
-    assert trim.mean_output(path, 1e-6) == pytest.approx(-4.75)
+    write_regulated(path, 5)
+    assert trim.mean_output(path, 0) == pytest.approx(-5.0, abs=1e-3)
+
+
+def test_mean_output_with_a_drifting_inner_node_fails(tmp_path):
+    path = tmp_path / "run.txt"
+    write_regulated(path, 6, ramp=0.08)
+    with pytest.raises(ValueError, match="not settled"):
+        trim.mean_output(path, 0)
+
+
+def test_mean_output_without_whole_cycles_fails(tmp_path):
+    path = tmp_path / "run.txt"
+    write_regulated(path, 2)
+    with pytest.raises(ValueError, match="whole regulation cycles"):
+        trim.mean_output(path, 0)
 
 
 def test_mean_output_without_samples_fails(tmp_path):
     path = tmp_path / "run.txt"
-    path.write_text("time vout\n0 -4.0\n1e-6 -5.0\n")
+    write_regulated(path, 2)
     with pytest.raises(ValueError, match="no samples"):
         trim.mean_output(path, 2e-6)

@@ -1,0 +1,45 @@
+"""Settled states and their sources."""
+
+from pathlib import Path
+
+import pytest
+
+from renvra import runner, states
+
+
+@pytest.mark.parametrize("case", sorted(states.CASES))
+def test_state_matches_the_sources(case):
+    path = states.state_file(case)
+    assert states.recorded_digest(path) == states.source_digest(), \
+        f"{path.name} was made from other cells or benches: run make states and commit benches/states"
+
+
+@pytest.mark.parametrize("case", sorted(states.CASES))
+def test_state_holds_its_corners(case):
+    text = states.state_file(case).read_text()
+    for corner in states.CASES[case]["corners"]:
+        assert f"state_at{states.corner_index(corner)}=1" in text
+
+
+def test_pick_names_every_corner():
+    text = (states.STATES / "pick.inc").read_text()
+    for corner, (index, vdd, temp) in states.CORNERS.items():
+        assert f"alterparam state={index}" in text and f"abs(supply - {vdd:g})" in text
+
+
+def test_choice_picks_by_state():
+    assert states.choice([(1, -1.0), (2, -1.0)]) == "-1.0000"
+    assert states.choice([(1, -1.0), (4, -2.0)]) == "{state == 1 ? -1.0000 : -2.0000}"
+    assert states.choice([(1, 1.0), (2, 2.0), (4, 4.0)]) == "{state == 1 ? 1.0000 : (state == 2 ? 2.0000 : 4.0000)}"
+
+
+def test_last_row_gives_node_voltages(tmp_path):
+    path = tmp_path / "case.state"
+    path.write_text(" time vout xdut.vl2 vsupply#branch vdd_source trim0\n 1e-9 -4.9 -3.6 0.1 1.8 1.8\n 2e-9 -5.0 -3.7 0.1 1.8 1.8\n")
+    assert states.node_voltages(path) == {"vout": -5.0, "xdut.vl2": -3.7}
+
+
+def test_state_index_follows_supply_and_temperature():
+    assert runner.state_index(".temp 0\n.param vdd=1.98\n") == 4
+    with pytest.raises(RuntimeError, match="no settled state"):
+        runner.state_index(".temp 50\n.param vdd=1.98\n")

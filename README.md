@@ -134,8 +134,9 @@ The production trim measures VOUT once at SET = 50, TRIM = 16, 27 C and 1.8 V, a
 |---|---|
 | `cells/` | one block a file as a SPICE subcircuit: `pump_cell`, `bypass`, `stage`, `clockgen`, `comparator`, `divider`, the logic wrapper `logic`, the top `renvra`, and the wire-load estimates |
 | `rtl/`, `tb/` | the sequencer in SystemVerilog, and the bench-only wrapper that starts it in a settled state |
-| `benches/` | plain ngspice decks, one a bench, with the shared testbench fixture |
-| `renvra/` | Python product code: waveform reading, whole-cycle efficiency and idle current, production trim, the stage-selection ratio, plots |
+| `benches/` | plain ngspice decks, one a bench, with the shared testbench fixture and the settled states in `benches/states/` |
+| `states/` | the configuration that makes the settled states (`make states`) |
+| `renvra/` | Python product code: waveform reading, whole-cycle efficiency, ripple and idle current, production trim, the stage-selection ratio, the settled-state generator, plots |
 | `tests/` | pytest tests of the Python code, with their own inputs in `tests/cases/` |
 | `signoff/` | the sign-off configuration, the copied locked limits and the list of open items (`pending`) |
 | `doc/` | design review, design notes and plots |
@@ -153,3 +154,5 @@ To run what CI runs (the Python tests, then `signoff run` on every configuration
     make test
 
 `.ci/run` installs the packages and calls `make test`. While you work, run one bench at one corner with `signoff sim signoff/renvra.toml BENCH --corner tt`.
+
+The efficiency, ripple, idle, trim and stage-selection benches start from settled states, one for each corner, setpoint and load, which `make states` takes from one long run each (12 us, or 40 us at no load) and writes to `benches/states/`. A deck picks its corner's state from its supply and temperature, and stops with an error where the state file has none. Each of these benches fails unless its window holds at least three whole regulation cycles and no node between stages moves its cycle mean by more than 10 mV from the first half of the window to the last. After any change to a cell, run `make states` again (about 25 minutes on 4 cores) and commit the new files with the change.

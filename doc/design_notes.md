@@ -132,6 +132,14 @@ The start-up bench stopped when VOUT first reached -4.95 V, so an overshoot or a
 
 With the settled start fixed, the efficiency bench at -5.0 V and tt still drifts from -4.95 V to -5.01 V over its 6 us run, and the post finds only two whole cycles. The nodes between stages start at shares taken from one run at tt, and finding 18 of the design review asks for settled states per corner, setpoint and load from a committed generator. That generator is not built yet.
 
+### Settled states from one long run each
+
+The settled benches now start from states that `make states` (`renvra/states.py`, `states/renvra.toml`) takes from one run of 12 us (40 us at no load) at each corner, setpoint and load, keeping every node voltage at the last time point. A deck picks its corner's state in its control section from the supply and the temperature, because a deck sees no corner name, and then reloads the circuit with that state. The first version put each corner's initial conditions in an `.if` block, which made ngspice lose the kit's model parameters after the reload (`Undefined parameter [rrdl]`), so each initial condition now picks its value with a conditional expression.
+
+The settled runs showed how far the old preset was off. At SET = 50 and tt the nodes between stages settle at -3.80 V, -2.53 V and -1.27 V, against -3.6 V, -2.3 V and -1.1 V in the preset, and the new divider's internal nodes started at 0 V. From the new states the efficiency bench at -5.0 V finds 8 whole cycles at tt (`signoff sim`, tt), where it found 2 before.
+
+The first drift check also judged VOUT and allowed 10 mV. At -5.0 V the regulation cycles are irregular (0.22 us to 1.95 us at tt), and the cycle means of VOUT and VL2 wander by 12 mV to 14 mV between the first and the last cycles of a settled window, so the check refused a settled run. Whole cycles start and end VOUT at the same crossing, so VOUT can't hand stored charge to the window and is no longer judged. The nodes between stages may move their cycle means by 25 mV, which is 3 pC on 60 pF of node capacitance and up to 60 pF of flying capacitance, under 0.5 % of the charge that 200 uA delivers in the window.
+
 ## Attempts on the efficiency rows
 
 Attempts 1, 3 and 4 are the efficiency benches on the schematic, over whole regulation cycles (attempt 3 in a CI run that was interrupted later, attempt 4 in the clean-clone run). Attempt 2 is the supply current of a scratch run from 0.5 us to 1 us after a settled start, not the efficiency bench.
