@@ -3,10 +3,13 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/renvra.toml
+STAGE_CONFIG := signoff/stage.toml
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 
 include rtl/Makefile.inc
 
-.PHONY: all test pytest signoff sim crossings clean
+.PHONY: all test pytest signoff layout sim crossings clean
 
 all: rtl
 
@@ -16,10 +19,26 @@ test: rtl pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
+	$(SIGNOFF) run $(STAGE_CONFIG)
 	$(SIGNOFF) run $(CONFIG)
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# Draw the pump stage in Magic
+layout: build/layout/stage.gds
+
+build/layout/stage.gds: layout/stage.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/stage.tcl \
+	    < /dev/null > magic.log 2>&1
+	@grep "^stage:" $(@D)/magic.log | tail -n 2
+	test -s $@
+
+# Picture of the stage for the documents
+doc/stage_layout.png: build/layout/stage.gds layout/render.py
+	$(PYTHON_KLAYOUT) layout/render.py $< stage $@ 700
 
 # Start-up and setpoint sweep at typical, with a plot
 sim: rtl
