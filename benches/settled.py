@@ -36,7 +36,8 @@ PINS = """
 def stage(number):
     output = f"v{number}"
     supply = "0" if number == 4 else f"v{number + 1}"
-    pump = f"v(xdut.xstage{number}.xpump."
+    # Name the nets of the extracted stage, whose netlist is flat (x1/n is x1_n)
+    pump = f"v(xdut.xstage{number}.xpump_"
     values = []
     if number > 1:
         values.append(f"v(xdut.vl{number})={{{output}}}")
@@ -44,8 +45,8 @@ def stage(number):
         values += [f"{pump}{branch})={{{output}}}", f"{pump}f{branch})={{{output}/2}}",
                    f"{pump}g{branch})={{{output}}}", f"{pump}s{branch})={{{output}/2}}",
                    f"{pump}h{branch})={{{supply}}}", f"{pump}t{branch})={{{supply}/2}}"]
-    values += [f"v(xdut.xstage{number}.xbypass.x)={{on{number}*{output}+(1-on{number})*vdd}}",
-               f"v(xdut.xstage{number}.xbypass.y)={{on{number}*min({output}+3,vdd)+(1-on{number})*{output}}}"]
+    values += [f"v(xdut.xstage{number}.xbypass_x)={{on{number}*{output}+(1-on{number})*vdd}}",
+               f"v(xdut.xstage{number}.xbypass_y)={{on{number}*min({output}+3,vdd)+(1-on{number})*{output}}}"]
     lines = [f"* stage {number}"]
     lines += [".ic " + " ".join(values[index:index + 3]) for index in range(0, len(values), 3)]
     return "\n".join(lines)

@@ -35,11 +35,7 @@ XCVL2 VL2 VSS VL2 VL2 sky130_fd_pr__nfet_g5v0d10v5 w=50 l=10 m=40 ad=25 as=25 pd
 XCVL3 VL3 VSS VL3 VL3 sky130_fd_pr__nfet_g5v0d10v5 w=50 l=10 m=40 ad=25 as=25 pd=51 ps=51
 XCVL4 VL4 VSS VL4 VL4 sky130_fd_pr__nfet_g5v0d10v5 w=50 l=10 m=40 ad=25 as=25 pd=51 ps=51
 
-* wire load estimates
-XWIRES4 CA4 CB4 BA4 BB4 VSS VL4 VSS stage_wires
-XWIRES3 CA3 CB3 BA3 BB3 VL4 VL3 VSS stage_wires
-XWIRES2 CA2 CB2 BA2 BB2 VL3 VL2 VSS stage_wires
-XWIRES1 CA1 CB1 BA1 BB1 VL2 VOUT VSS stage_wires
+* wire load estimates of the control lines
 XWIRESC CLKEN1 CLKEN2 CLKEN3 CLKEN4 BYP1 BYP2 BYP3 BYP4 CMPCLK TAP VT VSS control_wires
 
 .ends renvra

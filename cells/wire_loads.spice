@@ -1,17 +1,7 @@
 * Renvra estimated wire loads
 *
-* Estimates for the schematic only. The extracted stage carries its own.
-
-* stage bottom plates and flying nodes
-* Metal 3 under the 30 pF stack: about 3 % of the flying capacitance.
-.subckt stage_wires CA CB BA BB VIN VOUT VSS
-CCA CA VSS 0.9p
-CCB CB VSS 0.9p
-CBA BA VSS 0.05p
-CBB BB VSS 0.05p
-CIN VIN VSS 0.2p
-COUT VOUT VSS 0.2p
-.ends stage_wires
+* Estimates for the wires between blocks. The drawn stage carries its own
+* in its extracted netlist.
 
 * long control wires to the stages
 .subckt control_wires CLKEN1 CLKEN2 CLKEN3 CLKEN4 BYP1 BYP2 BYP3 BYP4 CMPCLK TAP VT VSS
