@@ -53,6 +53,5 @@ Cready READY 0 5f
 XDUT VDD 0 VOUT VREF CLK RST_N EN SET0 SET1 SET2 SET3 SET4 SET5
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ALL_STAGES STAGES0 STAGES1 STAGES2 READY renvra
 
-.include $ROOT/cells/stage.spice
 .include $ROOT/cells/wire_loads.spice
 .include $ROOT/cells/renvra.spice

@@ -19,7 +19,6 @@ XCLOCKGEN CLK PUMPD CLKEN1 CLKEN2 CLKEN3 CLKEN4 GATE_EN CMPCLK GCLK
 + CA1 CB1 BA1 BB1 RA1 RB1 CA2 CB2 BA2 BB2 RA2 RB2
 + CA3 CB3 BA3 BB3 RA3 RB3 CA4 CB4 BA4 BB4 RA4 RB4 VDD 0 clockgen
 XSTAGE 0 VOUT CA1 CB1 BA1 BB1 RA1 RB1 0 VDD 0 stage
-.include $ROOT/cells/stage.spice
 .include $ROOT/cells/clockgen.spice
 
 * load steps from 100 uA to 300 uA at 2 us, on the next stage's storage
