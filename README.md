@@ -23,7 +23,7 @@ The design follows the stage-selective negative voltage generator of Lin and Ker
 
 ## Results
 
-Every figure below is from the schematic (no layout is extracted yet), simulated by `signoff run signoff/renvra.toml` in one clean-clone CI run of revision 29d4a77 (`.ci/run` in a fresh clone with an empty HOME, 8 cores, verdict SIGNOFF OPEN), at the corners of the locked limits: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, 0 C) and ff_cold (1.98 V, 0 C). None comes from the model, which is not built yet. A row marked open is listed in `signoff/pending` with its reason. The table is printed by `python3 -m renvra.results build/signoff/renvra/spec/values.csv`, with a few cells filled by hand from the same run's post logs: the efficiency cells of benches that gave no value at some corners, the idle row, whose post found no whole transfer period, and the transfer energy at tt, ss_hot and ss_cold, which the stage bench prints although its row is judged at ff_cold alone.
+Every figure below is from the schematic, before the stage was drawn, simulated by `signoff run signoff/renvra.toml` in one clean-clone CI run of revision 29d4a77 (`.ci/run` in a fresh clone with an empty HOME, 8 cores, verdict SIGNOFF OPEN), at the corners of the locked limits: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, 0 C) and ff_cold (1.98 V, 0 C). None comes from the model, which is not built yet. A row marked open is listed in `signoff/pending` with its reason. The table is printed by `python3 -m renvra.results build/signoff/renvra/spec/values.csv`, with a few cells filled by hand from the same run's post logs: the efficiency cells of benches that gave no value at some corners, the idle row, whose post found no whole transfer period, and the transfer energy at tt, ss_hot and ss_cold, which the stage bench prints although its row is judged at ff_cold alone.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
@@ -107,6 +107,41 @@ The CI run took 24.7 minutes on 8 cores (1483 s for `make test`) and 155 CPU min
 
 ![Start-up at tt](doc/startup.png)
 
+## Layout
+
+The pump stage (`stage`: one pump cell with its bypass switch and negative level shifter) is the drawn block. `layout/stage.tcl` is one Magic script that places the kit's own device generators and draws every wire itself, and `make layout` runs it into `build/layout/stage.gds`. The pump cell's devices and capacitors are short tables at the top of the script, and the placement follows from them.
+
+![Stage layout](doc/stage_layout.png)
+
+The two flying capacitors fill the upper part. Each is 33 series MIM units of 30 um by 30 um (cap_mim_m3_1 with cap_mim_m3_2 stacked above it, as in the schematic) in three columns of eleven, and the columns are joined on all three plates. The upper cap of each pair sits 1.9 um to the left of the lower one, and the two contact arrays cover opposite sides of the unit, because the kit forbids a metal 4 to metal 5 cap contact over a metal 3 to metal 4 one (cap2m.8). Branch A is drawn left of the vertical axis and branch B is its mirror image: the pump transistors, their straps, and the boost and reset capacitors in the gap between the arrays. Each terminal rises on metal 3 to a channel of metal 2 tracks, one a net, below the arrays.
+
+Every HV NMOS sits in one isolated p-well at VOUT, and each transistor has its own p+ guard ring tied to VOUT. A deep n-well under the p-well has an n+ ring tied to VDD, and a p+ substrate ring at VSS surrounds it. The rings hold the p-well and the substrate at their own potentials close to every device, against the latch-up path of design review finding 14 (a flying n+ node, the p-well and the deep n-well at VDD). Keeping each flying node above its p-well is left to the pump cell's drive. The level shifter's 1.8 V transistors and HV PMOS sit to the left, outside the deep n-well, each in its own guard ring.
+
+| Port | Layer | Place |
+|---|---|---|
+| VIN, VOUT, VDD, VSS, BYP | metal 2 | left end of each track |
+| CA, CB | metal 3 | bar under each flying-capacitor array |
+| BA, BB, RA, RB | metal 3 | bottom plate of each boost and reset capacitor |
+
+The figures below come from `signoff run signoff/stage.toml` (SIGNOFF PASS) on the extracted stage, and the stage bench rows of `signoff/renvra.toml` are judged on the same netlist.
+
+| Check | Result |
+|---|---|
+| DRC, KLayout deck and Magic's full rules | no violation |
+| LVS, Magic and Netgen | 43 devices and 11 ports match |
+| Area | 205,930 um2 (443 um by 465 um) |
+| Extracted wiring capacitance | 11.7 pF |
+| Planted fault `stage_cross_gate` | caught by LVS |
+
+| Corner | rout_ohm | alpha_pct | energy_pj |
+|---|---|---|---|
+| tt | 786 | 4.06 | 12.6 |
+| ss_hot | 905 | 4.73 | 9.4 |
+| ss_cold | 876 | 4.65 | 9.0 |
+| ff_cold | 693 | 4.02 | 18.7 |
+
+On the schematic alone the same bench gives 815 Ohm, 3.50 % and 10.0 pJ at tt. The drawn wiring adds about 0.11 pF to each flying node and 0.51 pF from each bottom plate to VSS, which raises the parasitic ratio and the energy per transfer; both rows stay open in `signoff/pending`. The picture is made by `make doc/stage_layout.png` (`layout/render.py`, KLayout with the kit's layer colours, from the GDS).
+
 ## Using the macro
 
 | Pin | Direction | Level | Function |
@@ -132,21 +167,26 @@ The production trim measures VOUT once at SET = 50, TRIM = 16, 27 C and 1.8 V, a
 
 | Folder | Contents |
 |---|---|
-| `cells/` | one block a file as a SPICE subcircuit: `pump_cell`, `bypass`, `stage`, `clockgen`, `comparator`, `divider`, the logic wrapper `logic`, the top `renvra`, and the wire-load estimates |
+| `cells/` | one block a file as a SPICE subcircuit: `pump_cell`, `bypass`, `stage`, `clockgen`, `comparator`, `divider`, the logic wrapper `logic`, the top `renvra`, and the wire-load estimates of the control lines |
 | `rtl/`, `tb/` | the sequencer in SystemVerilog, and the bench-only wrapper that starts it in a settled state |
 | `benches/` | plain ngspice decks, one a bench, with the shared testbench fixture |
+| `layout/` | the Magic script that draws `stage`, and the script that renders its picture |
 | `renvra/` | Python product code: waveform reading, whole-cycle efficiency and idle current, production trim, the stage-selection ratio, plots |
-| `tests/` | pytest tests of the Python code, with their own inputs in `tests/cases/` |
-| `signoff/` | the sign-off configuration, the copied locked limits and the list of open items (`pending`) |
+| `tests/` | pytest tests of the Python code, with their own inputs in `tests/cases/`, and the planted fault patches in `tests/faults/` |
+| `signoff/` | the sign-off configurations (`renvra.toml` for the macro, `stage.toml` for the drawn stage), the copied locked limits and the list of open items (`pending`) |
 | `doc/` | design review, design notes and plots |
 
 ## Running it
 
-The project needs the sign-off command `signoff`, which is installed on the design machines and in CI, ngspice 45 with its Icarus co-simulation (ivlng), Icarus Verilog, the sky130A PDK in `$PDK_ROOT`, Python 3 with NumPy and pytest, and matplotlib for the plots. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs the sign-off command `signoff`, which is installed on the design machines and in CI, Magic with the sky130A set-up for the layout, ngspice 45 with its Icarus co-simulation (ivlng), Icarus Verilog, the sky130A PDK in `$PDK_ROOT`, Python 3 with NumPy and pytest, and matplotlib for the plots. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 To simulate the start-up and the setpoint sweep at typical and plot them into `doc/`:
 
     make sim
+
+To draw the stage into `build/layout/stage.gds`, which the sign-off runs read:
+
+    make layout
 
 To run what CI runs (the Python tests, then `signoff run` on every configuration in `signoff/`, then the open items):
 

@@ -246,3 +246,29 @@ With the first sizes of the reset gates, the gap from the end of RA to the start
 ### Latches at the operating point
 
 The operating point can leave a register's master latch at its midpoint (0.64 V in one run, with 188 uA through the keepers), or resolve it either way. The transient settles it within about 10 ns, and the first CMPCLK low period loads CLKEN. In the final `clockgen` runs the enable registers come up set at tt, ss_hot and ss_cold and clear at ff_cold, while the kit register came up clear at tt. Where the comparator asks to pump before the first clock edge, every stage can then start a transfer in that first half period. The whole-macro benches have not been run with this cell.
+
+## Stage layout
+
+### Stacked MIM contacts crossed
+
+The first stacked pair put the upper cap exactly over the lower one. Magic's full rules refused the metal 4 to metal 5 cap contact over the metal 3 to metal 4 one (cap2m.8), and the upper cap's metal 4 plate covered the lower cap's bottom-plate contact, which would short CA to FA. Each cap's contact now covers 45 % of the unit, on opposite sides, and the upper cap sits 1.9 um to the left, so its metal 4 ends 0.58 um short of the bottom-plate contact.
+
+### The boost capacitor's strap missed its top plate
+
+With the contact on 45 % of the unit, the upper cap's metal 5 plate covers only that part, and the straps were dropped at the middle of the whole unit. LVS found GA and GB open, while the larger units happened to meet their strap. The script now computes the plate over the contact and drops every strap and column bar there.
+
+### The substrate ring's thick-oxide layer was too narrow
+
+The kit's HV substrate guard ring gave a thick-oxide (hvi) band 0.54 um wide, which the KLayout deck refuses (hvi.1, 0.6 um) and Magic's rules accept. The ring's diffusion is widened to 0.4 um on each side by the script.
+
+### A lone gate pad under the metal 1 area rule
+
+XPYD (0.15 um long) left its lower gate contact as a metal 1 pad of less than 0.083 um2 (m1.6). Every transistor now gets a metal 1 bar over its lower gate pads, as over its upper ones.
+
+### Inner probes lost in the extracted stage
+
+The settled start and the stress bench named inner nets as in the schematic (xdut.xstage1.xpump.a). signoff renamed such probes in the stage bench, whose deck instantiates the stage itself, but not in the whole-macro decks, where the stage sits inside `renvra`, so ngspice ignored every initial condition of the settled start there with a warning. `benches/settled.py` and `benches/stress.sp` now name the nets of the flat extracted netlist (xdut.xstage1.xpump_a). A run with `--schematic` ignores those initial conditions in turn.
+
+### The drawn wiring raised the parasitic ratio
+
+On the extracted stage the stage bench gives 4.06 % at tt against 3.50 % on the schematic, and 12.6 pJ per transfer against 10.0 pJ. Each flying node carries about 0.11 pF of drawn wiring to VSS, VOUT, VIN, its bottom plate and the other node, and each middle node 0.11 pF to VSS, while each bottom plate has 0.51 pF to VSS. Where that capacitance sits in the drawing is not broken down yet, and it is not mended.
