@@ -10,7 +10,9 @@ set pump_devices {
 }
 
 # pump cell capacitors, branch A: name, top, middle, bottom, width, length, units
-# Each unit is cap_mim_m3_1 with cap_mim_m3_2 stacked above it.
+# Each unit is cap_mim_m3_1 with cap_mim_m3_2 stacked above it. The first row
+# is the flying capacitor array, the others single units between the arrays,
+# innermost first.
 set pump_caps {
     CFA A  FA CA 30 30 33
     CBA GA SA BA 20 30 1
@@ -281,9 +283,9 @@ set points {}
 # row of slots, pump branch B right of the axis
 set slots {}
 set x 0
-foreach {stack_net} {GB HB} {
-    lappend slots [list stack $stack_net [expr {$x + 2}] 1]
-    lappend slots [list stack [twin $stack_net] [expr {-$x - 2}] -1]
+foreach {name top middle bottom w l units} [lrange $pump_caps 7 end] {
+    lappend slots [list stack [twin $top] [expr {$x + 2}] 1]
+    lappend slots [list stack $top [expr {-$x - 2}] -1]
     set x [expr {$x + 4}]
 }
 foreach {name kind w l nf drain gate source body} $pump_devices {
@@ -389,6 +391,7 @@ foreach {net x1 x2} [list $top $plate_left [expr {$plate_left + 1.0}] \
 # stubs and tracks
 foreach stub $stubs {
     lassign $stub net x width y_from
+    if {![dict exists $track_y $net]} {error "net $net has no track"}
     lappend points [list $net [expr {$x - $width / 2.0}]] [list $net [expr {$x + $width / 2.0}]]
 }
 foreach slot $slots {
@@ -418,11 +421,11 @@ foreach stub $stubs {
 # flying capacitor arrays above the channel, CFA left and CFB right
 lassign [lrange $pump_caps 0 6] name top middle bottom w l units
 lassign [mim_footprint $w $l] foot_left foot_right foot_half
-lassign [lrange $pump_caps 7 13] - - - - boost_w boost_l
-lassign [lrange $pump_caps 14 20] - - - - reset_w reset_l
-lassign [mim_footprint $boost_w $boost_l] boost_left boost_right
-lassign [mim_footprint $reset_w $reset_l] reset_left reset_right
-set centre_gap [expr {2 + ($boost_right - $boost_left) + 2 + ($reset_right - $reset_left) + 2}]
+set centre_gap 2
+foreach {- - - - small_w small_l -} [lrange $pump_caps 7 end] {
+    lassign [mim_footprint $small_w $small_l] small_left small_right
+    set centre_gap [expr {$centre_gap + $small_right - $small_left + 2}]
+}
 set rows [expr {int(ceil(double($units) / $flying_columns))}]
 set array_bottom [expr {$channel_top + 10}]
 set array_width [expr {($flying_columns - 1) * $unit_pitch_x + $foot_right - $foot_left}]
@@ -487,10 +490,9 @@ foreach branch {A B} {
     }
 }
 
-# boost and reset capacitors in the gap between the arrays
-# Their top plates reach the channel through metal 5 L-shaped straps, the
-# reset strap lower so that the two never cross.
-set y_cap [expr {$array_bottom + 8 + $boost_l / 2.0}]
+# single capacitors in the gap between the arrays
+# Their top plates reach the channel through metal 5 L-shaped straps, each
+# one lower than the strap inside it, so that no two cross.
 foreach branch {A B} {
     set sign [expr {$branch eq "A" ? -1 : 1}]
     set edge [expr {$sign * 2}]
