@@ -186,6 +186,8 @@ proc fet {kind w l nf drain gate source body x side} {
     set x_d [expr {$x + $side * ($ring_x + 0.7 + $strap_d / 2.0)}]
     set x_g [expr {$x_d + $side * ($strap_d / 2.0 + 0.6 + $strap_g / 2.0)}]
 
+    # Source and drain bars of a short device sit at two heights, because
+    # their via landings side by side would break the metal 2 spacing.
     if {$nf == 1 && $pitch < 0.6} {
         set y_s 0.3
         set y_d -0.3
