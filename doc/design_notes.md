@@ -282,3 +282,28 @@ A scratch deck (not committed) held VOUT at -3.2 V through 520 pF and walked COD
 A single step now lands within about 1 mV. The carry from 32 to 31 still leaves TAP about 17 mV high for a microsecond, and the tail of the step from 31 to 30 is the same error. Each res_high_po segment of a branch carries about 50 fF of its own capacitance to the substrate, so the 11.4 MOhm unit branch is a line of about 1.6 pF. An off branch rests at VREF along its whole length, and when it closes its line drains into TAP over several microseconds. Only the small branches (bits 0 to 2) are slow enough to matter. A fix needs the off lines held near their conducting profile, which costs reference current, and it is not built.
 
 In the same deck, a start-up step from CODE 50 to 12 with VOUT at 0 V leaves TAP 231 mV below its resistive value after 25 ns, relaxing with about 1 us, where the old cell left it 214 mV above. The far plates of the branches that open are pulled to VSS, while TAP sits near 0.6 V at that moment, so the departing capacitors take too much charge. A low TAP only delays the pump, so the start-up at SET 12 now arrives without overshoot (see the review table for the run).
+## Stage layout
+
+### Stacked MIM contacts crossed
+
+The first stacked pair put the upper cap exactly over the lower one. Magic's full rules refused the metal 4 to metal 5 cap contact over the metal 3 to metal 4 one (cap2m.8), and the upper cap's metal 4 plate covered the lower cap's bottom-plate contact, which would short CA to FA. Each cap's contact now covers 45 % of the unit, on opposite sides, and the upper cap sits 1.9 um to the left, so its metal 4 ends 0.58 um short of the bottom-plate contact.
+
+### The boost capacitor's strap missed its top plate
+
+With the contact on 45 % of the unit, the upper cap's metal 5 plate covers only that part, and the straps were dropped at the middle of the whole unit. LVS found GA and GB open, while the larger units happened to meet their strap. The script now computes the plate over the contact and drops every strap and column bar there.
+
+### The substrate ring's thick-oxide layer was too narrow
+
+The kit's HV substrate guard ring gave a thick-oxide (hvi) band 0.54 um wide, which the KLayout deck refuses (hvi.1, 0.6 um) and Magic's rules accept. The ring's diffusion is widened to 0.4 um on each side by the script.
+
+### A lone gate pad under the metal 1 area rule
+
+XPYD (0.15 um long) left its lower gate contact as a metal 1 pad of less than 0.083 um2 (m1.6). Every transistor now gets a metal 1 bar over its lower gate pads, as over its upper ones.
+
+### Inner probes lost in the extracted stage
+
+The settled start and the stress bench named inner nets as in the schematic (xdut.xstage1.xpump.a). signoff renamed such probes in the stage bench, whose deck instantiates the stage itself, but not in the whole-macro decks, where the stage sits inside `renvra`, so ngspice ignored every initial condition of the settled start there with a warning. `benches/settled.py` and `benches/stress.sp` now name the nets of the flat extracted netlist (xdut.xstage1.xpump_a). A run with `--schematic` ignores those initial conditions in turn.
+
+### The drawn wiring raised the parasitic ratio
+
+On the extracted stage the stage bench gives 4.06 % at tt against 3.50 % on the schematic, and 12.6 pJ per transfer against 10.0 pJ. Each flying node carries about 0.11 pF of drawn wiring to VSS, VOUT, VIN, its bottom plate and the other node, and each middle node 0.11 pF to VSS, while each bottom plate has 0.51 pF to VSS. Where that capacitance sits in the drawing is not broken down yet, and it is not mended.
