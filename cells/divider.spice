@@ -118,8 +118,8 @@ XS4_0 S3_0 S3_1 SEL TRIM4 TRIMB4 VSS divider_select
 
 * reference output
 XRS SEL VT VSS sky130_fd_pr__res_high_po w=0.35 l=233.21 $ VT source near 0.3 MOhm, between TAP's at SET 12 and 50
-XCT1 VT VSS sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5 $ 1.1 pF in all, as C_FF and the fixed load at TAP
-XCT2 VT VSS sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5
+XCT1 VT VSS sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2 $ 0.7 pF in all, less than C_FF, so SET 12 does not carry a positive kick offset
+XCT2 VT VSS sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2
 .ends
 
 .subckt divider_segment A B VSS
@@ -181,7 +181,7 @@ XRF FAR VREF VSS sky130_fd_pr__res_high_po w=0.35 l=500 $ 0.5 MOhm, 2.4 uA only 
 XC N FAR sky130_fd_pr__cap_mim_m3_1 w={cap_side} l={cap_side} $ holds at most 1.3 V
 
 * matching load on VT
-* VT takes the same capacitance as the branch adds to TAP, so the kickback of the comparator stays common-mode at every code.
+* VT takes a switched capacitance that grows with the code as TAP's does, so the kickback of the comparator stays common-mode at every code.
 XMV VT GATE VN VSS sky130_fd_pr__nfet_01v8 w={switch_width} l=0.15 ad={0.29*switch_width} as={0.29*switch_width} pd={2*switch_width+0.58} ps={2*switch_width+0.58}
-XCV VN VSS sky130_fd_pr__cap_mim_m3_1 w={1.07*cap_side} l={1.07*cap_side} $ 15 % above the branch capacitor, for the line and junction load that TAP also carries
+XCV VN VSS sky130_fd_pr__cap_mim_m3_1 w={1.22*cap_side} l={1.22*cap_side} $ about 1.5 times the branch capacitor, which centres the kick offset at every code with the smaller fixed load
 .ends

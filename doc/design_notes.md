@@ -261,6 +261,19 @@ The first sizes held each far plate with 0.21 um of PMOS per unit, about 3 ns wi
 
 The capacitance at TAP now grows from about 2.1 pF at SET 12 to 4.9 pF at SET 50, while VT kept its fixed 1.84 pF. The comparator bench at tt read kick_12_mv -2.8 mV and the other four codes beyond the -8 mV edge of its search (`signoff sim signoff/renvra.toml comparator --corner tt`). Each branch now also switches a capacitor onto VT with the same gate, and the fixed VT load fell to 1.1 pF. With VT capacitors equal to the branch capacitors the figures were -0.06 mV, -1.81 mV, -1.94 mV, -2.19 mV and -2.19 mV at SET 12, 25, 32, 38 and 50 (tt), because TAP also carries the line and junction load of each branch. With VT capacitors 15 % larger they are +1.06 mV, -0.69 mV, -0.94 mV, -1.19 mV and -1.31 mV at tt. At ff_cold the same cell reads +0.81 mV, -1.44 mV, -1.81 mV, -2.06 mV and -2.19 mV, so SET 38 and 50 miss the 2 mV limit there, and the VT load of the larger branches needs a few per cent more. The comparator bench was not run at ss_hot and ss_cold. The plate of an off VT capacitor keeps its charge through its open switch, so in silicon its leakage decides the small step that VT takes when the branch closes again.
 
+### The kick offset moved with the corner
+
+The cell above, run at ss_hot, read +1.31 mV, -0.19 mV, -0.31 mV, -0.56 mV and -0.69 mV at SET 12, 25, 32, 38 and 50, so the corners spread the high codes by about 1.5 mV and SET 12 by only 0.5 mV (`signoff sim signoff/renvra.toml comparator --corner ss_hot`). A larger VT capacitor raises the figure at every code by about the same amount, while a smaller fixed VT load lowers SET 12 most, because the total at VT is smallest there. Fitting both to the tt and ff_cold runs gave VT capacitors with 1.22 times the side of the branch capacitor (about 1.5 times its value) and a fixed load of about 0.7 pF (two 13.2 um squares). This fourth attempt reads as follows (`signoff sim signoff/renvra.toml comparator --corner C`).
+
+| Corner | SET 12 | SET 25 | SET 32 | SET 38 | SET 50 | tdec_ns |
+|---|---|---|---|---|---|---|
+| tt | +0.69 mV | +0.31 mV | +0.19 mV | -0.06 mV | -0.19 mV | 1.51 |
+| ss_hot | +0.94 mV | +0.81 mV | +0.69 mV | +0.56 mV | +0.44 mV | 2.17 |
+| ss_cold | +0.56 mV | +0.44 mV | +0.44 mV | +0.31 mV | +0.19 mV | 2.52 |
+| ff_cold | +0.31 mV | -0.31 mV | -0.44 mV | -0.69 mV | -0.94 mV | 1.10 |
+
+Every code now keeps at least 1.06 mV of the 2 mV limit at every corner. The change touches only the capacitors on VT, so the divider bench was not rerun for it.
+
 ### Steps of the code
 
 A scratch deck (not committed) held VOUT at -3.2 V through 520 pF and walked CODE 33, 32, 31, 30, 29 with 1 us per code at tt. The error of TAP against its value 1 us later is listed below, for the old and the new cell.
