@@ -20,10 +20,11 @@ XRF F4 NF VSS sky130_fd_pr__res_high_po w=0.35 l=218.09 $ last 0.61 segment
 * branch switches and feed-forward that follows the code
 * Each branch carries about 75 fF per unit from its node to a plate held at VREF, so the capacitive ratio at TAP follows the resistive one at every code.
 * The sides are 3 % under the exact unit because the branch lines and the comparator add about 0.2 pF at TAP.
-XS0 CODE0 N0 TAP VT VREF VDD VSS divider_branch switch_width=0.68 cap_side=6 hold_width=0.84 hold_length=0.15 pull_width=0.42 pull_length=1
-XS1 CODE1 N1 TAP VT VREF VDD VSS divider_branch switch_width=1.36 cap_side=8.5 hold_width=1.68 hold_length=0.15 pull_width=0.42 pull_length=0.5
-XS2 CODE2 N2 TAP VT VREF VDD VSS divider_branch switch_width=2.72 cap_side=12.1 hold_width=3.36 hold_length=0.15 pull_width=0.42 pull_length=0.3
-XS3 CODE3 N3 TAP VT VREF VDD VSS divider_branch switch_width=5.44 cap_side=17.2 hold_width=6.72 hold_length=0.15 pull_width=1.26 pull_length=0.15
+* Bits 0 to 3 hold their line end at VSS while off, because their long resistor lines would otherwise rest at VREF and drain into TAP for about a microsecond after a carry.
+XS0 CODE0 N0 TAP VT VREF VDD VSS divider_held_branch switch_width=0.68 cap_side=6 hold_width=0.84 hold_length=0.15 pull_width=0.42 pull_length=1
+XS1 CODE1 N1 TAP VT VREF VDD VSS divider_held_branch switch_width=1.36 cap_side=8.5 hold_width=1.68 hold_length=0.15 pull_width=0.42 pull_length=0.5
+XS2 CODE2 N2 TAP VT VREF VDD VSS divider_held_branch switch_width=2.72 cap_side=12.1 hold_width=3.36 hold_length=0.15 pull_width=0.42 pull_length=0.3
+XS3 CODE3 N3 TAP VT VREF VDD VSS divider_held_branch switch_width=5.44 cap_side=17.2 hold_width=6.72 hold_length=0.15 pull_width=1.26 pull_length=0.15
 XS4 CODE4 N4 TAP VT VREF VDD VSS divider_branch switch_width=10.88 cap_side=24.2 hold_width=13.44 hold_length=0.15 pull_width=2.52 pull_length=0.15
 XS5 CODE5 N5 TAP VT VREF VDD VSS divider_branch switch_width=21.76 cap_side=34.3 hold_width=26.88 hold_length=0.15 pull_width=5.04 pull_length=0.15
 XMF TAP VDD NF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.62 units, always on
@@ -184,4 +185,30 @@ XC N FAR sky130_fd_pr__cap_mim_m3_1 w={cap_side} l={cap_side} $ holds at most 1.
 * VT takes a switched capacitance that grows with the code as TAP's does, so the kickback of the comparator stays common-mode at every code.
 XMV VT GATE VN VSS sky130_fd_pr__nfet_01v8 w={switch_width} l=0.15 ad={0.29*switch_width} as={0.29*switch_width} pd={2*switch_width+0.58} ps={2*switch_width+0.58}
 XCV VN VSS sky130_fd_pr__cap_mim_m3_1 w={1.22*cap_side} l={1.22*cap_side} $ about 1.5 times the branch capacitor, which centres the kick offset at every code with the smaller fixed load
+.ends
+
+.subckt divider_held_branch CODE N TAP VT VREF VDD VSS switch_width=0.68 cap_side=6 hold_width=0.84 hold_length=0.15 pull_width=0.42 pull_length=1
+
+* switch, on at once and off late
+XM TAP GATE N VSS sky130_fd_pr__nfet_01v8 w={switch_width} l=0.15 ad={0.29*switch_width} as={0.29*switch_width} pd={2*switch_width+0.58} ps={2*switch_width+0.58}
+XI CODE CODEB VDD VSS divider_inverter
+XPG GATE CODEB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRG CODE GATE VSS sky130_fd_pr__res_high_po w=0.35 l=400 $ 0.4 MOhm, the gate falls with about 30 ns
+XCG GATE VSS sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+
+* far plate, held at VREF while on and at VSS while off
+XPF FAR CODEB VREF VREF sky130_fd_pr__pfet_01v8 w={hold_width} l={hold_length} ad={0.29*hold_width} as={0.29*hold_width} pd={2*hold_width+0.58} ps={2*hold_width+0.58}
+XNF FAR CODEB VSS VSS sky130_fd_pr__nfet_01v8 w={pull_width} l={2*pull_length} ad={0.29*pull_width} as={0.29*pull_width} pd={2*pull_width+0.58} ps={2*pull_width+0.58} $ the series pair of the plain branch in one device
+XC N FAR sky130_fd_pr__cap_mim_m3_1 w={cap_side} l={cap_side}
+
+* line end held at VSS once the switch is open
+* The inverter has an LVT pull-down and a weak load, so the hold starts to conduct only when GATE has fallen to about 0.6 V and the switch is nearly off.
+* The off branch then rests with both plates at VSS and its line near its conducting profile, at the cost of its own current from VREF.
+XLP GATEB GATE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, sets the low threshold
+XLN GATEB GATE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XND N GATEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds bit 3's node at about 5 mV
+
+* matching load on VT
+XMV VT GATE VN VSS sky130_fd_pr__nfet_01v8 w={switch_width} l=0.15 ad={0.29*switch_width} as={0.29*switch_width} pd={2*switch_width+0.58} ps={2*switch_width+0.58}
+XCV VN VSS sky130_fd_pr__cap_mim_m3_1 w={1.22*cap_side} l={1.22*cap_side}
 .ends

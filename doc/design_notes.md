@@ -287,3 +287,63 @@ A scratch deck (not committed) held VOUT at -3.2 V through 520 pF and walked COD
 A single step now lands within about 1 mV. The carry from 32 to 31 still leaves TAP about 17 mV high for a microsecond, and the tail of the step from 31 to 30 is the same error. Each res_high_po segment of a branch carries about 50 fF of its own capacitance to the substrate, so the 11.4 MOhm unit branch is a line of about 1.6 pF. An off branch rests at VREF along its whole length, and when it closes its line drains into TAP over several microseconds. Only the small branches (bits 0 to 2) are slow enough to matter. A fix needs the off lines held near their conducting profile, which costs reference current, and it is not built.
 
 In the same deck, a start-up step from CODE 50 to 12 with VOUT at 0 V leaves TAP 231 mV below its resistive value after 25 ns, relaxing with about 1 us, where the old cell left it 214 mV above. The far plates of the branches that open are pulled to VSS, while TAP sits near 0.6 V at that moment, so the departing capacitors take too much charge. A low TAP only delays the pump, so the start-up at SET 12 now arrives without overshoot (see the review table for the run).
+
+### The mode step with the new divider
+
+`modestep` was run with the cell before the held branches at tt (`signoff sim signoff/renvra.toml modestep --corner tt`) and, with the larger VT load, at ff_cold (`--corner ff_cold`). Its waves were read against the resistive value of TAP, ((CODE + 0.62) VREF + 11.38 VOUT) / (CODE + 12), averaged over each 0.5 us.
+
+| Figure | tt | ff_cold |
+|---|---|---|
+| worst_error_pct | 8.43 % | 15.48 % |
+| error_deep (0.9 us to 1.5 us) | 8.43 % (-5.42 V) | 15.48 % (-5.77 V) |
+| error_shallow (22.4 us to 23 us) | 0.92 % (-1.211 V) | 0.11 % (-1.199 V) |
+| CODE reaches 12 | 17.2 us | 18.35 us |
+| TAP above its resistive value during the walk (0.5 us means) | 15 mV to 67 mV, 32 mV overall | 11 mV to 83 mV, 37 mV overall |
+| VOUT below the target of the present code | 0.16 V to 0.35 V, 0.23 V overall | 0.13 V to 0.44 V, 0.29 V overall |
+
+The finding of the design review, a loop held near -3.4 V at CODE 32, is gone at both corners: CODE walks down to 12 without a stall, and VOUT settles within 1 % of -1.2 V. The deep window fails for a reason outside the loop. The settled start of `benches/settled.inc` gives initial conditions only to TAP, VT, the trim tap and the R_BOT taps, while the branch nodes, far plates, VT loads and resistor lines of the new divider start at 0 V under `uic`. When the logic preset loads CODE 50 at 1 ns, the far plates rise to VREF and lift TAP to 0.95 V (tt), so the loop pumps without a break for about 1.5 us and VOUT falls to -5.55 V at tt and -5.99 V at ff_cold before the step. The generator of the settled start has to set these nodes for the settled code.
+
+During the walk TAP stayed well above its resistive value, most of all just after the carries from 32 to 31 and from 16 to 15, so the comparator fired while VOUT was still a few tenths of a volt deeper than the target of the present code. This is the carry error of the entry above, accumulated over steps that come every 0.3 us to 0.5 us, faster than the lines relax.
+
+### Held line ends for the small branches
+
+Bits 0 to 3 now use a branch that holds both plates of its capacitor and the end of its line at VSS while it is off. The far plate is pulled to VSS by one NMOS on CODEB, so it still moves TAP by the branch's step before the slow gate opens the switch, and it stays there. A second NMOS holds the branch node at VSS, driven by an inverter on the switch gate whose pull-down is an LVT device with a weak PMOS load. The hold reaches its own threshold when the switch gate has fallen to 0.58 V (tt) or 0.60 V (ff_cold), with the switch nearly off, and an off node then sits at 5 mV (bit 3, tt) or less (scratch deck below). The line of an off branch then runs from VREF to 0 V instead of resting at VREF, so it differs from its conducting profile only by TAP's own voltage at the near end. The 0.5 MOhm return resistor of these four branches is gone, and each gained one MOSFET (four in the cell). Bits 4 and 5 keep the plain branch, because their lines are one and two segments long. The cost is the current of every held branch that is off, 0.1 uA per unit. The reference current at SET 50 and -5.0 V rises from 6.06 uA to 7.43 uA at tt (iref_ua), while idiv_ua stays 5.06 uA.
+
+A scratch deck (not committed) held VOUT at -3.2 V through 520 pF, kept the comparator in evaluate, and stepped CODE 33, 32, 31, 30, 31, 32 with 3 us per code. The table gives TAP against its value 2.95 us after each step, at 300 ns (tt and ff_cold).
+
+| Step | Before, tt | Held, tt | Before, ff_cold | Held, ff_cold |
+|---|---|---|---|---|
+| 33 to 32 | +2.0 mV | +0.5 mV | +1.1 mV | -0.1 mV |
+| 32 to 31 | +46.3 mV | +4.6 mV | +43.5 mV | +8.5 mV |
+| 31 to 30 | +7.3 mV | +2.4 mV | +9.4 mV | +2.5 mV |
+| 30 to 31 | +10.8 mV | -5.1 mV | +7.1 mV | -3.3 mV |
+| 31 to 32 | +4.3 mV | -2.5 mV | +3.5 mV | -3.4 mV |
+
+For the old cell the reference itself was still high after the carry (40.6 mV against 35.9 mV at tt), so its error is larger than listed. The held branch now brings slightly too little charge when it closes, because its line end starts at 0 V rather than at TAP.
+
+The divider bench meets every row at tt, ss_hot, ss_cold and ff_cold with the held branches (error within -0.112 %, settle and band at most 1.56 ns, overshoot at most 17.4 % at SET 50 and ss_cold, `signoff sim signoff/renvra.toml divider --corner C`). The comparator bench reads the kick offsets below (`signoff sim signoff/renvra.toml comparator --corner C`).
+
+| Corner | SET 12 | SET 25 | SET 32 | SET 38 | SET 50 | tdec_ns |
+|---|---|---|---|---|---|---|
+| tt | +0.69 mV | +0.31 mV | +0.19 mV | -0.06 mV | -0.19 mV | 1.50 |
+| ss_hot | +0.94 mV | +0.81 mV | +0.69 mV | +0.56 mV | +0.44 mV | 2.17 |
+| ss_cold | +0.56 mV | +0.44 mV | +0.44 mV | +0.31 mV | +0.19 mV | 2.53 |
+| ff_cold | +0.19 mV | -0.31 mV | -0.56 mV | -0.81 mV | -0.94 mV | 1.11 |
+
+These equal the figures without the held branches within one step of the search (0.125 mV), so every code still keeps at least 1.06 mV of the 2 mV limit.
+
+With the held branches `modestep` reads as follows (`signoff sim signoff/renvra.toml modestep --corner tt`, and `--corner ff_cold`).
+
+| Figure | tt | ff_cold |
+|---|---|---|
+| worst_error_pct | 8.44 % | 15.48 % |
+| error_deep (0.9 us to 1.5 us) | 8.44 % (-5.42 V) | 15.48 % (-5.77 V) |
+| error_shallow (22.4 us to 23 us) | 0.76 % (-1.209 V) | 2.04 % (-1.225 V) |
+| VOUT mean from 19.5 us to 23 us | -1.204 V | -1.200 V |
+| CODE reaches 12 | 17.9 us | 18.3 us |
+| TAP against its resistive value during the walk (0.5 us means) | -19 mV to +10 mV, -4.5 mV overall | -8 mV to +31 mV, +3.3 mV overall |
+| VOUT below the target of the present code | 0.03 V to 0.21 V, 0.11 V overall | 0.06 V to 0.35 V, 0.19 V overall |
+
+The carry error no longer builds up during the walk, and VOUT follows the code about twice as closely. The deep window still fails because of the settled start described above. The shallow window holds only about six transfers at ff_cold, so its mean moves with the phase of the limit cycle: the two ff_cold runs read 0.11 % and 2.04 %, while their means from 19.5 us to 23 us are -1.217 V and -1.200 V. The start-up at SET 12 with the held branches peaks at 1.231 V and settles in 2.04 us (`signoff sim signoff/renvra.toml startup_12 --corner tt`), against 1.223 V and 2.16 us before.
+
+The comparator's decisions were read from the same waves, with TAP minus VT taken 4 ns before each rise of PUMP, just ahead of the clock edge and its kick. At SET 12 these decisions sit at +2.7 mV (tt) and +2.6 mV (ff_cold) on average. At codes 20 to 38 they sit at -13 mV to -18 mV (tt) and -35 mV to -44 mV (ff_cold), and at codes 30 to 38 and tt decisions to skip were seen up to -12.5 mV and decisions to pump from -19 mV. The comparator bench puts the threshold within 1 mV at SET 25, 32 and 38 with the same divider and a static VOUT, so an in-loop offset remains at mid codes that neither block bench shows. It was not traced further. In the loop the clock edge drops TAP by about 25 mV and VT by about 12 mV at tt, so the kick with the macro's own comparator clock and the VT loads of recently switched branches are the first suspects.
