@@ -25,8 +25,9 @@ XS0 CODE0 N0 TAP VT VREF VDD VSS divider_held_branch switch_width=0.68 cap_side=
 XS1 CODE1 N1 TAP VT VREF VDD VSS divider_held_branch switch_width=1.36 cap_side=8.5 hold_width=1.68 hold_length=0.15 pull_width=0.42 pull_length=0.5
 XS2 CODE2 N2 TAP VT VREF VDD VSS divider_held_branch switch_width=2.72 cap_side=12.1 hold_width=3.36 hold_length=0.15 pull_width=0.42 pull_length=0.3
 XS3 CODE3 N3 TAP VT VREF VDD VSS divider_held_branch switch_width=5.44 cap_side=17.2 hold_width=6.72 hold_length=0.15 pull_width=1.26 pull_length=0.15
-XS4 CODE4 N4 TAP VT VREF VDD VSS divider_branch switch_width=10.88 cap_side=24.2 hold_width=13.44 hold_length=0.15 pull_width=2.52 pull_length=0.15
-XS5 CODE5 N5 TAP VT VREF VDD VSS divider_branch switch_width=21.76 cap_side=34.3 hold_width=26.88 hold_length=0.15 pull_width=5.04 pull_length=0.15
+* Bits 4 and 5 pull their far plates through 0.5 um devices, so at a carry toward a shallower code the small branches that close bring their charge before the large one takes its own, which keeps TAP off the switch junctions.
+XS4 CODE4 N4 TAP VT VREF VDD VSS divider_branch switch_width=10.88 cap_side=24.2 hold_width=13.44 hold_length=0.15 pull_width=2.52 pull_length=0.5
+XS5 CODE5 N5 TAP VT VREF VDD VSS divider_branch switch_width=21.76 cap_side=34.3 hold_width=26.88 hold_length=0.15 pull_width=5.04 pull_length=0.5
 XMF TAP VDD NF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.62 units, always on
 
 * bottom resistor and feed-forward capacitor

@@ -133,7 +133,7 @@ The first cut of the whole macro was read against its clean-clone sign-off run, 
    * - 16
      - The sequencer reads PUMP only in one half period, so a limit cycle in the other half freezes CODE.
      - Serious
-     - Fixed in the RTL. The decision of the first half is held on the falling edge of GCLK, and CODE steps shallower after a decision in either half. In the ff_cold mode step (``signoff sim``) CODE now falls from 50 to 12 in about 13 us and VOUT reaches -1.23 V to -1.28 V, against -3.35 V before. With the divider of finding 25, CODE reaches 12 16.4 us (tt) and 16.8 us (ff_cold) after the step without a stall, and VOUT averages -1.204 V (tt) and -1.200 V (ff_cold) from 19.5 us to 23 us (design notes). The row still misses 3 %, in the window before the step, because the settled start leaves the divider's inner nodes at 0 V.
+     - Fixed in the RTL. The decision of the first half is held on the falling edge of GCLK, and CODE steps shallower after a decision in either half. In the ff_cold mode step (``signoff sim``) CODE now falls from 50 to 12 in about 13 us and VOUT reaches -1.23 V to -1.28 V, against -3.35 V before. With the divider of finding 25, CODE reaches 12 16.3 us (tt) and 17.9 us (ff_cold) after the step without a stall, and VOUT averages -1.208 V (tt) and -1.205 V (ff_cold) from 19.5 us to 23 us (design notes). The row still misses 3 %, in the window before the step, because the settled start leaves the divider's inner nodes at 0 V.
      - ``modestep`` at every corner, which now writes CODE, STAGES, PUMP, TAP and VT. The sequencer bench's unread-half case is not built yet.
    * - 17
      - EN low puts 6.43 V on the bypass gate at tt, TRIM 0, and about 7.3 V is expected at ff_cold at no load.
@@ -178,5 +178,5 @@ The first cut of the whole macro was read against its clean-clone sign-off run, 
    * - 25
      - In the ff_cold mode step the loop holds VOUT near -3.4 V at CODE 32, with TAP 32 mV to 46 mV below VT at each firing decision.
      - Serious
-     - Partly fixed. Each DAC branch carries its own capacitor to a far plate held at VREF, pulled low before an opening switch lets go, so the capacitive ratio at TAP follows the resistive one at every code, and VT takes a matching switched load for the kickback. TAP now stays within 10 % of a VOUT step after 0.96 ns to 1.56 ns at every code and corner, with at most 17 % overshoot, and a single code step lands within about 1 mV. With a larger switched load and a smaller fixed load on VT, the kickback offset reads -0.94 mV to +0.94 mV at every code at tt, ss_hot, ss_cold and ff_cold. In the first mode step with this divider, TAP sat 32 mV (tt) and 37 mV (ff_cold) above its resistive value on average while CODE walked down, because after each carry the off branches' resistor lines, resting at VREF, drained into TAP. Bits 0 to 3 now hold their line end and both capacitor plates at VSS while off, which brought that average to -4.5 mV at tt and +3.3 mV at ff_cold (``modestep``). At codes 20 to 38 the comparator still decides to pump with TAP 13 mV to 18 mV (tt) and 35 mV to 44 mV (ff_cold) below VT just before the clock edge, while at SET 12 it does so about 2.7 mV above VT, so part of the in-loop offset remains and is not explained yet (design notes).
+     - Partly fixed. Each DAC branch carries its own capacitor to a far plate held at VREF, pulled low before an opening switch lets go, so the capacitive ratio at TAP follows the resistive one at every code, and VT takes a matching switched load for the kickback. TAP now stays within 10 % of a VOUT step after 0.96 ns to 1.56 ns at every code and corner, with at most 17 % overshoot, and a single code step lands within about 1 mV. With a larger switched load and a smaller fixed load on VT, the kickback offset reads -0.94 mV to +0.94 mV at every code at tt, ss_hot, ss_cold and ff_cold. In the first mode step with this divider, TAP sat 32 mV (tt) and 37 mV (ff_cold) above its resistive value on average while CODE walked down, because after each carry the off branches' resistor lines, resting at VREF, drained into TAP. Bits 0 to 3 now hold their line end and both capacitor plates at VSS while off, which brought that average to -4.1 mV at tt and +3.4 mV at ff_cold (``modestep``). The carries also took TAP to -0.46 V for about 2 ns (ff_cold), because the far plate of the opening large branch was pulled faster than the closing ones brought their charge. Longer pull devices in bits 4 and 5 cut this to -0.14 V, which still exceeds the -0.1 V of stress_tap where bit 3 opens. At codes 20 to 38 the comparator still decides to pump with TAP 17 mV to 19 mV (tt) and 37 mV to 38 mV (ff_cold) below VT just before the clock edge, while at SET 12 it does so 0.5 mV (tt) and 4.6 mV (ff_cold) above VT, so part of the in-loop offset remains and is not explained yet (design notes).
      - ``divider`` (error, settle and band at SET 12, 25, 32, 38, 50) at tt, ss_hot, ss_cold and ff_cold, and ``comparator`` (kick at the same codes) benches; ``modestep`` writing TAP, VT, CODE and PUMP, run at tt and ff_cold with this divider (``signoff sim``).

@@ -347,3 +347,20 @@ With the held branches `modestep` reads as follows (`signoff sim signoff/renvra.
 The carry error no longer builds up during the walk, and VOUT follows the code about twice as closely. The deep window still fails because of the settled start described above. The shallow window holds only about six transfers at ff_cold, so its mean moves with the phase of the limit cycle: the two ff_cold runs read 0.11 % and 2.04 %, while their means from 19.5 us to 23 us are -1.217 V and -1.200 V. The start-up at SET 12 with the held branches peaks at 1.231 V and settles in 2.04 us (`signoff sim signoff/renvra.toml startup_12 --corner tt`), against 1.223 V and 2.16 us before.
 
 The comparator's decisions were read from the same waves, with TAP minus VT taken 4 ns before each rise of PUMP, just ahead of the clock edge and its kick. At SET 12 these decisions sit at +2.7 mV (tt) and +2.6 mV (ff_cold) on average. At codes 20 to 38 they sit at -13 mV to -18 mV (tt) and -35 mV to -44 mV (ff_cold), and at codes 30 to 38 and tt decisions to skip were seen up to -12.5 mV and decisions to pump from -19 mV. The comparator bench puts the threshold within 1 mV at SET 25, 32 and 38 with the same divider and a static VOUT, so an in-loop offset remains at mid codes that neither block bench shows. It was not traced further. In the loop the clock edge drops TAP by about 25 mV and VT by about 12 mV at tt, so the kick with the macro's own comparator clock and the VT loads of recently switched branches are the first suspects.
+
+### TAP dips below ground at a carry
+
+In the same waves TAP fell below -0.1 V for about 2 ns at the carries toward a shallower code (48 to 47, 32 to 31, 24 to 23, 16 to 15). At 32 to 31 it reached -0.32 V at tt with the cell before the held branches, and -0.34 V (tt) and -0.46 V (ff_cold) with them. That forward-biases the n+ junctions of the branch switches at TAP, which the stress_tap row keeps above -0.1 V, but the stress bench runs only start-up and EN low and did not see it. The scratch deck shows the same with ideal code edges: TAP reaches -0.26 V (tt) and -0.31 V (ff_cold) 0.8 ns after the step from 32 to 31, because the far plate of bit 5, pulled through 5.04/0.15 um devices, loses its charge before the closing branches bring theirs through their rising gates. With 0.5 um pull devices in bits 4 and 5 the dip is -63 mV (tt) and -55 mV (ff_cold), and TAP instead rises for about a nanosecond to +252 mV (tt) and +188 mV (ff_cold), against +69 mV before. A length of 0.3 um gave -136 mV and -121 mV. The opposite carry, from 31 to 32, still takes TAP to -0.33 V (tt) and -0.31 V (ff_cold), because there the large branch closes while four small ones open. CODE makes that step only when it jumps deeper, which the mode step does not do. The divider and comparator benches hold their code still, so they do not exercise the pull. The divider and comparator benches at tt give the same figures as before this change (`signoff sim signoff/renvra.toml divider --corner tt`, and `comparator --corner tt`), and they were not rerun at the other corners.
+
+With the longer pull devices `modestep` reads as follows (`signoff sim signoff/renvra.toml modestep --corner tt`, and `--corner ff_cold`).
+
+| Figure | tt | ff_cold |
+|---|---|---|
+| worst_error_pct | 8.45 % | 15.51 % |
+| error_shallow (22.4 us to 23 us) | 0.60 % (-1.207 V) | 0.20 % (-1.202 V) |
+| VOUT mean from 19.5 us to 23 us | -1.208 V | -1.205 V |
+| CODE reaches 12 | 17.75 us | 19.4 us |
+| TAP against its resistive value during the walk (0.5 us means) | -19 mV to +16 mV, -4.1 mV overall | -7 mV to +25 mV, +3.4 mV overall |
+| TAP below -0.1 V after the step | -120 mV at 24 to 23 | -105 mV to -144 mV at 48 to 47, 40 to 39, 32 to 31, 24 to 23 and 16 to 15 |
+
+The dip at 32 to 31 fell from -0.46 V to -0.11 V at ff_cold. The carries at which bit 3 opens (40 to 39 and 24 to 23) are now the deepest, because the held branch of bit 3 still pulls its far plate through a 1.26/0.3 um device. The stress_tap limit of -0.1 V is therefore still exceeded in the mode step at ff_cold, by up to 44 mV, and at tt by 20 mV. The comparator still decides to pump at codes 13 to 50 with TAP 16 mV to 19 mV (tt) and 28 mV to 38 mV (ff_cold) below VT just before the clock edge, as in the runs above.
