@@ -269,6 +269,19 @@ The first sizes held each far plate with 0.21 um of PMOS per unit, about 3 ns wi
 
 The capacitance at TAP now grows from about 2.1 pF at SET 12 to 4.9 pF at SET 50, while VT kept its fixed 1.84 pF. The comparator bench at tt read kick_12_mv -2.8 mV and the other four codes beyond the -8 mV edge of its search (`signoff sim signoff/renvra.toml comparator --corner tt`). Each branch now also switches a capacitor onto VT with the same gate, and the fixed VT load fell to 1.1 pF. With VT capacitors equal to the branch capacitors the figures were -0.06 mV, -1.81 mV, -1.94 mV, -2.19 mV and -2.19 mV at SET 12, 25, 32, 38 and 50 (tt), because TAP also carries the line and junction load of each branch. With VT capacitors 15 % larger they are +1.06 mV, -0.69 mV, -0.94 mV, -1.19 mV and -1.31 mV at tt. At ff_cold the same cell reads +0.81 mV, -1.44 mV, -1.81 mV, -2.06 mV and -2.19 mV, so SET 38 and 50 miss the 2 mV limit there, and the VT load of the larger branches needs a few per cent more. The comparator bench was not run at ss_hot and ss_cold. The plate of an off VT capacitor keeps its charge through its open switch, so in silicon its leakage decides the small step that VT takes when the branch closes again.
 
+### The kick offset moved with the corner
+
+The cell above, run at ss_hot, read +1.31 mV, -0.19 mV, -0.31 mV, -0.56 mV and -0.69 mV at SET 12, 25, 32, 38 and 50, so the corners spread the high codes by about 1.5 mV and SET 12 by only 0.5 mV (`signoff sim signoff/renvra.toml comparator --corner ss_hot`). A larger VT capacitor raises the figure at every code by about the same amount, while a smaller fixed VT load lowers SET 12 most, because the total at VT is smallest there. Fitting both to the tt and ff_cold runs gave VT capacitors with 1.22 times the side of the branch capacitor (about 1.5 times its value) and a fixed load of about 0.7 pF (two 13.2 um squares). This fourth attempt reads as follows (`signoff sim signoff/renvra.toml comparator --corner C`).
+
+| Corner | SET 12 | SET 25 | SET 32 | SET 38 | SET 50 | tdec_ns |
+|---|---|---|---|---|---|---|
+| tt | +0.69 mV | +0.31 mV | +0.19 mV | -0.06 mV | -0.19 mV | 1.51 |
+| ss_hot | +0.94 mV | +0.81 mV | +0.69 mV | +0.56 mV | +0.44 mV | 2.17 |
+| ss_cold | +0.56 mV | +0.44 mV | +0.44 mV | +0.31 mV | +0.19 mV | 2.52 |
+| ff_cold | +0.31 mV | -0.31 mV | -0.44 mV | -0.69 mV | -0.94 mV | 1.10 |
+
+Every code now keeps at least 1.06 mV of the 2 mV limit at every corner. The change touches only the capacitors on VT, so the divider bench was not rerun for it.
+
 ### Steps of the code
 
 A scratch deck (not committed) held VOUT at -3.2 V through 520 pF and walked CODE 33, 32, 31, 30, 29 with 1 us per code at tt. The error of TAP against its value 1 us later is listed below, for the old and the new cell.
@@ -307,3 +320,80 @@ The settled start and the stress bench named inner nets as in the schematic (xdu
 ### The drawn wiring raised the parasitic ratio
 
 On the extracted stage the stage bench gives 4.06 % at tt against 3.50 % on the schematic, and 12.6 pJ per transfer against 10.0 pJ. Each flying node carries about 0.11 pF of drawn wiring to VSS, VOUT, VIN, its bottom plate and the other node, and each middle node 0.11 pF to VSS, while each bottom plate has 0.51 pF to VSS. Where that capacitance sits in the drawing is not broken down yet, and it is not mended.
+
+### The mode step with the new divider
+
+`modestep` was run with the cell before the held branches at tt (`signoff sim signoff/renvra.toml modestep --corner tt`) and, with the larger VT load, at ff_cold (`--corner ff_cold`). Its waves were read against the resistive value of TAP, ((CODE + 0.62) VREF + 11.38 VOUT) / (CODE + 12), averaged over each 0.5 us.
+
+| Figure | tt | ff_cold |
+|---|---|---|
+| worst_error_pct | 8.43 % | 15.48 % |
+| error_deep (0.9 us to 1.5 us) | 8.43 % (-5.42 V) | 15.48 % (-5.77 V) |
+| error_shallow (22.4 us to 23 us) | 0.92 % (-1.211 V) | 0.11 % (-1.199 V) |
+| CODE reaches 12 | 17.2 us | 18.35 us |
+| TAP above its resistive value during the walk (0.5 us means) | 15 mV to 67 mV, 32 mV overall | 11 mV to 83 mV, 37 mV overall |
+| VOUT below the target of the present code | 0.16 V to 0.35 V, 0.23 V overall | 0.13 V to 0.44 V, 0.29 V overall |
+
+The finding of the design review, a loop held near -3.4 V at CODE 32, is gone at both corners: CODE walks down to 12 without a stall, and VOUT settles within 1 % of -1.2 V. The deep window fails for a reason outside the loop. The settled start of `benches/settled.inc` gives initial conditions only to TAP, VT, the trim tap and the R_BOT taps, while the branch nodes, far plates, VT loads and resistor lines of the new divider start at 0 V under `uic`. When the logic preset loads CODE 50 at 1 ns, the far plates rise to VREF and lift TAP to 0.95 V (tt), so the loop pumps without a break for about 1.5 us and VOUT falls to -5.55 V at tt and -5.99 V at ff_cold before the step. The generator of the settled start has to set these nodes for the settled code.
+
+During the walk TAP stayed well above its resistive value, most of all just after the carries from 32 to 31 and from 16 to 15, so the comparator fired while VOUT was still a few tenths of a volt deeper than the target of the present code. This is the carry error of the entry above, accumulated over steps that come every 0.3 us to 0.5 us, faster than the lines relax.
+
+### Held line ends for the small branches
+
+Bits 0 to 3 now use a branch that holds both plates of its capacitor and the end of its line at VSS while it is off. The far plate is pulled to VSS by one NMOS on CODEB, so it still moves TAP by the branch's step before the slow gate opens the switch, and it stays there. A second NMOS holds the branch node at VSS, driven by an inverter on the switch gate whose pull-down is an LVT device with a weak PMOS load. The hold reaches its own threshold when the switch gate has fallen to 0.58 V (tt) or 0.60 V (ff_cold), with the switch nearly off, and an off node then sits at 5 mV (bit 3, tt) or less (scratch deck below). The line of an off branch then runs from VREF to 0 V instead of resting at VREF, so it differs from its conducting profile only by TAP's own voltage at the near end. The 0.5 MOhm return resistor of these four branches is gone, and each gained one MOSFET (four in the cell). Bits 4 and 5 keep the plain branch, because their lines are one and two segments long. The cost is the current of every held branch that is off, 0.1 uA per unit. The reference current at SET 50 and -5.0 V rises from 6.06 uA to 7.43 uA at tt (iref_ua), while idiv_ua stays 5.06 uA.
+
+A scratch deck (not committed) held VOUT at -3.2 V through 520 pF, kept the comparator in evaluate, and stepped CODE 33, 32, 31, 30, 31, 32 with 3 us per code. The table gives TAP against its value 2.95 us after each step, at 300 ns (tt and ff_cold).
+
+| Step | Before, tt | Held, tt | Before, ff_cold | Held, ff_cold |
+|---|---|---|---|---|
+| 33 to 32 | +2.0 mV | +0.5 mV | +1.1 mV | -0.1 mV |
+| 32 to 31 | +46.3 mV | +4.6 mV | +43.5 mV | +8.5 mV |
+| 31 to 30 | +7.3 mV | +2.4 mV | +9.4 mV | +2.5 mV |
+| 30 to 31 | +10.8 mV | -5.1 mV | +7.1 mV | -3.3 mV |
+| 31 to 32 | +4.3 mV | -2.5 mV | +3.5 mV | -3.4 mV |
+
+For the old cell the reference itself was still high after the carry (40.6 mV against 35.9 mV at tt), so its error is larger than listed. The held branch now brings slightly too little charge when it closes, because its line end starts at 0 V rather than at TAP.
+
+The divider bench meets every row at tt, ss_hot, ss_cold and ff_cold with the held branches (error within -0.112 %, settle and band at most 1.56 ns, overshoot at most 17.4 % at SET 50 and ss_cold, `signoff sim signoff/renvra.toml divider --corner C`). The comparator bench reads the kick offsets below (`signoff sim signoff/renvra.toml comparator --corner C`).
+
+| Corner | SET 12 | SET 25 | SET 32 | SET 38 | SET 50 | tdec_ns |
+|---|---|---|---|---|---|---|
+| tt | +0.69 mV | +0.31 mV | +0.19 mV | -0.06 mV | -0.19 mV | 1.50 |
+| ss_hot | +0.94 mV | +0.81 mV | +0.69 mV | +0.56 mV | +0.44 mV | 2.17 |
+| ss_cold | +0.56 mV | +0.44 mV | +0.44 mV | +0.31 mV | +0.19 mV | 2.53 |
+| ff_cold | +0.19 mV | -0.31 mV | -0.56 mV | -0.81 mV | -0.94 mV | 1.11 |
+
+These equal the figures without the held branches within one step of the search (0.125 mV), so every code still keeps at least 1.06 mV of the 2 mV limit.
+
+With the held branches `modestep` reads as follows (`signoff sim signoff/renvra.toml modestep --corner tt`, and `--corner ff_cold`).
+
+| Figure | tt | ff_cold |
+|---|---|---|
+| worst_error_pct | 8.44 % | 15.48 % |
+| error_deep (0.9 us to 1.5 us) | 8.44 % (-5.42 V) | 15.48 % (-5.77 V) |
+| error_shallow (22.4 us to 23 us) | 0.76 % (-1.209 V) | 2.04 % (-1.225 V) |
+| VOUT mean from 19.5 us to 23 us | -1.204 V | -1.200 V |
+| CODE reaches 12 | 17.9 us | 18.3 us |
+| TAP against its resistive value during the walk (0.5 us means) | -19 mV to +10 mV, -4.5 mV overall | -8 mV to +31 mV, +3.3 mV overall |
+| VOUT below the target of the present code | 0.03 V to 0.21 V, 0.11 V overall | 0.06 V to 0.35 V, 0.19 V overall |
+
+The carry error no longer builds up during the walk, and VOUT follows the code about twice as closely. The deep window still fails because of the settled start described above. The shallow window holds only about six transfers at ff_cold, so its mean moves with the phase of the limit cycle: the two ff_cold runs read 0.11 % and 2.04 %, while their means from 19.5 us to 23 us are -1.217 V and -1.200 V. The start-up at SET 12 with the held branches peaks at 1.231 V and settles in 2.04 us (`signoff sim signoff/renvra.toml startup_12 --corner tt`), against 1.223 V and 2.16 us before.
+
+The comparator's decisions were read from the same waves, with TAP minus VT taken 4 ns before each rise of PUMP, just ahead of the clock edge and its kick. At SET 12 these decisions sit at +2.7 mV (tt) and +2.6 mV (ff_cold) on average. At codes 20 to 38 they sit at -13 mV to -18 mV (tt) and -35 mV to -44 mV (ff_cold), and at codes 30 to 38 and tt decisions to skip were seen up to -12.5 mV and decisions to pump from -19 mV. The comparator bench puts the threshold within 1 mV at SET 25, 32 and 38 with the same divider and a static VOUT, so an in-loop offset remains at mid codes that neither block bench shows. It was not traced further. In the loop the clock edge drops TAP by about 25 mV and VT by about 12 mV at tt, so the kick with the macro's own comparator clock and the VT loads of recently switched branches are the first suspects.
+
+### TAP dips below ground at a carry
+
+In the same waves TAP fell below -0.1 V for about 2 ns at the carries toward a shallower code (48 to 47, 32 to 31, 24 to 23, 16 to 15). At 32 to 31 it reached -0.32 V at tt with the cell before the held branches, and -0.34 V (tt) and -0.46 V (ff_cold) with them. That forward-biases the n+ junctions of the branch switches at TAP, which the stress_tap row keeps above -0.1 V, but the stress bench runs only start-up and EN low and did not see it. The scratch deck shows the same with ideal code edges: TAP reaches -0.26 V (tt) and -0.31 V (ff_cold) 0.8 ns after the step from 32 to 31, because the far plate of bit 5, pulled through 5.04/0.15 um devices, loses its charge before the closing branches bring theirs through their rising gates. With 0.5 um pull devices in bits 4 and 5 the dip is -63 mV (tt) and -55 mV (ff_cold), and TAP instead rises for about a nanosecond to +252 mV (tt) and +188 mV (ff_cold), against +69 mV before. A length of 0.3 um gave -136 mV and -121 mV. The opposite carry, from 31 to 32, still takes TAP to -0.33 V (tt) and -0.31 V (ff_cold), because there the large branch closes while four small ones open. CODE makes that step only when it jumps deeper, which the mode step does not do. The divider and comparator benches hold their code still, so they do not exercise the pull. The divider and comparator benches at tt give the same figures as before this change (`signoff sim signoff/renvra.toml divider --corner tt`, and `comparator --corner tt`), and they were not rerun at the other corners.
+
+With the longer pull devices `modestep` reads as follows (`signoff sim signoff/renvra.toml modestep --corner tt`, and `--corner ff_cold`).
+
+| Figure | tt | ff_cold |
+|---|---|---|
+| worst_error_pct | 8.45 % | 15.51 % |
+| error_shallow (22.4 us to 23 us) | 0.60 % (-1.207 V) | 0.20 % (-1.202 V) |
+| VOUT mean from 19.5 us to 23 us | -1.208 V | -1.205 V |
+| CODE reaches 12 | 17.75 us | 19.4 us |
+| TAP against its resistive value during the walk (0.5 us means) | -19 mV to +16 mV, -4.1 mV overall | -7 mV to +25 mV, +3.4 mV overall |
+| TAP below -0.1 V after the step | -120 mV at 24 to 23 | -105 mV to -144 mV at 48 to 47, 40 to 39, 32 to 31, 24 to 23 and 16 to 15 |
+
+The dip at 32 to 31 fell from -0.46 V to -0.11 V at ff_cold. The carries at which bit 3 opens (40 to 39 and 24 to 23) are now the deepest, because the held branch of bit 3 still pulls its far plate through a 1.26/0.3 um device. The stress_tap limit of -0.1 V is therefore still exceeded in the mode step at ff_cold, by up to 44 mV, and at tt by 20 mV. The comparator still decides to pump at codes 13 to 50 with TAP 16 mV to 19 mV (tt) and 28 mV to 38 mV (ff_cold) below VT just before the clock edge, as in the runs above.
