@@ -1,10 +1,10 @@
 Renvra mode step, settled at -5.0 V, then SET = 12
 
-.param setcode=50 all=0 trimcode=16 load=200u aggressor=0
-.param v1=-5.0 v2=-3.6 v3=-2.3 v4=-1.1 on1=1 on2=1 on3=1 on4=1
+.param state=0 setcode=50 all=0 trimcode=16 load=200u aggressor=0
+.csparam supply={vdd}
 
 .include fixture.inc
-.include settled.inc
+.include states/deep.inc
 .include $ROOT/build/rtl/logic_settled.spice
 
 Vrst rst_source 0 {vdd}
@@ -28,6 +28,7 @@ Vset5 set_source5 0 pwl(0 {vdd} 1.5u {vdd} 1.501u 0)
 .meas tran error_shallow param='100*abs(mean_shallow + 1.2)/1.2'
 .meas tran worst_error_pct param='max(error_deep, error_shallow)'
 .control
+.include states/pick.inc
 set wr_singlescale
 set wr_vecnames
 run

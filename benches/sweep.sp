@@ -1,10 +1,10 @@
 Renvra setpoint sweep through the sequencer, -1.2 V to -5.0 V and back
 
-.param setcode=12 all=0 trimcode=16 load=200u aggressor=0
-.param v1=-1.2 v2=0 v3=0 v4=0 on1=1 on2=0 on3=0 on4=0
+.param state=0 setcode=12 all=0 trimcode=16 load=200u aggressor=0
+.csparam supply={vdd}
 
 .include fixture.inc
-.include settled.inc
+.include states/shallow.inc
 .include $ROOT/build/rtl/logic_settled.spice
 
 * SET steps 12, 25, 38, 50, 38, 25, 12
@@ -41,6 +41,7 @@ Vset5 set_source5 0 pwl(0 0 2.5u 0 2.501u 0 7.5u 0 7.501u {vdd} 12.5u {vdd} 12.5
 .meas tran error6 param='100*abs(mean6 + 1.2)/1.2'
 .meas tran worst_error_pct param='max(max(max(max(max(max(error0, error1), error2), error3), error4), error5), error6)'
 .control
+.include states/pick.inc
 set wr_singlescale
 set wr_vecnames
 run

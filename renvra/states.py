@@ -29,7 +29,9 @@ CORNERS = {"tt": (1, 1.8, 27), "ss_hot": (2, 1.62, 85), "ss_cold": (3, 1.62, 0),
 ALL = tuple(CORNERS)
 
 # Each run ends on a clock period boundary, so the clock phase at time zero
-# of a deck matches the state.
+# of a deck matches the state. At no load the start from the rough preset
+# overshoots to about -5.5 V, and only the 5 uA of the divider lifts VOUT
+# back, at about 10 mV/us, so that case runs 80 us.
 CASES = {
     "deep": {"setcode": 50, "load": 200e-6, "all_stages": 0, "stop": 12e-6, "corners": ALL,
              "about": "SET 50, 200 uA, four stages"},
@@ -37,7 +39,7 @@ CASES = {
                 "about": "SET 12, 200 uA, one stage"},
     "shallow_all": {"setcode": 12, "load": 200e-6, "all_stages": 1, "stop": 12e-6, "corners": ("tt",),
                     "about": "SET 12, 200 uA, ALL_STAGES high"},
-    "idle": {"setcode": 50, "load": 0.0, "all_stages": 0, "stop": 40e-6, "corners": ("tt",),
+    "idle": {"setcode": 50, "load": 0.0, "all_stages": 0, "stop": 80e-6, "corners": ("tt",),
              "about": "SET 50, no load, four stages"},
 }
 
