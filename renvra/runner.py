@@ -61,6 +61,46 @@ def link_logic(folder):
     return copy
 
 
+def start_deck(deck, folder, header_text, netlist):
+    """Start a plain bench deck in its own folder with the corner's header and cells, and return the process.
+
+    Includes named relative to the deck are made absolute, and the logic
+    wrapper is linked into the folder.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = Path(deck).read_text().splitlines()
+    body = "\n".join(lines[1:])
+    body = re.sub(r"(?m)^\.include (?![$/])(\S+)", lambda match: f".include {Path(deck).parent.resolve() / match.group(1)}", body)
+    body = body.replace("$ROOT/build/rtl/logic_settled.spice", str(link_logic(folder)))
+    body = body.replace("$ROOT", str(ROOT))
+    text = f"{lines[0]}\n{header_text}\n.include {netlist}\n{body}\n"
+    run = folder / "run.sp"
+    run.write_text(text)
+    print(f"running {deck} in {folder}", file=sys.stderr)
+    log = open(folder / "run.log", "w")
+    environment = os.environ | {"ROOT": str(ROOT)}
+    return subprocess.Popen(["ngspice", "-b", str(run)], stdout=log, stderr=subprocess.STDOUT, cwd=folder, env=environment)
+
+
+def finish_deck(process, folder):
+    """Wait for a deck started by start_deck and return its log, or raise if ngspice failed."""
+    process.wait()
+    log = Path(folder) / "run.log"
+    text = log.read_text(errors="replace")
+    if process.returncode != 0 or FAILURE.search(text):
+        raise RuntimeError(f"ngspice failed; see {log}")
+    return text
+
+
+def measure(text, name):
+    """The value of one .meas result in an ngspice log."""
+    found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)", text)
+    if not found:
+        raise RuntimeError(f"the log has no measure {name}")
+    return float(found[-1])
+
+
 def stage_count(setcode, all_stages):
     return 4 if all_stages else 1 if setcode <= 12 else 2 if setcode <= 25 else 3 if setcode <= 38 else 4
 
