@@ -60,7 +60,8 @@ Xgclkload gclk 0 0 bench bench gclk_n sky130_fd_sc_hd__inv_1
 
 * pump cell loads
 * The top plates of the flying capacitors are tied to ground, the heaviest
-* case for the edge. Each branch returns through its own 0 V sense source so
+* case for the edge. The other loads are the bottom plate (0.45 pF), the boost
+* capacitor with its line (0.17 pF) and the reset capacitor with its line. Each branch returns through its own 0 V sense source so
 * that the energy left in the loads can be taken out of the driver energy.
 Vreturna return_a 0 0
 Vreturnb return_b 0 0
@@ -68,44 +69,44 @@ Vreseta reset_return_a 0 0
 Vresetb reset_return_b 0 0
 XCA1a ca1_mid ca1 sky130_fd_pr__cap_mim_m3_1 w=173 l=173
 XCA1b return_a ca1_mid sky130_fd_pr__cap_mim_m3_2 w=173 l=173
-XCA1p ca1 return_a sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCA1p ca1 return_a sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 XCB1a cb1_mid cb1 sky130_fd_pr__cap_mim_m3_1 w=173 l=173
 XCB1b return_b cb1_mid sky130_fd_pr__cap_mim_m3_2 w=173 l=173
-XCB1p cb1 return_b sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XBA1 ba1 return_a sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XBB1 bb1 return_b sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XRA1 ra1 reset_return_a sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XRB1 rb1 reset_return_b sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCB1p cb1 return_b sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+XBA1 ba1 return_a sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+XBB1 bb1 return_b sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+XRA1 ra1 reset_return_a sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+XRB1 rb1 reset_return_b sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 XCA2a ca2_mid ca2 sky130_fd_pr__cap_mim_m3_1 w=173 l=173
 XCA2b return_a ca2_mid sky130_fd_pr__cap_mim_m3_2 w=173 l=173
-XCA2p ca2 return_a sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCA2p ca2 return_a sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 XCB2a cb2_mid cb2 sky130_fd_pr__cap_mim_m3_1 w=173 l=173
 XCB2b return_b cb2_mid sky130_fd_pr__cap_mim_m3_2 w=173 l=173
-XCB2p cb2 return_b sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XBA2 ba2 return_a sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XBB2 bb2 return_b sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XRA2 ra2 reset_return_a sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XRB2 rb2 reset_return_b sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCB2p cb2 return_b sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+XBA2 ba2 return_a sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+XBB2 bb2 return_b sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+XRA2 ra2 reset_return_a sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+XRB2 rb2 reset_return_b sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 XCA3a ca3_mid ca3 sky130_fd_pr__cap_mim_m3_1 w=173 l=173
 XCA3b return_a ca3_mid sky130_fd_pr__cap_mim_m3_2 w=173 l=173
-XCA3p ca3 return_a sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCA3p ca3 return_a sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 XCB3a cb3_mid cb3 sky130_fd_pr__cap_mim_m3_1 w=173 l=173
 XCB3b return_b cb3_mid sky130_fd_pr__cap_mim_m3_2 w=173 l=173
-XCB3p cb3 return_b sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XBA3 ba3 return_a sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XBB3 bb3 return_b sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XRA3 ra3 reset_return_a sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XRB3 rb3 reset_return_b sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCB3p cb3 return_b sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+XBA3 ba3 return_a sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+XBB3 bb3 return_b sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+XRA3 ra3 reset_return_a sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+XRB3 rb3 reset_return_b sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 XCA4a ca4_mid ca4 sky130_fd_pr__cap_mim_m3_1 w=173 l=173
 XCA4b return_a ca4_mid sky130_fd_pr__cap_mim_m3_2 w=173 l=173
-XCA4p ca4 return_a sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCA4p ca4 return_a sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 XCB4a cb4_mid cb4 sky130_fd_pr__cap_mim_m3_1 w=173 l=173
 XCB4b return_b cb4_mid sky130_fd_pr__cap_mim_m3_2 w=173 l=173
-XCB4p cb4 return_b sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XBA4 ba4 return_a sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XBB4 bb4 return_b sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XRA4 ra4 reset_return_a sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XRB4 rb4 reset_return_b sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCB4p cb4 return_b sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+XBA4 ba4 return_a sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+XBB4 bb4 return_b sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+XRA4 ra4 reset_return_a sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+XRB4 rb4 reset_return_b sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * start the series midpoints discharged
 * They have no DC path, so the operating point is singular without this.
@@ -133,7 +134,6 @@ let first = 12.8e-9
 let charge = (v(ca1) + v(cb1) + abs(v(ca1) - v(cb1))) / 2
 let boost = (v(ba1) + v(bb1) + abs(v(ba1) - v(bb1))) / 2
 let reset = (v(ra1) + v(rb1) + abs(v(ra1) - v(rb1))) / 2
-let charge2 = (v(ca2) + v(cb2) + abs(v(ca2) - v(cb2))) / 2
 
 * edges into the flying capacitors
 echo "clockgen bench: edges"
@@ -223,20 +223,17 @@ let total_energy = -transfer_charge * supply - fixed_power * (stop - start)
 let driver_energy = (total_energy - load_energy) / 24
 
 * enable dropped in mid-transfer, then raised in mid-transfer
+* A stage toggles completely or not at all, so at the end of every half
+* period its two bottom plates sit a whole supply apart.
 echo "clockgen bench: enable changes"
-let enable_cut = 0
-foreach index 18 21
-  let start = first + $index * period
-  meas tran stage1_rise when charge=$&mid rise=1 from=$&start
-  meas tran stage1_fall when charge=$&mid fall=1 from=$&stage1_rise
-  meas tran stage2_rise when charge2=$&mid rise=1 from=$&start
-  meas tran stage2_fall when charge2=$&mid fall=1 from=$&stage2_rise
-  let width_change = abs((stage1_fall - stage1_rise) - (stage2_fall - stage2_rise))
-  let enable_cut = (enable_cut + width_change + abs(enable_cut - width_change)) / 2
+let enable_split = 10
+foreach index 18 19 20 21 22
+  let stop = first + ($index + 1) * period - 0.5e-9
+  meas tran split_a find v(ca2) at=$&stop
+  meas tran split_b find v(cb2) at=$&stop
+  let split = abs(split_a - split_b)
+  let enable_split = (enable_split + split - abs(enable_split - split)) / 2
 end
-let start = first + 20 * period + 3e-9
-let stop = first + 21 * period
-meas tran enable_runt max charge2 from=$&start to=$&stop
 
 * clock running with every stage enabled and no transfer
 * The window holds whole clock periods and starts a half period after the last
@@ -263,8 +260,7 @@ let gap_b_c_ns = gap_boost_charge * 1e9
 let etransfer_pj = driver_energy * 1e12
 let eload_pj = load_energy / 24 * 1e12
 let pfixed_uw = fixed_power * 1e6
-let enable_cut_ns = enable_cut * 1e9
-let enable_runt_v = enable_runt
+let enable_split_v = enable_split
 let gclk_delay_ns = gclk_delay * 1e9
 let cmpclk_low_ns = cmpclk_low * 1e9
 echo "edge_ns = $&edge_ns"
@@ -280,8 +276,7 @@ if idle_swing lt low
 else
   echo "clockgen bench: a phase moved in the clock power window, no pclock_uw"
 end
-echo "enable_cut_ns = $&enable_cut_ns"
-echo "enable_runt_v = $&enable_runt_v"
+echo "enable_split_v = $&enable_split_v"
 echo "gclk_delay_ns = $&gclk_delay_ns"
 echo "cmpclk_low_ns = $&cmpclk_low_ns"
 quit

@@ -37,13 +37,24 @@ def stage(number):
     output = f"v{number}"
     supply = "0" if number == 4 else f"v{number + 1}"
     pump = f"v(xdut.xstage{number}.xpump."
+    state = f"v(xdut.xclockgen.xstage{number}."
     values = []
     if number > 1:
         values.append(f"v(xdut.vl{number})={{{output}}}")
-    for branch in "ab":
-        values += [f"{pump}{branch})={{{output}}}", f"{pump}f{branch})={{{output}/2}}",
-                   f"{pump}g{branch})={{{output}}}", f"{pump}s{branch})={{{output}/2}}",
-                   f"{pump}h{branch})={{{supply}}}", f"{pump}t{branch})={{{supply}/2}}"]
+
+    # node A waits high on its input switch, node B low on its output switch
+    values += [f"{pump}a)={{{supply}}}", f"{pump}fa)={{({supply}+vdd)/2}}",
+               f"{pump}ga)={{{supply}+vdd}}", f"{pump}sa)={{({supply}+2*vdd)/2}}",
+               f"{pump}ha)={{{supply}}}", f"{pump}ta)={{{supply}/2}}",
+               f"{pump}b)={{{output}}}", f"{pump}fb)={{{output}/2}}",
+               f"{pump}gb)={{{output}}}", f"{pump}sb)={{{output}/2}}",
+               f"{pump}hb)={{{supply}}}", f"{pump}tb)={{{supply}/2}}",
+               f"v(xdut.pw{number})={{{output}}}"]
+
+    # the clock generator holds the same branch state
+    values += [f"{state}state)={{vdd}}", f"{state}state_n)=0",
+               f"{state}xstate.master)=0", f"{state}xstate.master_n)={{vdd}}",
+               f"{state}xstate.slave)=0"]
     values += [f"v(xdut.xstage{number}.xbypass.x)={{on{number}*{output}+(1-on{number})*vdd}}",
                f"v(xdut.xstage{number}.xbypass.y)={{on{number}*min({output}+3,vdd)+(1-on{number})*{output}}}"]
     lines = [f"* stage {number}"]

@@ -18,8 +18,8 @@ Rgate GATE_EN 0 1k
 XCLOCKGEN CLK PUMPD CLKEN1 CLKEN2 CLKEN3 CLKEN4 GATE_EN CMPCLK GCLK
 + CA1 CB1 BA1 BB1 RA1 RB1 CA2 CB2 BA2 BB2 RA2 RB2
 + CA3 CB3 BA3 BB3 RA3 RB3 CA4 CB4 BA4 BB4 RA4 RB4 VDD 0 clockgen
-XSTAGE 0 VOUT CA1 CB1 BA1 BB1 RA1 RB1 0 VDD 0 stage
-XWIRES CA1 CB1 BA1 BB1 0 VOUT 0 stage_wires
+XSTAGE 0 VOUT CA1 CB1 BA1 BB1 RA1 RB1 PWELL 0 VDD 0 stage
+XWIRES CA1 CB1 BA1 BB1 RA1 RB1 0 VOUT PWELL VDD 0 stage_wires
 .include $ROOT/cells/stage.spice
 .include $ROOT/cells/wire_loads.spice
 
@@ -28,7 +28,7 @@ Iload 0 VOUT pwl(0 100u 2u 100u 2.01u 300u)
 XCOUT VOUT 0 VOUT VOUT sky130_fd_pr__nfet_g5v0d10v5 w=50 l=10 m=40 ad=25 as=25 pd=51 ps=51
 
 .ic v(VOUT)=-1.6 v(xstage.xpump.a)=-1.6 v(xstage.xpump.b)=-1.6 v(xstage.xpump.fa)=-0.8 v(xstage.xpump.fb)=-0.8
-.ic v(xstage.xpump.ga)=-1.6 v(xstage.xpump.gb)=-1.6 v(xstage.xbypass.x)=-1.6 v(xstage.xbypass.y)={vdd}
+.ic v(xstage.xpump.ga)=-1.6 v(xstage.xpump.gb)=-1.6 v(PWELL)=-1.6 v(xstage.xbypass.x)=-1.6 v(xstage.xbypass.y)={vdd}
 .options klu
 .tran 0.2n 4u uic
 

@@ -19,18 +19,21 @@ Vset5 set_source5 0 {vdd}
 .tran 1n 11u 0 5n uic
 
 * stress on every MIM half, gate oxide and p-well junction
+* Each pump p-well follows its stage's low flying node, so the junctions are
+* read against the well node itself.
 .meas tran mim_fa1_top max par('abs(v(xdut.xstage1.xpump.a)-v(xdut.xstage1.xpump.fa))') from=0 to=11u
 .meas tran mim_fa1_bot max par('abs(v(xdut.xstage1.xpump.fa)-v(xdut.ca1))') from=0 to=11u
 .meas tran mim_ga1_top max par('abs(v(xdut.xstage1.xpump.ga)-v(xdut.xstage1.xpump.sa))') from=0 to=11u
 .meas tran mim_ga1_bot max par('abs(v(xdut.xstage1.xpump.sa)-v(xdut.ba1))') from=0 to=11u
-.meas tran gate_ia1 max par('v(xdut.xstage1.xpump.ga)-v(VOUT)') from=0 to=11u
-.meas tran fwd_a1 max par('v(VOUT)-v(xdut.xstage1.xpump.a)') from=0 to=11u
+.meas tran gate_ia1 max par('v(xdut.xstage1.xpump.ga)-v(xdut.pw1)') from=0 to=11u
+.meas tran fwd_a1 max par('v(xdut.pw1)-v(xdut.xstage1.xpump.a)') from=0 to=11u
 .meas tran mim_fb1_top max par('abs(v(xdut.xstage1.xpump.b)-v(xdut.xstage1.xpump.fb))') from=0 to=11u
 .meas tran mim_fb1_bot max par('abs(v(xdut.xstage1.xpump.fb)-v(xdut.cb1))') from=0 to=11u
 .meas tran mim_gb1_top max par('abs(v(xdut.xstage1.xpump.gb)-v(xdut.xstage1.xpump.sb))') from=0 to=11u
 .meas tran mim_gb1_bot max par('abs(v(xdut.xstage1.xpump.sb)-v(xdut.bb1))') from=0 to=11u
-.meas tran gate_ib1 max par('v(xdut.xstage1.xpump.gb)-v(VOUT)') from=0 to=11u
-.meas tran fwd_b1 max par('v(VOUT)-v(xdut.xstage1.xpump.b)') from=0 to=11u
+.meas tran gate_ib1 max par('v(xdut.xstage1.xpump.gb)-v(xdut.pw1)') from=0 to=11u
+.meas tran fwd_b1 max par('v(xdut.pw1)-v(xdut.xstage1.xpump.b)') from=0 to=11u
+.meas tran fwd_w1 max par('v(xdut.pw1)-v(VOUT)') from=0 to=11u
 .meas tran gate_byp1 max par('abs(v(xdut.xstage1.xbypass.x)-v(VOUT))') from=0 to=11u
 .meas tran gate_bypd1 max par('abs(v(xdut.xstage1.xbypass.x))') from=0 to=11u
 .meas tran drain_byp1 max par('abs(v(VOUT))') from=0 to=11u
@@ -39,14 +42,15 @@ Vset5 set_source5 0 {vdd}
 .meas tran mim_fa2_bot max par('abs(v(xdut.xstage2.xpump.fa)-v(xdut.ca2))') from=0 to=11u
 .meas tran mim_ga2_top max par('abs(v(xdut.xstage2.xpump.ga)-v(xdut.xstage2.xpump.sa))') from=0 to=11u
 .meas tran mim_ga2_bot max par('abs(v(xdut.xstage2.xpump.sa)-v(xdut.ba2))') from=0 to=11u
-.meas tran gate_ia2 max par('v(xdut.xstage2.xpump.ga)-v(xdut.vl2)') from=0 to=11u
-.meas tran fwd_a2 max par('v(xdut.vl2)-v(xdut.xstage2.xpump.a)') from=0 to=11u
+.meas tran gate_ia2 max par('v(xdut.xstage2.xpump.ga)-v(xdut.pw2)') from=0 to=11u
+.meas tran fwd_a2 max par('v(xdut.pw2)-v(xdut.xstage2.xpump.a)') from=0 to=11u
 .meas tran mim_fb2_top max par('abs(v(xdut.xstage2.xpump.b)-v(xdut.xstage2.xpump.fb))') from=0 to=11u
 .meas tran mim_fb2_bot max par('abs(v(xdut.xstage2.xpump.fb)-v(xdut.cb2))') from=0 to=11u
 .meas tran mim_gb2_top max par('abs(v(xdut.xstage2.xpump.gb)-v(xdut.xstage2.xpump.sb))') from=0 to=11u
 .meas tran mim_gb2_bot max par('abs(v(xdut.xstage2.xpump.sb)-v(xdut.bb2))') from=0 to=11u
-.meas tran gate_ib2 max par('v(xdut.xstage2.xpump.gb)-v(xdut.vl2)') from=0 to=11u
-.meas tran fwd_b2 max par('v(xdut.vl2)-v(xdut.xstage2.xpump.b)') from=0 to=11u
+.meas tran gate_ib2 max par('v(xdut.xstage2.xpump.gb)-v(xdut.pw2)') from=0 to=11u
+.meas tran fwd_b2 max par('v(xdut.pw2)-v(xdut.xstage2.xpump.b)') from=0 to=11u
+.meas tran fwd_w2 max par('v(xdut.pw2)-v(xdut.vl2)') from=0 to=11u
 .meas tran gate_byp2 max par('abs(v(xdut.xstage2.xbypass.x)-v(xdut.vl2))') from=0 to=11u
 .meas tran gate_bypd2 max par('abs(v(xdut.xstage2.xbypass.x))') from=0 to=11u
 .meas tran drain_byp2 max par('abs(v(xdut.vl2))') from=0 to=11u
@@ -55,14 +59,15 @@ Vset5 set_source5 0 {vdd}
 .meas tran mim_fa3_bot max par('abs(v(xdut.xstage3.xpump.fa)-v(xdut.ca3))') from=0 to=11u
 .meas tran mim_ga3_top max par('abs(v(xdut.xstage3.xpump.ga)-v(xdut.xstage3.xpump.sa))') from=0 to=11u
 .meas tran mim_ga3_bot max par('abs(v(xdut.xstage3.xpump.sa)-v(xdut.ba3))') from=0 to=11u
-.meas tran gate_ia3 max par('v(xdut.xstage3.xpump.ga)-v(xdut.vl3)') from=0 to=11u
-.meas tran fwd_a3 max par('v(xdut.vl3)-v(xdut.xstage3.xpump.a)') from=0 to=11u
+.meas tran gate_ia3 max par('v(xdut.xstage3.xpump.ga)-v(xdut.pw3)') from=0 to=11u
+.meas tran fwd_a3 max par('v(xdut.pw3)-v(xdut.xstage3.xpump.a)') from=0 to=11u
 .meas tran mim_fb3_top max par('abs(v(xdut.xstage3.xpump.b)-v(xdut.xstage3.xpump.fb))') from=0 to=11u
 .meas tran mim_fb3_bot max par('abs(v(xdut.xstage3.xpump.fb)-v(xdut.cb3))') from=0 to=11u
 .meas tran mim_gb3_top max par('abs(v(xdut.xstage3.xpump.gb)-v(xdut.xstage3.xpump.sb))') from=0 to=11u
 .meas tran mim_gb3_bot max par('abs(v(xdut.xstage3.xpump.sb)-v(xdut.bb3))') from=0 to=11u
-.meas tran gate_ib3 max par('v(xdut.xstage3.xpump.gb)-v(xdut.vl3)') from=0 to=11u
-.meas tran fwd_b3 max par('v(xdut.vl3)-v(xdut.xstage3.xpump.b)') from=0 to=11u
+.meas tran gate_ib3 max par('v(xdut.xstage3.xpump.gb)-v(xdut.pw3)') from=0 to=11u
+.meas tran fwd_b3 max par('v(xdut.pw3)-v(xdut.xstage3.xpump.b)') from=0 to=11u
+.meas tran fwd_w3 max par('v(xdut.pw3)-v(xdut.vl3)') from=0 to=11u
 .meas tran gate_byp3 max par('abs(v(xdut.xstage3.xbypass.x)-v(xdut.vl3))') from=0 to=11u
 .meas tran gate_bypd3 max par('abs(v(xdut.xstage3.xbypass.x))') from=0 to=11u
 .meas tran drain_byp3 max par('abs(v(xdut.vl3))') from=0 to=11u
@@ -71,14 +76,15 @@ Vset5 set_source5 0 {vdd}
 .meas tran mim_fa4_bot max par('abs(v(xdut.xstage4.xpump.fa)-v(xdut.ca4))') from=0 to=11u
 .meas tran mim_ga4_top max par('abs(v(xdut.xstage4.xpump.ga)-v(xdut.xstage4.xpump.sa))') from=0 to=11u
 .meas tran mim_ga4_bot max par('abs(v(xdut.xstage4.xpump.sa)-v(xdut.ba4))') from=0 to=11u
-.meas tran gate_ia4 max par('v(xdut.xstage4.xpump.ga)-v(xdut.vl4)') from=0 to=11u
-.meas tran fwd_a4 max par('v(xdut.vl4)-v(xdut.xstage4.xpump.a)') from=0 to=11u
+.meas tran gate_ia4 max par('v(xdut.xstage4.xpump.ga)-v(xdut.pw4)') from=0 to=11u
+.meas tran fwd_a4 max par('v(xdut.pw4)-v(xdut.xstage4.xpump.a)') from=0 to=11u
 .meas tran mim_fb4_top max par('abs(v(xdut.xstage4.xpump.b)-v(xdut.xstage4.xpump.fb))') from=0 to=11u
 .meas tran mim_fb4_bot max par('abs(v(xdut.xstage4.xpump.fb)-v(xdut.cb4))') from=0 to=11u
 .meas tran mim_gb4_top max par('abs(v(xdut.xstage4.xpump.gb)-v(xdut.xstage4.xpump.sb))') from=0 to=11u
 .meas tran mim_gb4_bot max par('abs(v(xdut.xstage4.xpump.sb)-v(xdut.bb4))') from=0 to=11u
-.meas tran gate_ib4 max par('v(xdut.xstage4.xpump.gb)-v(xdut.vl4)') from=0 to=11u
-.meas tran fwd_b4 max par('v(xdut.vl4)-v(xdut.xstage4.xpump.b)') from=0 to=11u
+.meas tran gate_ib4 max par('v(xdut.xstage4.xpump.gb)-v(xdut.pw4)') from=0 to=11u
+.meas tran fwd_b4 max par('v(xdut.pw4)-v(xdut.xstage4.xpump.b)') from=0 to=11u
+.meas tran fwd_w4 max par('v(xdut.pw4)-v(xdut.vl4)') from=0 to=11u
 .meas tran gate_byp4 max par('abs(v(xdut.xstage4.xbypass.x)-v(xdut.vl4))') from=0 to=11u
 .meas tran gate_bypd4 max par('abs(v(xdut.xstage4.xbypass.x))') from=0 to=11u
 .meas tran drain_byp4 max par('abs(v(xdut.vl4))') from=0 to=11u
@@ -90,5 +96,5 @@ Vset5 set_source5 0 {vdd}
 .meas tran mim_max_v param='max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(mim_fa1_top, mim_fa1_bot), mim_ga1_top), mim_ga1_bot), mim_fb1_top), mim_fb1_bot), mim_gb1_top), mim_gb1_bot), mim_fa2_top), mim_fa2_bot), mim_ga2_top), mim_ga2_bot), mim_fb2_top), mim_fb2_bot), mim_gb2_top), mim_gb2_bot), mim_fa3_top), mim_fa3_bot), mim_ga3_top), mim_ga3_bot), mim_fb3_top), mim_fb3_bot), mim_gb3_top), mim_gb3_bot), mim_fa4_top), mim_fa4_bot), mim_ga4_top), mim_ga4_bot), mim_fb4_top), mim_fb4_bot), mim_gb4_top), mim_gb4_bot)'
 .meas tran gate_max_v param='max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(gate_ia1, gate_ib1), gate_byp1), gate_bypd1), gate_ia2), gate_ib2), gate_byp2), gate_bypd2), gate_ia3), gate_ib3), gate_byp3), gate_bypd3), gate_ia4), gate_ib4), gate_byp4), gate_bypd4), gate_cout)'
 .meas tran drain_max_v param='max(max(drain_byp1, drain_byp2), max(drain_byp3, drain_byp4))'
-.meas tran pwell_forward_v param='max(max(max(max(max(max(max(max(max(max(max(fwd_a1, fwd_b1), fwd_vl1), fwd_a2), fwd_b2), fwd_vl2), fwd_a3), fwd_b3), fwd_vl3), fwd_a4), fwd_b4), fwd_vl4)'
+.meas tran pwell_forward_v param='max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(fwd_a1, fwd_b1), fwd_w1), fwd_vl1), fwd_a2), fwd_b2), fwd_w2), fwd_vl2), fwd_a3), fwd_b3), fwd_w3), fwd_vl3), fwd_a4), fwd_b4), fwd_w4), fwd_vl4)'
 .end

@@ -24,92 +24,100 @@ Xcomparebuf compare_n CMPCLK VDD VSS clockgen_inv wn=0.84 wp=2 $ as the kit clkb
 Xfire PUMPD CMPCLK enabled1 enabled2 enabled3 enabled4 fire_n VDD VSS clockgen_fire
 Xfireinv fire_n fire VDD VSS clockgen_inv wn=0.42 wp=0.84
 
-* toggle the branch after each transfer
-* The branch starts below are gated by fire_n itself, so they are low before the
-* register turns the branch select over at the end of a transfer.
-Xtoggle select_b fire_n fire select_a VDD VSS clockgen_register
-Xselect select_a select_b VDD VSS clockgen_inv wn=0.42 wp=0.84
-Xfirea fire_n select_b fire_a VDD VSS clockgen_nor2 wn=0.84 wp=1.68
-Xfireb fire_n select_a fire_b VDD VSS clockgen_nor2 wn=0.84 wp=1.68
+* time the toggle
+* Every enabled stage toggles its branches on a transfer. The boosts of the
+* toggling stages are held low from the decision until the new high node has
+* settled, and the toggle itself waits about 0.6 ns so that the old boost is
+* gone before its flying node moves. The reset window of the rising branch
+* ends about 1.5 ns before the boost returns.
+Xtoggledelay fire fire_n toggle_n toggle VDD VSS clockgen_delay_rise length=12 $ about 0.6 ns
+Xresetdelay fire fire_n reset_late_n reset_late VDD VSS clockgen_delay_rise length=150 $ window end about 4.5 ns after the decision
+Xboostdelay fire fire_n boost_late_n boost_late VDD VSS clockgen_delay_rise length=210 $ boost about 6 ns after the decision
+Xwindowfirst toggle_n window_start VDD VSS clockgen_inv wn=0.42 wp=0.42 $ the window opens after the state has turned over
+Xwindowsecond window_start window_start_n VDD VSS clockgen_inv wn=0.42 wp=0.42
+Xresetwindow window_start_n reset_late window VDD VSS clockgen_nor2 wn=0.84 wp=1.68
+Xboostblank fire_n boost_late blank VDD VSS clockgen_nor2 wn=0.84 wp=1.68
 
-* time the branch A phases
-* The charge and boost lines leave active high and the reset line active low,
-* to suit the gates in each stage. The first inverter of each charge delay has
-* a low threshold, so the delay is longer for the end of CA than for its start,
-* which keeps BA low before CA falls.
-Xfireinva fire_a fire_a_n VDD VSS clockgen_inv wn=0.65 wp=1.3
-Xchargedelaya fire_a charge_early_a_n charge_a VDD VSS clockgen_delay length=28 wn1=1 wp1=0.42 wn2=2 wp2=4 $ CA about 1.3 ns after RA, line of 100 fF and four NAND2
-Xresetdelaya charge_a reset_end_a_n VDD VSS clockgen_delay_n length=75 $ RA high for about 3.6 ns
-Xboostdelaya reset_end_a_n boost_early_a boost_start_a_n VDD VSS clockgen_delay length=86 $ BA 2.3 ns after RA ends at tt, 1.6 ns at ss_hot
-Xreseta fire_a reset_end_a_n reset_a_n VDD VSS clockgen_nand2 wn=3 wp=4 $ line of 100 fF and four NOR2
-Xboosta fire_a_n boost_start_a_n boost_a VDD VSS clockgen_nor2 wn=2 wp=8 $ line of 100 fF and four NAND2
-
-* time the branch B phases
-Xfireinvb fire_b fire_b_n VDD VSS clockgen_inv wn=0.65 wp=1.3
-Xchargedelayb fire_b charge_early_b_n charge_b VDD VSS clockgen_delay length=28 wn1=1 wp1=0.42 wn2=2 wp2=4
-Xresetdelayb charge_b reset_end_b_n VDD VSS clockgen_delay_n length=75
-Xboostdelayb reset_end_b_n boost_early_b boost_start_b_n VDD VSS clockgen_delay length=86
-Xresetb fire_b reset_end_b_n reset_b_n VDD VSS clockgen_nand2 wn=3 wp=4
-Xboostb fire_b_n boost_start_b_n boost_b VDD VSS clockgen_nor2 wn=2 wp=8
-
-* load the phase lines
-* These are estimated wire loads, about 0.7 mm of metal 2 for each line that
-* reaches all four stages.
-Cwirechargea charge_a VSS 100f
-Cwirechargeb charge_b VSS 100f
-Cwireboosta boost_a VSS 100f
-Cwireboostb boost_b VSS 100f
-Cwirereseta reset_a_n VSS 100f
-Cwireresetb reset_b_n VSS 100f
+* load the shared timing lines
+* The generator sits beside the four stages, so each line is short.
+Cwiretoggle toggle VSS 20f
+Cwirewindow window VSS 20f
+Cwireblank blank VSS 20f
 
 * drive the four stages
-Xstage1 CLKEN1 CMPCLK compare_n charge_a charge_b boost_a boost_b reset_a_n reset_b_n
+Xstage1 CLKEN1 CMPCLK compare_n toggle window blank
 + enabled1 CA1 CB1 BA1 BB1 RA1 RB1 VDD VSS clockgen_stage
-Xstage2 CLKEN2 CMPCLK compare_n charge_a charge_b boost_a boost_b reset_a_n reset_b_n
+Xstage2 CLKEN2 CMPCLK compare_n toggle window blank
 + enabled2 CA2 CB2 BA2 BB2 RA2 RB2 VDD VSS clockgen_stage
-Xstage3 CLKEN3 CMPCLK compare_n charge_a charge_b boost_a boost_b reset_a_n reset_b_n
+Xstage3 CLKEN3 CMPCLK compare_n toggle window blank
 + enabled3 CA3 CB3 BA3 BB3 RA3 RB3 VDD VSS clockgen_stage
-Xstage4 CLKEN4 CMPCLK compare_n charge_a charge_b boost_a boost_b reset_a_n reset_b_n
+Xstage4 CLKEN4 CMPCLK compare_n toggle window blank
 + enabled4 CA4 CB4 BA4 BB4 RA4 RB4 VDD VSS clockgen_stage
 .ends clockgen
 
 * one stage's drivers
-.subckt clockgen_stage CLKEN CMPCLK CMPCLK_N charge_a charge_b boost_a boost_b
-+ reset_a_n reset_b_n enabled CA CB BA BB RA RB VDD VSS
+* A skipped transfer, or a stage whose enable is low, leaves every phase
+* where it was.
+.subckt clockgen_stage CLKEN CMPCLK CMPCLK_N toggle window blank
++ enabled CA CB BA BB RA RB VDD VSS
 
 * register the enable
-* CLKEN is taken on the rise of CMPCLK and reaches the gates about 1 ns later,
-* because the charge phase of the previous transfer is still ending when CMPCLK
-* rises. Taken straight to the gates, a falling CLKEN could cut CA short.
+* CLKEN is taken on the rise of CMPCLK, before any decision of that half
+* period can arrive.
 Xregister CLKEN CMPCLK CMPCLK_N enabled VDD VSS clockgen_register
-Xenabledelay enabled enable_late_n enable_late VDD VSS clockgen_delay length=25 wn1=0.65 wp1=1.3 wn2=1 wp2=2 $ about 1 ns
 
-* gate the six phases
-Xreseta reset_a_n enable_late_n RA VDD VSS clockgen_nor2 wn=2 wp=3 $ 0.3 pF, rise in about 0.8 ns as with the kit and2_2
-Xresetb reset_b_n enable_late_n RB VDD VSS clockgen_nor2 wn=2 wp=3
-Xboosta boost_a enable_late BA VDD VSS clockgen_boost_driver
-Xboostb boost_b enable_late BB VDD VSS clockgen_boost_driver
-Xchargea charge_a enable_late CA VDD VSS clockgen_charge_driver
-Xchargeb charge_b enable_late CB VDD VSS clockgen_charge_driver
+* gate the shared timing at the stage
+Xtogglegate toggle enabled step_n VDD VSS clockgen_nand2 wn=0.84 wp=0.84
+Xtoggleinv step_n step VDD VSS clockgen_inv wn=0.42 wp=0.84
+Xwindowgate window enabled window_n VDD VSS clockgen_nand2 wn=0.84 wp=0.84
+Xblankgate blank enabled blank_n VDD VSS clockgen_nand2 wn=0.84 wp=0.84
+Xblankinv blank_n held VDD VSS clockgen_inv wn=0.42 wp=0.84
+
+* hold the branch state
+* q high means node A is the high node.
+Xstate state_n step step_n state VDD VSS clockgen_register
+Xstateinv state state_n VDD VSS clockgen_inv wn=0.84 wp=1.68
+
+* boost and reset lines
+Xboosta state_n held BA VDD VSS clockgen_nor2 wn=1 wp=6 $ 0.17 pF in about 1 ns
+Xboostb state held BB VDD VSS clockgen_nor2 wn=1 wp=6
+Xreseta state_n window_n RA VDD VSS clockgen_nor2 wn=0.84 wp=3 $ 80 fF in about 0.6 ns
+Xresetb state window_n RB VDD VSS clockgen_nor2 wn=0.84 wp=3
+
+* flying capacitor drivers
+Xchargea state CB CA VDD VSS clockgen_charge_driver
+Xchargeb state_n CA CB VDD VSS clockgen_charge_driver
 .ends clockgen_stage
 
 * flying capacitor driver
-.subckt clockgen_charge_driver phase enable out VDD VSS
-Xgate phase enable gate_n VDD VSS clockgen_nand2 wn=1.3 wp=2 $ fan-out 5 into XP1 and XN1
-XP1 first gate_n VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ fan-out 4 into XP2 and XN2
-XN1 first gate_n VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a third of XP1 for equal edges
-XP2 second first VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ fan-out 6 into XP3 and XN3
-XN2 second first VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ a third of XP2
-XP3 out second VDD VDD sky130_fd_pr__pfet_01v8 w=280 l=0.15 nf=40 ad=40.6 as=42.63 pd=291.6 ps=306.2 $ 31 pF rise in 1.6 ns at ss_cold
-XN3 out second VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ 31 pF fall in 1.6 ns at ss_hot
+* The pull-up waits until the other branch's bottom plate has fallen, so the
+* delivering output switch is off before this node rises. The two output
+* devices have their own gate chains, each quick to switch its device off
+* and slower to switch it on, so they never conduct together.
+.subckt clockgen_charge_driver phase other out VDD VSS
+XR other late VSS sky130_fd_pr__res_high_po w=0.35 l=40
+XC late VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+Xsense late other_low VDD VSS clockgen_inv wn=1.5 wp=0.42 $ trips near 0.35 V
+Xgate phase other_low pull_n VDD VSS clockgen_nand2 wn=1 wp=1
+Xpfirst pull_n pull VDD VSS clockgen_inv wn=2.5 wp=5
+Xpsecond pull pgate VDD VSS clockgen_inv wn=6 wp=20 $ switches XP off fast
+XP out pgate VDD VDD sky130_fd_pr__pfet_01v8 w=210 l=0.15 nf=30 ad=30.5 as=32.6 pd=220 ps=235 $ 31 pF rise in about 1.9 ns at ss_cold
+Xnfirst phase push_n VDD VSS clockgen_inv wn=0.42 wp=0.84
+Xnsecond push_n push VDD VSS clockgen_inv wn=1.5 wp=3
+Xnthird push ngate VDD VSS clockgen_inv wn=4 wp=2 $ switches XN off fast
+XN out ngate VSS VSS sky130_fd_pr__nfet_01v8 w=72 l=0.15 nf=12 ad=10.4 as=12.2 pd=76 ps=86 $ 31 pF fall in about 1.9 ns at ss_hot
 .ends clockgen_charge_driver
 
-* boost capacitor driver
-.subckt clockgen_boost_driver phase enable out VDD VSS
-Xgate phase enable first VDD VSS clockgen_nand2 wn=4 wp=4 $ fan-out 5 into XP2 and XN2
-XP2 out first VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ 1 pF edge well under 1 ns
-XN2 out first VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ BA low before CA starts to fall
-.ends clockgen_boost_driver
+* RC delay of the rising edge, both polarities out
+* A transfer may follow 2 ns after the last one ended, so the falling edge
+* clears the delay at once.
+.subckt clockgen_delay_rise in in_n out_n out VDD VSS length=50
+XR in slow VSS sky130_fd_pr__res_high_po w=0.35 l={length}
+XC slow VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XM slow in_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xfirst slow out_n VDD VSS clockgen_inv wn=0.42 wp=0.84
+Xsecond out_n out VDD VSS clockgen_inv wn=0.42 wp=0.84
+.ends clockgen_delay_rise
 
 * RC delay with both polarities out
 .subckt clockgen_delay in out_n out VDD VSS length=50 wn1=0.42 wp1=0.84 wn2=0.42 wp2=0.84
@@ -118,13 +126,6 @@ XC slow VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 Xfirst slow out_n VDD VSS clockgen_inv wn={wn1} wp={wp1}
 Xsecond out_n out VDD VSS clockgen_inv wn={wn2} wp={wp2}
 .ends clockgen_delay
-
-* RC delay, inverted
-.subckt clockgen_delay_n in out VDD VSS length=50
-XR in slow VSS sky130_fd_pr__res_high_po w=0.35 l={length}
-XC slow VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-Xinv slow out VDD VSS clockgen_inv wn=0.42 wp=0.84
-.ends clockgen_delay_n
 
 * register, taken on the rise of clock
 * Both latches hold their state through a weak long-channel keeper that the

@@ -1,34 +1,36 @@
 * Renvra pump cell
-*
-* Cross-coupled NMOS negative pump stage, every device nfet_g5v0d10v5 in one
-* isolated p-well tied to VOUT over deep n-well tied to VDD. Flying nodes A and
-* B swing between VIN - VDD and VIN. The input switch of a branch needs a gate
-* swing above VDD, so its gate GA is reset to A through MXA while A moves (HA
-* pulsed high above VIN) and then lifted by VDD on the boost capacitor.
-*
-* Drive order of a transfer on branch A (B is the mirror):
-*   RA up, CA up (A rises to VIN, GA follows), RA down, BA up (MIA on),
-*   BA down (MIA off), CA down (A falls, GA follows).
-* While A is high, MOB connects the low node B to VOUT.
 
-.subckt pump_cell VIN VOUT CA CB BA BB RA RB
+.subckt pump_cell VIN VOUT CA CB BA BB RA RB PWELL
 
 * output switches, cross-coupled
-XMOA A B VOUT VOUT sky130_fd_pr__nfet_g5v0d10v5 w=60 l=0.5 ad=30 as=30 pd=72 ps=72
-XMOB B A VOUT VOUT sky130_fd_pr__nfet_g5v0d10v5 w=60 l=0.5 ad=30 as=30 pd=72 ps=72
+* The low flying node waits on its output switch between transfers, so these
+* carry the delivery for the whole half period. 60 um keeps the stage near
+* 0.9 kOhm at 20 MHz.
+XMOA A B VOUT PWELL sky130_fd_pr__nfet_g5v0d10v5 w=60 l=0.5 ad=30 as=30 pd=72 ps=72
+XMOB B A VOUT PWELL sky130_fd_pr__nfet_g5v0d10v5 w=60 l=0.5 ad=30 as=30 pd=72 ps=72
 
 * input switches, boosted gates
-* Body sits about VDD below the source here, so these are wider than MOA/MOB.
-XMIA VIN GA A VOUT sky130_fd_pr__nfet_g5v0d10v5 w=60 l=0.5 ad=30 as=30 pd=72 ps=72
-XMIB VIN GB B VOUT sky130_fd_pr__nfet_g5v0d10v5 w=60 l=0.5 ad=30 as=30 pd=72 ps=72
+* 20 um with a 0.12 pF boost capacitor. A wider switch needs a larger boost
+* capacitor, and that charge is lost on every transfer.
+XMIA VIN GA A PWELL sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=10 as=10 pd=32 ps=32
+XMIB VIN GB B PWELL sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=10 as=10 pd=32 ps=32
 
 * gate tracking
-XMXA GA HA A VOUT sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=10 as=10 pd=24 ps=24
-XMXB GB HB B VOUT sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=10 as=10 pd=24 ps=24
+* HA is pulsed above VIN while A rises, so GA follows A up to VIN before the
+* boost. With HA back at VIN the switch still pulls GA down with a falling A.
+XMXA GA HA A PWELL sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=3 as=3 pd=13 ps=13
+XMXB GB HB B PWELL sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=3 as=3 pd=13 ps=13
 
 * reset-pulse nodes, cross-coupled to VIN
-XMHA VIN HB HA VOUT sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
-XMHB VIN HA HB VOUT sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+XMHA VIN HB HA PWELL sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+XMHB VIN HA HB PWELL sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+
+* well selector
+* The p-well follows the low flying node, which is the lowest node of the
+* stage. A delivering node starts below VOUT, and a stage that starts or
+* pumps into its closed bypass takes its low node far below its output.
+XMWA PWELL B A PWELL sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+XMWB PWELL A B PWELL sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 
 * flying capacitors, 30 pF as two 60 pF halves
 * Stage 1 holds VDD + |VIN| (up to 5.8 V), so no single MIM dielectric may carry it.
@@ -37,16 +39,16 @@ XCFA2 A FA sky130_fd_pr__cap_mim_m3_2 w=30 l=30 m=33
 XCFB1 FB CB sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=33
 XCFB2 B FB sky130_fd_pr__cap_mim_m3_2 w=30 l=30 m=33
 
-* boost capacitors, 0.6 pF as two 1.2 pF halves
-XCBA1 SA BA sky130_fd_pr__cap_mim_m3_1 w=20 l=30
-XCBA2 GA SA sky130_fd_pr__cap_mim_m3_2 w=20 l=30
-XCBB1 SB BB sky130_fd_pr__cap_mim_m3_1 w=20 l=30
-XCBB2 GB SB sky130_fd_pr__cap_mim_m3_2 w=20 l=30
+* boost capacitors, 0.12 pF as two 0.24 pF halves
+XCBA1 SA BA sky130_fd_pr__cap_mim_m3_1 w=4 l=30
+XCBA2 GA SA sky130_fd_pr__cap_mim_m3_2 w=4 l=30
+XCBB1 SB BB sky130_fd_pr__cap_mim_m3_1 w=4 l=30
+XCBB2 GB SB sky130_fd_pr__cap_mim_m3_2 w=4 l=30
 
-* reset-pulse capacitors, 0.3 pF as two 0.6 pF halves
-XCRA1 TA RA sky130_fd_pr__cap_mim_m3_1 w=15 l=20
-XCRA2 HA TA sky130_fd_pr__cap_mim_m3_2 w=15 l=20
-XCRB1 TB RB sky130_fd_pr__cap_mim_m3_1 w=15 l=20
-XCRB2 HB TB sky130_fd_pr__cap_mim_m3_2 w=15 l=20
+* reset-pulse capacitors, 60 fF as two 0.12 pF halves
+XCRA1 TA RA sky130_fd_pr__cap_mim_m3_1 w=6 l=10
+XCRA2 HA TA sky130_fd_pr__cap_mim_m3_2 w=6 l=10
+XCRB1 TB RB sky130_fd_pr__cap_mim_m3_1 w=6 l=10
+XCRB2 HB TB sky130_fd_pr__cap_mim_m3_2 w=6 l=10
 
 .ends pump_cell

@@ -19,10 +19,10 @@ XDIVIDER VREF VOUT TAP VT CODE0 CODE1 CODE2 CODE3 CODE4 CODE5
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDD VSS divider
 
 * chain, input end first
-XSTAGE4 VSS VL4 CA4 CB4 BA4 BB4 RA4 RB4 BYP4 VDD VSS stage
-XSTAGE3 VL4 VL3 CA3 CB3 BA3 BB3 RA3 RB3 BYP3 VDD VSS stage
-XSTAGE2 VL3 VL2 CA2 CB2 BA2 BB2 RA2 RB2 BYP2 VDD VSS stage
-XSTAGE1 VL2 VOUT CA1 CB1 BA1 BB1 RA1 RB1 BYP1 VDD VSS stage
+XSTAGE4 VSS VL4 CA4 CB4 BA4 BB4 RA4 RB4 PW4 BYP4 VDD VSS stage
+XSTAGE3 VL4 VL3 CA3 CB3 BA3 BB3 RA3 RB3 PW3 BYP3 VDD VSS stage
+XSTAGE2 VL3 VL2 CA2 CB2 BA2 BB2 RA2 RB2 PW2 BYP2 VDD VSS stage
+XSTAGE1 VL2 VOUT CA1 CB1 BA1 BB1 RA1 RB1 PW1 BYP1 VDD VSS stage
 
 * output capacitor, HV NMOS in a p-well tied to VOUT
 * 100,000 um2 of 5 V gate oxide gives about 300 pF and holds 5.4 V.
@@ -35,11 +35,12 @@ XCVL2 VL2 VSS VL2 VL2 sky130_fd_pr__nfet_g5v0d10v5 w=50 l=10 m=40 ad=25 as=25 pd
 XCVL3 VL3 VSS VL3 VL3 sky130_fd_pr__nfet_g5v0d10v5 w=50 l=10 m=40 ad=25 as=25 pd=51 ps=51
 XCVL4 VL4 VSS VL4 VL4 sky130_fd_pr__nfet_g5v0d10v5 w=50 l=10 m=40 ad=25 as=25 pd=51 ps=51
 
-* wire load estimates
-XWIRES4 CA4 CB4 BA4 BB4 VSS VL4 VSS stage_wires
-XWIRES3 CA3 CB3 BA3 BB3 VL4 VL3 VSS stage_wires
-XWIRES2 CA2 CB2 BA2 BB2 VL3 VL2 VSS stage_wires
-XWIRES1 CA1 CB1 BA1 BB1 VL2 VOUT VSS stage_wires
+* wire load and well junction estimates
+XWELLS VOUT VL2 VL3 VL4 VDD storage_wells
+XWIRES4 CA4 CB4 BA4 BB4 RA4 RB4 VSS VL4 PW4 VDD VSS stage_wires
+XWIRES3 CA3 CB3 BA3 BB3 RA3 RB3 VL4 VL3 PW3 VDD VSS stage_wires
+XWIRES2 CA2 CB2 BA2 BB2 RA2 RB2 VL3 VL2 PW2 VDD VSS stage_wires
+XWIRES1 CA1 CB1 BA1 BB1 RA1 RB1 VL2 VOUT PW1 VDD VSS stage_wires
 XWIRESC CLKEN1 CLKEN2 CLKEN3 CLKEN4 BYP1 BYP2 BYP3 BYP4 CMPCLK TAP VT VSS control_wires
 
 .ends renvra
