@@ -9,6 +9,11 @@
 Vsupply vdd_source 0 sin({vdd} {aggressor} 50meg)
 Rsupply vdd_source VDD 0.2
 
+* start with the supply up
+* A supply that steps from 0 V at the first time point drives its edge
+* through the p-well junctions onto every well and stage output.
+.ic v(VDD)={vdd}
+
 * reference from the bench, with its output impedance
 Vreference vref_source 0 {vref}
 Rreference vref_source VREF 100

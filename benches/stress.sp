@@ -93,6 +93,21 @@ Vset5 set_source5 0 {vdd}
 .meas tran tap_min_v min v(xdut.tap) from=0 to=11u
 .meas tran vout_deepest min v(VOUT) from=0 to=11u
 
+* the same junctions in regulation at -5.3 V, before EN falls
+.meas tran reg_a1 max par('v(xdut.pw1)-v(xdut.xstage1.xpump.a)') from=7u to=9u
+.meas tran reg_b1 max par('v(xdut.pw1)-v(xdut.xstage1.xpump.b)') from=7u to=9u
+.meas tran reg_w1 max par('v(xdut.pw1)-v(VOUT)') from=7u to=9u
+.meas tran reg_a2 max par('v(xdut.pw2)-v(xdut.xstage2.xpump.a)') from=7u to=9u
+.meas tran reg_b2 max par('v(xdut.pw2)-v(xdut.xstage2.xpump.b)') from=7u to=9u
+.meas tran reg_w2 max par('v(xdut.pw2)-v(xdut.vl2)') from=7u to=9u
+.meas tran reg_a3 max par('v(xdut.pw3)-v(xdut.xstage3.xpump.a)') from=7u to=9u
+.meas tran reg_b3 max par('v(xdut.pw3)-v(xdut.xstage3.xpump.b)') from=7u to=9u
+.meas tran reg_w3 max par('v(xdut.pw3)-v(xdut.vl3)') from=7u to=9u
+.meas tran reg_a4 max par('v(xdut.pw4)-v(xdut.xstage4.xpump.a)') from=7u to=9u
+.meas tran reg_b4 max par('v(xdut.pw4)-v(xdut.xstage4.xpump.b)') from=7u to=9u
+.meas tran reg_w4 max par('v(xdut.pw4)-v(xdut.vl4)') from=7u to=9u
+.meas tran pwell_regulation_v param='max(max(max(max(max(max(max(max(max(max(max(reg_a1, reg_b1), reg_w1), reg_a2), reg_b2), reg_w2), reg_a3), reg_b3), reg_w3), reg_a4), reg_b4), reg_w4)'
+
 .meas tran mim_max_v param='max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(mim_fa1_top, mim_fa1_bot), mim_ga1_top), mim_ga1_bot), mim_fb1_top), mim_fb1_bot), mim_gb1_top), mim_gb1_bot), mim_fa2_top), mim_fa2_bot), mim_ga2_top), mim_ga2_bot), mim_fb2_top), mim_fb2_bot), mim_gb2_top), mim_gb2_bot), mim_fa3_top), mim_fa3_bot), mim_ga3_top), mim_ga3_bot), mim_fb3_top), mim_fb3_bot), mim_gb3_top), mim_gb3_bot), mim_fa4_top), mim_fa4_bot), mim_ga4_top), mim_ga4_bot), mim_fb4_top), mim_fb4_bot), mim_gb4_top), mim_gb4_bot)'
 .meas tran gate_max_v param='max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(gate_ia1, gate_ib1), gate_byp1), gate_bypd1), gate_ia2), gate_ib2), gate_byp2), gate_bypd2), gate_ia3), gate_ib3), gate_byp3), gate_bypd3), gate_ia4), gate_ib4), gate_byp4), gate_bypd4), gate_cout)'
 .meas tran drain_max_v param='max(max(drain_byp1, drain_byp2), max(drain_byp3, drain_byp4))'

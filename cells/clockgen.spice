@@ -78,15 +78,21 @@ Xblankinv blank_n held VDD VSS clockgen_inv wn=0.42 wp=0.84
 Xstate state_n step step_n state VDD VSS clockgen_register
 Xstateinv state state_n VDD VSS clockgen_inv wn=0.84 wp=1.68
 
-* boost and reset lines
-Xboosta state_n held BA VDD VSS clockgen_nor2 wn=1 wp=6 $ 0.17 pF in about 1 ns
-Xboostb state held BB VDD VSS clockgen_nor2 wn=1 wp=6
-Xreseta state_n window_n RA VDD VSS clockgen_nor2 wn=0.84 wp=3 $ 80 fF in about 0.6 ns
-Xresetb state window_n RB VDD VSS clockgen_nor2 wn=0.84 wp=3
+* reset and boost lines
+* The reset of the rising branch lasts through the shared window and until
+* its own bottom plate has risen, and its boost waits for the reset to end,
+* so a slow corner cannot boost a gate node that has not followed its node.
+Xwindowinv window_n window_held VDD VSS clockgen_inv wn=0.42 wp=0.84
+Xrisinga window_held ca_low rising_a_n VDD VSS clockgen_nor2 wn=0.42 wp=1.68
+Xrisingb window_held cb_low rising_b_n VDD VSS clockgen_nor2 wn=0.42 wp=1.68
+Xreseta state_n rising_a_n RA VDD VSS clockgen_nor2 wn=0.84 wp=3 $ 80 fF in about 0.6 ns
+Xresetb state rising_b_n RB VDD VSS clockgen_nor2 wn=0.84 wp=3
+Xboosta state_n held RA BA VDD VSS clockgen_nor3 wn=1 wp=9 $ 0.17 pF in about 1 ns
+Xboostb state held RB BB VDD VSS clockgen_nor3 wn=1 wp=9
 
 * flying capacitor drivers
-Xchargea state CB CA VDD VSS clockgen_charge_driver
-Xchargeb state_n CA CB VDD VSS clockgen_charge_driver
+Xchargea state CB CA cb_low VDD VSS clockgen_charge_driver
+Xchargeb state_n CA CB ca_low VDD VSS clockgen_charge_driver
 .ends clockgen_stage
 
 * flying capacitor driver
@@ -94,7 +100,7 @@ Xchargeb state_n CA CB VDD VSS clockgen_charge_driver
 * delivering output switch is off before this node rises. The two output
 * devices have their own gate chains, each quick to switch its device off
 * and slower to switch it on, so they never conduct together.
-.subckt clockgen_charge_driver phase other out VDD VSS
+.subckt clockgen_charge_driver phase other out other_low VDD VSS
 XR other late VSS sky130_fd_pr__res_high_po w=0.35 l=40
 XC late VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 Xsense late other_low VDD VSS clockgen_inv wn=1.5 wp=0.42 $ trips near 0.35 V
@@ -191,6 +197,16 @@ XPb out b VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp
 XNa out a stack VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
 XNb stack b VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
 .ends clockgen_nand2
+
+* three-input nor
+.subckt clockgen_nor3 a b c out VDD VSS wn=0.42 wp=2.5
+XPa upper a VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+XPb lower b upper VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+XPc out c lower VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+XNa out a VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+XNb out b VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+XNc out c VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+.ends clockgen_nor3
 
 * two-input nor
 .subckt clockgen_nor2 a b out VDD VSS wn=0.42 wp=1.68

@@ -10,16 +10,17 @@ XMOA A B VOUT PWELL sky130_fd_pr__nfet_g5v0d10v5 w=60 l=0.5 ad=30 as=30 pd=72 ps
 XMOB B A VOUT PWELL sky130_fd_pr__nfet_g5v0d10v5 w=60 l=0.5 ad=30 as=30 pd=72 ps=72
 
 * input switches, boosted gates
-* 20 um with a 0.12 pF boost capacitor. A wider switch needs a larger boost
+* 40 um with a 0.24 pF boost capacitor holds 1.2 kOhm at ss_hot, where the
+* body sits about VDD below the source. A wider switch needs a larger boost
 * capacitor, and that charge is lost on every transfer.
-XMIA VIN GA A PWELL sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=10 as=10 pd=32 ps=32
-XMIB VIN GB B PWELL sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=10 as=10 pd=32 ps=32
+XMIA VIN GA A PWELL sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=20 as=20 pd=52 ps=52
+XMIB VIN GB B PWELL sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=20 as=20 pd=52 ps=52
 
 * gate tracking
 * HA is pulsed above VIN while A rises, so GA follows A up to VIN before the
 * boost. With HA back at VIN the switch still pulls GA down with a falling A.
-XMXA GA HA A PWELL sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=3 as=3 pd=13 ps=13
-XMXB GB HB B PWELL sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=3 as=3 pd=13 ps=13
+XMXA GA HA A PWELL sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=4 as=4 pd=17 ps=17
+XMXB GB HB B PWELL sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=4 as=4 pd=17 ps=17
 
 * reset-pulse nodes, cross-coupled to VIN
 XMHA VIN HB HA PWELL sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
@@ -39,11 +40,11 @@ XCFA2 A FA sky130_fd_pr__cap_mim_m3_2 w=30 l=30 m=33
 XCFB1 FB CB sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=33
 XCFB2 B FB sky130_fd_pr__cap_mim_m3_2 w=30 l=30 m=33
 
-* boost capacitors, 0.12 pF as two 0.24 pF halves
-XCBA1 SA BA sky130_fd_pr__cap_mim_m3_1 w=4 l=30
-XCBA2 GA SA sky130_fd_pr__cap_mim_m3_2 w=4 l=30
-XCBB1 SB BB sky130_fd_pr__cap_mim_m3_1 w=4 l=30
-XCBB2 GB SB sky130_fd_pr__cap_mim_m3_2 w=4 l=30
+* boost capacitors, 0.24 pF as two 0.48 pF halves
+XCBA1 SA BA sky130_fd_pr__cap_mim_m3_1 w=8 l=30
+XCBA2 GA SA sky130_fd_pr__cap_mim_m3_2 w=8 l=30
+XCBB1 SB BB sky130_fd_pr__cap_mim_m3_1 w=8 l=30
+XCBB2 GB SB sky130_fd_pr__cap_mim_m3_2 w=8 l=30
 
 * reset-pulse capacitors, 60 fF as two 0.12 pF halves
 XCRA1 TA RA sky130_fd_pr__cap_mim_m3_1 w=6 l=10

@@ -18,6 +18,43 @@ With MXA at 2 um, GA reached only VIN - 0.46 V before RA fell, because GA carrie
 
 An instance of sky130_fd_pr__model__parasitic__diode_pw2dn between the stage p-well (VOUT) and the deep n-well (VDD) carried 200 uA with 3.2 V of reverse bias in the transient of the pump cell, although the same instance alone gave picoamperes. The current swamped the 100 uA load. The instance was removed from the schematic, and the junction bias is read from node voltages in the stress bench. The extracted stage will carry the junction as Magic finds it.
 
+## Pump cell with toggle drive
+
+The second cut drives each stage by toggling its branches. Between transfers the high flying node waits on its input switch (its gate boosted to VIN + VDD) and the low node on its conducting output switch, so no node waits below the p-well. A transfer first drops the boost of the high branch, then lets that bottom plate fall, and lets the other bottom plate rise only once the falling one is low. A skipped transfer, or a stage whose enable is low, holds every phase. The p-well of the cell follows the low flying node through two 2 um cross-coupled switches (MWA, MWB), so its body is never above the lower channel node of a delivering switch. The figures below come from `signoff sim` on the `stage_rout`, `clockgen` and `stress` benches unless a scratch deck is named.
+
+### The delivering switch must be off before the other node rises
+
+The output switch of a branch has the other flying node as its gate, so it stays on until that node has fallen by about VDD - Vth. A rising node that starts earlier pushes its charge back into VOUT. In a scratch deck of the cell with ideal drives (tt, 1.5 ns edges, 100 uA and 300 uA), a rising edge that started 0.5 ns after the falling one gave alpha = 7.2 % and 1 ns gave 2.1 %. Each driver's pull-up now waits until the other bottom plate has fallen below about 0.35 V, sensed through 40 um of res_high_po and 32 fF, which gives 1.3 ns to 2.1 ns between the 10 % points over the corners.
+
+### Charge recycling sent charge back into VOUT
+
+Shorting the two bottom plates for the first half of each toggle moves both flying nodes towards the middle while the delivering output switch still conducts, because its gate has fallen by only VDD/2. In the same scratch deck (tt) the recycle cut the drive energy from 3.1 pJ to 2.2 pJ per transfer but raised alpha from 2.0 % to 4.2 %, so it is not in the cell. Recycling needs an output switch whose gate is pulled off before the bottom plates move, which costs another phase and an auxiliary switch per branch.
+
+### A reset window that closed before the node rose
+
+With the interlock at 50 um and the reset window of the rising branch ending about 3.5 ns after the decision, the new high node at ff_cold (resistors high) rose after its window had closed. Its gate node stayed below VIN, the boost lifted it only to 1.2 V, and the branch stopped recharging: the stage gave alpha = 59 % (`stage_rout`, ff_cold). The window now ends about 4.5 ns after the decision and the interlock is 40 um long, because both delays scale with the same resistor and capacitor corner.
+
+### The input switch and its boost capacitor set most of the cell's own energy
+
+Every transfer lifts one gate node by about 2 x VDD: VDD with its flying node through MXA, and VDD from the boost. The charge for the first part comes through the flying capacitor and is lost when the node falls again, so it scales with the boost capacitor. In the scratch deck a 60 um input switch with a 0.6 pF boost capacitor cost 9.0 pJ in the drives at tt, and 20 um with 0.12 pF cost 2.9 pJ for about the same output resistance (880 Ohm against 940 Ohm), because the larger capacitor also loaded the reset of MXA. The cell uses 20 um and 0.12 pF.
+
+### Attempts on the energy per transfer
+
+The row is judged at ff_cold with `signoff sim signoff/renvra.toml stage_rout --corner ff_cold`.
+
+| Attempt | Change | Energy at ff_cold | Rout, alpha at ff_cold |
+|---|---|---|---|
+| 0 | first cut, parked nodes, 280/80 um drivers, 0.9 pF bottom plates | 18.66 pJ (13.07 pJ at tt) | 717 Ohm, 3.55 % |
+| 1 | toggle drive, 20 um input switches with 0.12 pF boost, split-gate drivers of 260/70 um, bottom plate 0.45 pF from the metal 3 area | 9.41 pJ (6.96 pJ at tt) | 757 Ohm, 1.50 % |
+| 2 | drivers 228/62 um, interlock 50 um, shorter reset window | 7.60 pJ, not valid | 815 Ohm, 59.3 % |
+| 3 | drivers 210/72 um, interlock 40 um, reset window back | 9.09 pJ | 770 Ohm, 1.52 % |
+
+The clock generator bench puts the stage's drivers at 3.8 pJ per transfer at ff_cold (attempt 2 sizes), most of it the gate charge of the two output devices, which the 2 ns edge row into 31 pF sets. The bottom plates take about 1.9 pJ, the gate path of the input switches and the top-plate junctions about 1.5 pJ, and the bench's fixed clock power about 0.7 pJ. The 5 pJ budget would need a weaker driver than the edge row allows, or charge recycling with separately gated output switches.
+
+### The middle plate of a series MIM stack
+
+Each flying, boost and reset capacitor is two halves of equal area in series, and the middle plate (metal 4 and capm between them) carries no junction and no device. Its voltage is therefore set by charge alone. At power-up every plate is at 0 V, and two equal halves in series carry equal charge in every later transfer, so each half takes half of the stack's voltage whatever the waveform. The stress bench starts every node at 0 V (uic) and reads each half of stage 1 to 4 through start-up to -5.0 V at TRIM 0 and the EN-low discharge. Only a difference in leakage between the two dielectrics can move the split, and the kit's MIM models carry no leakage, so that drift is not simulated. No high-value tie was added: 100 MOhm of res_high_po is about 100 mm of 0.35 um strip per stack, and a diffusion on the middle plate would leak one way only.
+
 ## Bypass switch
 
 ### The latch beat the pull-up
