@@ -61,8 +61,9 @@ Xgclkload gclk 0 0 bench bench gclk_n sky130_fd_sc_hd__inv_1
 * pump cell loads
 * The top plates of the flying capacitors are tied to ground, the heaviest
 * case for the edge. The other loads are the bottom plate (0.45 pF), the boost
-* capacitor with its line (0.17 pF) and the reset capacitor with its line. Each branch returns through its own 0 V sense source so
-* that the energy left in the loads can be taken out of the driver energy.
+* capacitor with its line (0.29 pF) and the reset capacitor with its line.
+* Each branch returns through its own 0 V sense source so that the energy
+* left in the loads can be taken out of the driver energy.
 Vreturna return_a 0 0
 Vreturnb return_b 0 0
 Vreseta reset_return_a 0 0
@@ -73,8 +74,8 @@ XCA1p ca1 return_a sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 XCB1a cb1_mid cb1 sky130_fd_pr__cap_mim_m3_1 w=173 l=173
 XCB1b return_b cb1_mid sky130_fd_pr__cap_mim_m3_2 w=173 l=173
 XCB1p cb1 return_b sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-XBA1 ba1 return_a sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-XBB1 bb1 return_b sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+XBA1 ba1 return_a sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XBB1 bb1 return_b sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XRA1 ra1 reset_return_a sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 XRB1 rb1 reset_return_b sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 XCA2a ca2_mid ca2 sky130_fd_pr__cap_mim_m3_1 w=173 l=173
@@ -83,8 +84,8 @@ XCA2p ca2 return_a sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 XCB2a cb2_mid cb2 sky130_fd_pr__cap_mim_m3_1 w=173 l=173
 XCB2b return_b cb2_mid sky130_fd_pr__cap_mim_m3_2 w=173 l=173
 XCB2p cb2 return_b sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-XBA2 ba2 return_a sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-XBB2 bb2 return_b sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+XBA2 ba2 return_a sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XBB2 bb2 return_b sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XRA2 ra2 reset_return_a sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 XRB2 rb2 reset_return_b sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 XCA3a ca3_mid ca3 sky130_fd_pr__cap_mim_m3_1 w=173 l=173
@@ -93,8 +94,8 @@ XCA3p ca3 return_a sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 XCB3a cb3_mid cb3 sky130_fd_pr__cap_mim_m3_1 w=173 l=173
 XCB3b return_b cb3_mid sky130_fd_pr__cap_mim_m3_2 w=173 l=173
 XCB3p cb3 return_b sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-XBA3 ba3 return_a sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-XBB3 bb3 return_b sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+XBA3 ba3 return_a sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XBB3 bb3 return_b sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XRA3 ra3 reset_return_a sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 XRB3 rb3 reset_return_b sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 XCA4a ca4_mid ca4 sky130_fd_pr__cap_mim_m3_1 w=173 l=173
@@ -103,8 +104,8 @@ XCA4p ca4 return_a sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 XCB4a cb4_mid cb4 sky130_fd_pr__cap_mim_m3_1 w=173 l=173
 XCB4b return_b cb4_mid sky130_fd_pr__cap_mim_m3_2 w=173 l=173
 XCB4p cb4 return_b sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-XBA4 ba4 return_a sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-XBB4 bb4 return_b sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+XBA4 ba4 return_a sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XBB4 bb4 return_b sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XRA4 ra4 reset_return_a sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 XRB4 rb4 reset_return_b sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 

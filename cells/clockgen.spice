@@ -87,7 +87,7 @@ Xrisinga window_held ca_low rising_a_n VDD VSS clockgen_nor2 wn=0.42 wp=1.68
 Xrisingb window_held cb_low rising_b_n VDD VSS clockgen_nor2 wn=0.42 wp=1.68
 Xreseta state_n rising_a_n RA VDD VSS clockgen_nor2 wn=0.84 wp=3 $ 80 fF in about 0.6 ns
 Xresetb state rising_b_n RB VDD VSS clockgen_nor2 wn=0.84 wp=3
-Xboosta state_n held RA BA VDD VSS clockgen_nor3 wn=1 wp=9 $ 0.17 pF in about 1 ns
+Xboosta state_n held RA BA VDD VSS clockgen_nor3 wn=1 wp=9 $ 0.3 pF in about 1 ns
 Xboostb state held RB BB VDD VSS clockgen_nor3 wn=1 wp=9
 
 * flying capacitor drivers

@@ -5,7 +5,7 @@
 * output switches, cross-coupled
 * The low flying node waits on its output switch between transfers, so these
 * carry the delivery for the whole half period. 60 um keeps the stage near
-* 0.9 kOhm at 20 MHz.
+* 0.8 kOhm at tt and 20 MHz.
 XMOA A B VOUT PWELL sky130_fd_pr__nfet_g5v0d10v5 w=60 l=0.5 ad=30 as=30 pd=72 ps=72
 XMOB B A VOUT PWELL sky130_fd_pr__nfet_g5v0d10v5 w=60 l=0.5 ad=30 as=30 pd=72 ps=72
 

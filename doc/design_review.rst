@@ -123,13 +123,13 @@ The first cut of the whole macro was read against its clean-clone sign-off run, 
    * - 14
      - Parked flying nodes sit up to 0.55 V (tt) and 0.74 V (ff_cold) below their p-well at SET 12, and the same happens when a new stage pumps into its closed bypass, in the mode step and at EN low.
      - Serious
-     - Open. Each transfer is to toggle the branches so that no node parks low, the body is to follow the lower channel node within 0.3 V, and the p-well to deep n-well junctions go into the schematic with drawn areas.
-     - ``stress`` bench over regulation at SET 12 and 50, start-up, mode step and EN low, at tt and ff_cold (not built yet; start-up and EN low at tt run now and read 1.15 V).
+     - Partly fixed. Each transfer toggles the branches, so between transfers the low node waits on its conducting output switch and the high node on its input switch, and a skipped transfer holds every phase. The p-well follows the low flying node through a cross-coupled selector (2 um MWA and MWB). The p-well junctions of the pump and bypass, of C_OUT and of the node capacitors are in ``cells/wire_loads.spice`` with estimated areas, outside the drawn stage. Stress at tt reads 0.33 V in regulation at -5.3 V but 0.76 V for about 1 ns at the first transfers of each newly enabled stage, so the row stays open (design notes).
+     - ``stress`` bench at tt (pwell_forward_v, and pwell_regulation_v over 7 us to 9 us). Regulation at SET 12, the mode step and ff_cold are not built yet.
    * - 15
      - A transfer costs 12.9 pJ at tt and 18.8 pJ at 1.98 V against 5 pJ, most of the loss at -1.2 V.
      - Serious
-     - Open. The gate path is to move VDD rather than twice VDD, the flying-capacitor edges to slow to about 4 ns, the phase lines to be gated per stage, and the bottom plates to share charge.
-     - ``stage_rout`` (energy_pj) and the efficiency rows. The clock generator bench prints its fixed power (pclock_uw) as the row clock_fixed_power, at most 40 uW at ff_cold.
+     - Partly fixed. With the toggle drive each gate node of an input switch makes one move per transfer instead of a pulse up and down, the boost capacitor is 0.24 pF instead of 0.6 pF, the split-gate drivers never conduct through both devices and are sized to 1.9 ns (10 to 90 %) at the slow corners, the phases are gated per stage, and the bottom plates are 0.45 pF from the metal 3 area. ``stage_rout`` reads 10.6 pJ at ff_cold (18.7 pJ before) and 7.69 pJ at tt. Charge recycling was tried with ideal drives and dropped, because the delivering output switch still conducts halfway through the shared swing (alpha 2.0 % to 4.2 %). The row stays open after four recorded attempts.
+     - ``stage_rout`` (energy_pj, at ff_cold), ``clockgen`` (etransfer_pj, pclock_uw 29.0 uW at ff_cold), ``eff_1v2`` (48.9 % at tt, 36.2 % at ff_cold).
    * - 16
      - The sequencer reads PUMP only in one half period, so a limit cycle in the other half freezes CODE.
      - Serious
@@ -153,8 +153,8 @@ The first cut of the whole macro was read against its clean-clone sign-off run, 
    * - 20
      - The series MIM midpoints have no DC path, so in silicon leakage sets the split.
      - Minor
-     - Open. A high-value tie or a written argument for each stack.
-     - ``stress`` bench (mim_max_v).
+     - Argued, no tie. The middle plate carries no junction or device, so equal halves in series share every change of charge equally from the all-zero start, and only unequal leakage of the two dielectrics could move the split, which the kit does not model. A res_high_po tie of 100 MOhm would be about 100 mm long per stack (design notes).
+     - ``stress`` bench (mim_max_v 2.88 V at tt from an all-zero start, start-up to -5.3 V and EN-low discharge).
    * - 21
      - Clamp currents are about 9 uA at tt and 15 uA at ff_cold, against 6 uA.
      - Minor

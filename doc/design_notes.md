@@ -34,6 +34,16 @@ Shorting the two bottom plates for the first half of each toggle moves both flyi
 
 With the interlock at 50 um and the reset window of the rising branch ending about 3.5 ns after the decision, the new high node at ff_cold (resistors high) rose after its window had closed. Its gate node stayed below VIN, the boost lifted it only to 1.2 V, and the branch stopped recharging: the stage gave alpha = 59 % (`stage_rout`, ff_cold). The window now ends about 4.5 ns after the decision and the interlock is 40 um long, because both delays scale with the same resistor and capacitor corner.
 
+### The slow corners outran a fixed reset window
+
+At ss_hot and ss_cold the toggle comes about 3 ns after the decision and the rising plate 2 ns later, so the fixed reset window had closed before the node rose, as at ff_cold above: alpha read 36 % at ss_hot and 78 % at ss_cold (`stage_rout`, attempt 3). The reset of the rising branch now lasts through the shared window and until its own bottom plate is sensed high, and its boost waits for the reset to fall (a three-input NOR), so the order holds at any corner. With 20 um input switches the stage then gave 1468 Ohm and 3.99 % at ss_hot and 1594 Ohm and 3.36 % at ss_cold, with the boosted gate only about VDD above a source whose body sits VDD lower. The input switches are now 40 um with a 0.24 pF boost capacitor: 1122 Ohm and 4.77 % at ss_hot, 1190 Ohm and 6.41 % at ss_cold. The parasitic ratio at the slow corners is the charge that each rising node gives to its gate node through MXA, about 0.4 pF against 30 pF, and stays open.
+
+### Forward bias at the first transfers of a stage
+
+The cross-coupled well selector connects the well to a falling node only once the other node is a threshold above it. While the bottom plates do not overlap (1.3 ns to 1.9 ns, set by the non-overlap row) the other node still sits at the stage output, so a node that falls further than a threshold below the output forward-biases its junction to the well until the other node rises. In regulation the falling node reaches only the stage's headroom below the output, and the stress bench at tt reads at most 0.33 V between 7 us and 9 us at -5.3 V (pwell_regulation_v). At the first transfers of a newly enabled stage, whose input and output are still close together, the node falls almost VDD below the output, and the junction clamps it at 0.76 V for about 1 ns per transfer (2.355 us, 2.555 us, 2.755 us and 2.955 us in the stress run, one stage after another). A selector whose gate does not depend on the other flying node, or a second phase that holds the well during the gap, is needed.
+
+With the supply stepping from 0 V at the first time point, the stress bench first read 0.94 V at 20 ps, the supply edge coupled through the new well junctions onto the wells. The whole-macro fixture now starts with VDD at its level.
+
 ### The input switch and its boost capacitor set most of the cell's own energy
 
 Every transfer lifts one gate node by about 2 x VDD: VDD with its flying node through MXA, and VDD from the boost. The charge for the first part comes through the flying capacitor and is lost when the node falls again, so it scales with the boost capacitor. In the scratch deck a 60 um input switch with a 0.6 pF boost capacitor cost 9.0 pJ in the drives at tt, and 20 um with 0.12 pF cost 2.9 pJ for about the same output resistance (880 Ohm against 940 Ohm), because the larger capacitor also loaded the reset of MXA. The cell uses 20 um and 0.12 pF.
@@ -48,6 +58,9 @@ The row is judged at ff_cold with `signoff sim signoff/renvra.toml stage_rout --
 | 1 | toggle drive, 20 um input switches with 0.12 pF boost, split-gate drivers of 260/70 um, bottom plate 0.45 pF from the metal 3 area | 9.41 pJ (6.96 pJ at tt) | 757 Ohm, 1.50 % |
 | 2 | drivers 228/62 um, interlock 50 um, shorter reset window | 7.60 pJ, not valid | 815 Ohm, 59.3 % |
 | 3 | drivers 210/72 um, interlock 40 um, reset window back | 9.09 pJ | 770 Ohm, 1.52 % |
+| 4 | reset and boost of the rising branch self-timed, 40 um input switches with 0.24 pF boost | 10.62 pJ (7.69 pJ at tt) | 706 Ohm, 1.84 % |
+
+Attempt 3 left the ss corners broken (below), and attempt 4 is the cell as it stands. It trades energy for output resistance: at ss_hot and ss_cold attempt 3's timing fix with 20 um input switches gave 1468 Ohm and 1594 Ohm, against 1122 Ohm and 1190 Ohm with 40 um, while `eff_1v2` at ff_cold fell from 40.1 % (attempt 3) to 36.2 % (attempt 4) and at tt from 51.3 % to 48.9 %.
 
 The clock generator bench puts the stage's drivers at 3.8 pJ per transfer at ff_cold (attempt 2 sizes), most of it the gate charge of the two output devices, which the 2 ns edge row into 31 pF sets. The bottom plates take about 1.9 pJ, the gate path of the input switches and the top-plate junctions about 1.5 pJ, and the bench's fixed clock power about 0.7 pJ. The 5 pJ budget would need a weaker driver than the edge row allows, or charge recycling with separately gated output switches.
 
