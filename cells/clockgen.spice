@@ -107,7 +107,7 @@ Xsense late other_low VDD VSS clockgen_inv wn=1.5 wp=0.42 $ trips near 0.35 V
 Xgate phase other_low pull_n VDD VSS clockgen_nand2 wn=1 wp=1
 Xpfirst pull_n pull VDD VSS clockgen_inv wn=2.5 wp=5
 Xpsecond pull pgate VDD VSS clockgen_inv wn=6 wp=20 $ switches XP off fast
-XP out pgate VDD VDD sky130_fd_pr__pfet_01v8 w=210 l=0.15 nf=30 ad=30.5 as=32.6 pd=220 ps=235 $ 31 pF rise in about 1.9 ns at ss_cold
+XP out pgate VDD VDD sky130_fd_pr__pfet_01v8 w=232 l=0.15 nf=32 ad=33.6 as=35.7 pd=243 ps=258 $ 31 pF rise in about 1.85 ns at ss_cold
 Xnfirst phase push_n VDD VSS clockgen_inv wn=0.42 wp=0.84
 Xnsecond push_n push VDD VSS clockgen_inv wn=1.5 wp=3
 Xnthird push ngate VDD VSS clockgen_inv wn=4 wp=2 $ switches XN off fast

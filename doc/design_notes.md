@@ -58,7 +58,7 @@ The row is judged at ff_cold with `signoff sim signoff/renvra.toml stage_rout --
 | 1 | toggle drive, 20 um input switches with 0.12 pF boost, split-gate drivers of 260/70 um, bottom plate 0.45 pF from the metal 3 area | 9.41 pJ (6.96 pJ at tt) | 757 Ohm, 1.50 % |
 | 2 | drivers 228/62 um, interlock 50 um, shorter reset window | 7.60 pJ, not valid | 815 Ohm, 59.3 % |
 | 3 | drivers 210/72 um, interlock 40 um, reset window back | 9.09 pJ | 770 Ohm, 1.52 % |
-| 4 | reset and boost of the rising branch self-timed, 40 um input switches with 0.24 pF boost | 10.62 pJ (7.69 pJ at tt) | 706 Ohm, 1.84 % |
+| 4 | reset and boost of the rising branch self-timed, 40 um input switches with 0.24 pF boost, pull-up 232 um for the ss_cold edge (2.04 ns at 210 um) | 10.75 pJ (10.62 pJ at 210 um, 7.79 pJ at tt) | 706 Ohm, 1.84 % |
 
 Attempt 3 left the ss corners broken (below), and attempt 4 is the cell as it stands. It trades energy for output resistance: at ss_hot and ss_cold attempt 3's timing fix with 20 um input switches gave 1468 Ohm and 1594 Ohm, against 1122 Ohm and 1190 Ohm with 40 um, while `eff_1v2` at ff_cold fell from 40.1 % (attempt 3) to 36.2 % (attempt 4) and at tt from 51.3 % to 48.9 %.
 
