@@ -129,7 +129,7 @@ The first cut of the whole macro was read against its clean-clone sign-off run, 
      - A transfer costs 12.9 pJ at tt and 18.8 pJ at 1.98 V against 5 pJ, most of the loss at -1.2 V.
      - Serious
      - Partly fixed. With the toggle drive each gate node of an input switch makes one move per transfer instead of a pulse up and down, the boost capacitor is 0.24 pF instead of 0.6 pF, the split-gate drivers never conduct through both devices and are sized to 1.9 ns (10 to 90 %) at the slow corners, the phases are gated per stage, and the bottom plates are 0.45 pF from the metal 3 area. ``stage_rout`` reads 10.75 pJ at ff_cold (18.7 pJ before) and 7.79 pJ at tt. Charge recycling was tried with ideal drives and dropped, because the delivering output switch still conducts halfway through the shared swing (alpha 2.0 % to 4.2 %). The row stays open after four recorded attempts.
-     - ``stage_rout`` (energy_pj, at ff_cold), ``clockgen`` (etransfer_pj, pclock_uw 29.0 uW at ff_cold), ``eff_1v2`` (48.9 % at tt, 36.2 % at ff_cold).
+     - ``stage_rout`` (energy_pj, at ff_cold), ``clockgen`` (etransfer_pj, pclock_uw 29.0 uW at ff_cold), ``eff_1v2`` (49.0 % at tt, 38.2 % at ff_cold).
    * - 16
      - The sequencer reads PUMP only in one half period, so a limit cycle in the other half freezes CODE.
      - Serious

@@ -36,7 +36,7 @@ With the interlock at 50 um and the reset window of the rising branch ending abo
 
 ### The slow corners outran a fixed reset window
 
-At ss_hot and ss_cold the toggle comes about 3 ns after the decision and the rising plate 2 ns later, so the fixed reset window had closed before the node rose, as at ff_cold above: alpha read 36 % at ss_hot and 78 % at ss_cold (`stage_rout`, attempt 3). The reset of the rising branch now lasts through the shared window and until its own bottom plate is sensed high, and its boost waits for the reset to fall (a three-input NOR), so the order holds at any corner. With 20 um input switches the stage then gave 1468 Ohm and 3.99 % at ss_hot and 1594 Ohm and 3.36 % at ss_cold, with the boosted gate only about VDD above a source whose body sits VDD lower. The input switches are now 40 um with a 0.24 pF boost capacitor: 1122 Ohm and 4.77 % at ss_hot, 1190 Ohm and 6.41 % at ss_cold. The parasitic ratio at the slow corners is the charge that each rising node gives to its gate node through MXA, about 0.4 pF against 30 pF, and stays open.
+At ss_hot and ss_cold the toggle comes about 3 ns after the decision and the rising plate 2 ns later, so the fixed reset window had closed before the node rose, as at ff_cold above: alpha read 36 % at ss_hot and 78 % at ss_cold (`stage_rout`, attempt 3). The reset of the rising branch now lasts through the shared window and until its own bottom plate is sensed high, and its boost waits for the reset to fall (a three-input NOR), so the order holds at any corner. With 20 um input switches the stage then gave 1468 Ohm and 3.99 % at ss_hot and 1594 Ohm and 3.36 % at ss_cold, with the boosted gate only about VDD above a source whose body sits VDD lower. The input switches are now 40 um with a 0.24 pF boost capacitor: 1112 Ohm and 4.91 % at ss_hot, 1182 Ohm and 6.47 % at ss_cold (final cell). The parasitic ratio at the slow corners is the charge that each rising node gives to its gate node through MXA, about 0.4 pF against 30 pF, and stays open.
 
 ### Forward bias at the first transfers of a stage
 
@@ -46,7 +46,7 @@ With the supply stepping from 0 V at the first time point, the stress bench firs
 
 ### The input switch and its boost capacitor set most of the cell's own energy
 
-Every transfer lifts one gate node by about 2 x VDD: VDD with its flying node through MXA, and VDD from the boost. The charge for the first part comes through the flying capacitor and is lost when the node falls again, so it scales with the boost capacitor. In the scratch deck a 60 um input switch with a 0.6 pF boost capacitor cost 9.0 pJ in the drives at tt, and 20 um with 0.12 pF cost 2.9 pJ for about the same output resistance (880 Ohm against 940 Ohm), because the larger capacitor also loaded the reset of MXA. The cell uses 20 um and 0.12 pF.
+Every transfer lifts one gate node by about 2 x VDD: VDD with its flying node through MXA, and VDD from the boost. The charge for the first part comes through the flying capacitor and is lost when the node falls again, so it scales with the boost capacitor. In the scratch deck a 60 um input switch with a 0.6 pF boost capacitor cost 9.0 pJ in the drives at tt, and 20 um with 0.12 pF cost 2.9 pJ for about the same output resistance (880 Ohm against 940 Ohm), because the larger capacitor also loaded the reset of MXA. The first toggle cut used 20 um and 0.12 pF, and the slow corners then needed 40 um and 0.24 pF (above).
 
 ### Attempts on the energy per transfer
 
@@ -60,13 +60,17 @@ The row is judged at ff_cold with `signoff sim signoff/renvra.toml stage_rout --
 | 3 | drivers 210/72 um, interlock 40 um, reset window back | 9.09 pJ | 770 Ohm, 1.52 % |
 | 4 | reset and boost of the rising branch self-timed, 40 um input switches with 0.24 pF boost, pull-up 232 um for the ss_cold edge (2.04 ns at 210 um) | 10.75 pJ (10.62 pJ at 210 um, 7.79 pJ at tt) | 706 Ohm, 1.84 % |
 
-Attempt 3 left the ss corners broken (below), and attempt 4 is the cell as it stands. It trades energy for output resistance: at ss_hot and ss_cold attempt 3's timing fix with 20 um input switches gave 1468 Ohm and 1594 Ohm, against 1122 Ohm and 1190 Ohm with 40 um, while `eff_1v2` at ff_cold fell from 40.1 % (attempt 3) to 36.2 % (attempt 4) and at tt from 51.3 % to 48.9 %.
+Attempt 3 left the ss corners broken (below), and attempt 4 is the cell as it stands. It trades energy for output resistance: at ss_hot and ss_cold attempt 3's timing fix with 20 um input switches gave 1468 Ohm and 1594 Ohm, against 1112 Ohm and 1182 Ohm with 40 um, while `eff_1v2` at ff_cold fell from 40.1 % (attempt 3) to 36.2 % with the 210 um pull-up and 38.2 % with the final 232 um one, and at tt from 51.3 % to 49.0 %. `eff_5v0` at ff_cold reads 46.0 % (210 um pull-up), against 36.8 % for the first cut.
 
-The clock generator bench puts the stage's drivers at 3.8 pJ per transfer at ff_cold (attempt 2 sizes), most of it the gate charge of the two output devices, which the 2 ns edge row into 31 pF sets. The bottom plates take about 1.9 pJ, the gate path of the input switches and the top-plate junctions about 1.5 pJ, and the bench's fixed clock power about 0.7 pJ. The 5 pJ budget would need a weaker driver than the edge row allows, or charge recycling with separately gated output switches.
+The clock generator bench puts the stage's drivers at 4.1 pJ per transfer at ff_cold (final cell, etransfer_pj), most of it the gate charge of the two output devices, which the 2 ns edge row into 31 pF sets. The bottom plates take about 1.9 pJ, the gate path of the input switches and the top-plate junctions about 1.5 pJ, and the bench's fixed clock power about 0.7 pJ. The 5 pJ budget would need a weaker driver than the edge row allows, or charge recycling with separately gated output switches.
+
+### The clock generator grew
+
+Each stage's drivers now hold a branch register, gate the shared timing themselves, and drive each output device through its own chain, so the clock generator holds 491 MOSFET instances against 318 (the kit clock gate not counted), and each pump cell 10 against 8. The whole-macro cost follows the device count, so it should rise by about a sixth. It was not measured.
 
 ### The middle plate of a series MIM stack
 
-Each flying, boost and reset capacitor is two halves of equal area in series, and the middle plate (metal 4 and capm between them) carries no junction and no device. Its voltage is therefore set by charge alone. At power-up every plate is at 0 V, and two equal halves in series carry equal charge in every later transfer, so each half takes half of the stack's voltage whatever the waveform. The stress bench starts every node at 0 V (uic) and reads each half of stage 1 to 4 through start-up to -5.0 V at TRIM 0 and the EN-low discharge. Only a difference in leakage between the two dielectrics can move the split, and the kit's MIM models carry no leakage, so that drift is not simulated. No high-value tie was added: 100 MOhm of res_high_po is about 100 mm of 0.35 um strip per stack, and a diffusion on the middle plate would leak one way only.
+Each flying, boost and reset capacitor is two halves of equal area in series, and the middle plate (metal 4 and capm between them) carries no junction and no device. Its voltage is therefore set by charge alone. At power-up every plate is at 0 V, and two equal halves in series carry equal charge in every later transfer, so each half takes half of the stack's voltage whatever the waveform. The stress bench starts every node at 0 V (uic) and reads each half of stage 1 to 4 through start-up to -5.3 V at TRIM 0 and the EN-low discharge. At tt the largest voltages on the upper and lower half of each stack agree to the millivolt, and the largest is 2.88 V, half of stage 1's 5.76 V. Only a difference in leakage between the two dielectrics can move the split, and the kit's MIM models carry no leakage, so that drift is not simulated. No high-value tie was added: 100 MOhm of res_high_po is about 100 mm of 0.35 um strip per stack, and a diffusion on the middle plate would leak one way only.
 
 ## Bypass switch
 
