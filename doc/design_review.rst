@@ -154,7 +154,7 @@ The first cut of the whole macro was read against its clean-clone sign-off run, 
      - The series MIM midpoints have no DC path, so in silicon leakage sets the split.
      - Minor
      - Argued, no tie. The middle plate carries no junction or device, so equal halves in series share every change of charge equally from the all-zero start, and only unequal leakage of the two dielectrics could move the split, which the kit does not model. A res_high_po tie of 100 MOhm would be about 100 mm long per stack (design notes).
-     - ``stress`` bench (mim_max_v 2.88 V at tt from an all-zero start, start-up to -5.3 V and EN-low discharge).
+     - ``stress`` bench (mim_max_v 2.89 V at tt from an all-zero start, start-up to -5.3 V and EN-low discharge).
    * - 21
      - Clamp currents are about 9 uA at tt and 15 uA at ff_cold, against 6 uA.
      - Minor

@@ -70,7 +70,7 @@ Each stage's drivers now hold a branch register, gate the shared timing themselv
 
 ### The middle plate of a series MIM stack
 
-Each flying, boost and reset capacitor is two halves of equal area in series, and the middle plate (metal 4 and capm between them) carries no junction and no device. Its voltage is therefore set by charge alone. At power-up every plate is at 0 V, and two equal halves in series carry equal charge in every later transfer, so each half takes half of the stack's voltage whatever the waveform. The stress bench starts every node at 0 V (uic) and reads each half of stage 1 to 4 through start-up to -5.3 V at TRIM 0 and the EN-low discharge. At tt the largest voltages on the upper and lower half of each stack agree to the millivolt, and the largest is 2.88 V, half of stage 1's 5.76 V. Only a difference in leakage between the two dielectrics can move the split, and the kit's MIM models carry no leakage, so that drift is not simulated. No high-value tie was added: 100 MOhm of res_high_po is about 100 mm of 0.35 um strip per stack, and a diffusion on the middle plate would leak one way only.
+Each flying, boost and reset capacitor is two halves of equal area in series, and the middle plate (metal 4 and capm between them) carries no junction and no device. Its voltage is therefore set by charge alone. At power-up every plate is at 0 V, and two equal halves in series carry equal charge in every later transfer, so each half takes half of the stack's voltage whatever the waveform. The stress bench starts every node at 0 V (uic) and reads each half of stage 1 to 4 through start-up to -5.3 V at TRIM 0 and the EN-low discharge. At tt the largest voltages on the upper and lower half of each stack agree to the millivolt, and the largest is 2.89 V, half of stage 1's 5.77 V. Only a difference in leakage between the two dielectrics can move the split, and the kit's MIM models carry no leakage, so that drift is not simulated. No high-value tie was added: 100 MOhm of res_high_po is about 100 mm of 0.35 um strip per stack, and a diffusion on the middle plate would leak one way only.
 
 ## Bypass switch
 
