@@ -143,12 +143,12 @@ The first cut of the whole macro was read against its clean-clone sign-off run, 
    * - 18
      - Settled starts come from one tt profile, the ripple and trim benches do not check regulation, the idle window holds no whole cycle, start-up stops at its first crossing, and the deep n-well under C_OUT is missing.
      - Serious
-     - Partly fixed. The start-up bench now runs 1.5 us past the crossing and prints no time unless VOUT regulates inside the band and never overshoots it. The settled benches start their pins at their levels, and the logic preset waits for them, because a preset taken at 1 ps read SET as 0 and started with one stage. The efficiency, ripple, idle, trim and stage-selection benches start from settled states for each corner, setpoint and load, made by ``make states`` from one long run each and committed in ``benches/states`` with a digest of the sources they simulated. Each of these benches fails unless its window holds three whole regulation cycles and no node between stages moves its cycle mean by more than 25 mV. The idle window runs 31 us. The deep n-well junctions are not built yet.
+     - Partly fixed. The start-up bench now runs 1.5 us past the crossing and prints no time unless VOUT regulates inside the band and never overshoots it. The settled benches start their pins at their levels, and the logic preset waits for them, because a preset taken at 1 ps read SET as 0 and started with one stage. The efficiency, ripple, idle, trim and stage-selection benches start from settled states for each corner, setpoint and load, made by ``make states`` from one long run each and committed in ``benches/states`` with a digest of the sources they simulated. Each of these benches fails unless its window holds three whole regulation cycles and no node between stages moves its cycle mean by more than 25 mV. The idle window runs 31 us. The mode step and the sweep start from the same states, so the divider's inner nodes start where the loop holds them. The p-well to deep n-well junctions of the stages, C_OUT and the node capacitors are in the schematic (finding 14).
      - The rows themselves, the posts' whole-cycle and drift checks (``renvra.efficiency``, ``renvra.ripple``, ``renvra.trim``), and the pytest test that fails when a state is older than its sources.
    * - 19
      - The clean-clone run took 83 minutes and 487 CPU minutes, and the sweep alone 43 to 65 minutes of one thread.
      - Serious
-     - Partly fixed. The whole-macro decks solve with KLU and cap the time step at 5 ns, and the logic's output buffers are hand-drawn. On 1 us of the ``eff_1v2`` deck this took the cost from 80 s to 46 s. Device bypass was tried and dropped because it moved the stage figures by 15 % (design notes). The sweep still takes longer than 15 minutes of one thread.
+     - Partly fixed. The whole-macro decks solve with KLU and cap the time step at 5 ns, and the logic's output buffers are hand-drawn. On 1 us of the ``eff_1v2`` deck this took the cost from 80 s to 46 s. Device bypass was tried and dropped because it moved the stage figures by 15 % (design notes). The sweep runs as two halves from the settled states at -1.2 V and -5.0 V, each an ngspice run of one thread, side by side in one command bench.
      - The README records the CI time, its CPU minutes and the cost per simulated microsecond (104 minutes, 634 CPU minutes and 93 CPU seconds per simulated microsecond in the clean-clone run of revision 63a7b41).
    * - 20
      - The series MIM midpoints have no DC path, so in silicon leakage sets the split.

@@ -59,7 +59,7 @@ def main():
     folder, netlist, corner_header = runner.bench_inputs()
 
     def output(name, code, header_text):
-        waves = runner.settled(name, folder, header_text, netlist, setcode=50, trimcode=code, stop=2.5e-6,
+        waves = runner.settled(name, folder, header_text, netlist, setcode=50, trimcode=code, stop=2e-6,
                                state="deep")
         return mean_output(waves, SETTLE)
 
