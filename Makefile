@@ -71,14 +71,16 @@ crossings: rtl
 
 # Settled states of the whole macro, outside CI
 # Each case runs once at every corner that has a settled bench, and the runs'
-# last time points become benches/states.
+# last time points become benches/states. The no-load case starts from the
+# loaded state at -5.0 V, so it runs second.
 STATES := states/renvra.toml
-STATE_BENCHES := state_deep state_shallow state_shallow_all state_idle
 
 states: rtl layout
-	$(SIGNOFF) sim $(STATES) $(STATE_BENCHES) --samples 0 -j 4 \
+	$(SIGNOFF) sim $(STATES) state_deep state_shallow state_shallow_all --samples 0 -j 9 \
 	    --corner tt,ss_hot,ss_cold,ff_cold --out build/states
-	$(PYTHON) -m renvra.states collect build/states
+	$(PYTHON) -m renvra.states collect build/states deep shallow shallow_all
+	$(SIGNOFF) sim $(STATES) state_idle --samples 0 --corner tt --out build/states_idle
+	$(PYTHON) -m renvra.states collect build/states_idle idle
 
 clean:
 	rm -rf build

@@ -8,24 +8,25 @@ Renvra setpoint sweep, -5.0 V to -1.2 V
 .include $ROOT/build/rtl/logic_settled.spice
 
 * SET steps 50, 38, 25, 12
-* A shallower setpoint is reached only as the 200 uA load lifts VOUT.
+* A shallower setpoint is reached only as the 200 uA load lifts VOUT, at
+* about 0.38 V/us on C_OUT and the load capacitor.
 Vrst rst_source 0 {vdd}
 Ven en_source 0 {vdd}
 Vall all_source 0 0
-Vset0 set_source0 0 pwl(0 0 1.5u 0 1.501u 0 9.5u 0 9.501u {vdd} 17.5u {vdd} 17.501u 0)
-Vset1 set_source1 0 pwl(0 {vdd} 1.5u {vdd} 1.501u {vdd} 9.5u {vdd} 9.501u 0 17.5u 0 17.501u 0)
-Vset2 set_source2 0 pwl(0 0 1.5u 0 1.501u {vdd} 9.5u {vdd} 9.501u 0 17.5u 0 17.501u {vdd})
-Vset3 set_source3 0 pwl(0 0 1.5u 0 1.501u 0 9.5u 0 9.501u {vdd} 17.5u {vdd} 17.501u {vdd})
-Vset4 set_source4 0 pwl(0 {vdd} 1.5u {vdd} 1.501u 0 9.5u 0 9.501u {vdd} 17.5u {vdd} 17.501u 0)
-Vset5 set_source5 0 pwl(0 {vdd} 1.5u {vdd} 1.501u {vdd} 9.5u {vdd} 9.501u 0 17.5u 0 17.501u 0)
+Vset0 set_source0 0 pwl(0 0 1.5u 0 1.501u 0 7.5u 0 7.501u {vdd} 13.5u {vdd} 13.501u 0)
+Vset1 set_source1 0 pwl(0 {vdd} 1.5u {vdd} 1.501u {vdd} 7.5u {vdd} 7.501u 0 13.5u 0 13.501u 0)
+Vset2 set_source2 0 pwl(0 0 1.5u 0 1.501u {vdd} 7.5u {vdd} 7.501u 0 13.5u 0 13.501u {vdd})
+Vset3 set_source3 0 pwl(0 0 1.5u 0 1.501u 0 7.5u 0 7.501u {vdd} 13.5u {vdd} 13.501u {vdd})
+Vset4 set_source4 0 pwl(0 {vdd} 1.5u {vdd} 1.501u 0 7.5u 0 7.501u {vdd} 13.5u {vdd} 13.501u 0)
+Vset5 set_source5 0 pwl(0 {vdd} 1.5u {vdd} 1.501u {vdd} 7.5u {vdd} 7.501u 0 13.5u 0 13.501u 0)
 
-.tran 1n 25.5u 0 5n uic
+.tran 1n 19.5u 0 5n uic
 
 * settled means, last 0.6 us of each setpoint
 .meas tran mean0 avg v(VOUT) from=0.9u to=1.5u
-.meas tran mean1 avg v(VOUT) from=8.9u to=9.5u
-.meas tran mean2 avg v(VOUT) from=16.9u to=17.5u
-.meas tran mean3 avg v(VOUT) from=24.9u to=25.5u
+.meas tran mean1 avg v(VOUT) from=6.9u to=7.5u
+.meas tran mean2 avg v(VOUT) from=12.9u to=13.5u
+.meas tran mean3 avg v(VOUT) from=18.9u to=19.5u
 
 .meas tran error0 param='100*abs(mean0 + 5)/5'
 .meas tran error1 param='100*abs(mean1 + 3.8)/3.8'

@@ -1,13 +1,14 @@
 """Settled states of the whole macro, one long run for each case and corner.
 
     python3 -m renvra.states run CASE
-    python3 -m renvra.states collect FOLDER
+    python3 -m renvra.states collect FOLDER CASE...
 
 `run` is a signoff command bench (states/renvra.toml). It starts the macro
 from the rough preset of benches/settled.inc, runs it long enough for the
 nodes between stages to stop moving, and writes every node voltage at the
-last time point to CASE.state in the run folder. `collect` gathers the
-states of all corners from a `signoff sim` output folder into
+last time point to CASE.state in the run folder. A case may start from
+another case's committed state instead. `collect` gathers the states of
+all corners from a `signoff sim` output folder into
 benches/states/CASE.inc and writes benches/states/pick.inc, the control
 lines by which a deck selects its corner's state. `make states` runs both.
 """
@@ -29,9 +30,10 @@ CORNERS = {"tt": (1, 1.8, 27), "ss_hot": (2, 1.62, 85), "ss_cold": (3, 1.62, 0),
 ALL = tuple(CORNERS)
 
 # Each run ends on a clock period boundary, so the clock phase at time zero
-# of a deck matches the state. At no load the start from the rough preset
+# of a deck matches the state. At no load a start from the rough preset
 # overshoots to about -5.5 V, and only the 5 uA of the divider lifts VOUT
-# back, at about 10 mV/us, so that case runs 80 us.
+# back, at about 10 mV/us, so that case starts from the loaded state at
+# -5.0 V, made first, instead.
 CASES = {
     "deep": {"setcode": 50, "load": 200e-6, "all_stages": 0, "stop": 12e-6, "corners": ALL,
              "about": "SET 50, 200 uA, four stages"},
@@ -39,7 +41,7 @@ CASES = {
                 "about": "SET 12, 200 uA, one stage"},
     "shallow_all": {"setcode": 12, "load": 200e-6, "all_stages": 1, "stop": 12e-6, "corners": ("tt",),
                     "about": "SET 12, 200 uA, ALL_STAGES high"},
-    "idle": {"setcode": 50, "load": 0.0, "all_stages": 0, "stop": 80e-6, "corners": ("tt",),
+    "idle": {"setcode": 50, "load": 0.0, "all_stages": 0, "stop": 30e-6, "corners": ("tt",), "start": "deep",
              "about": "SET 50, no load, four stages"},
 }
 
@@ -125,7 +127,7 @@ def run(case):
     capture = CAPTURE.replace("$STATE", str(output))
     runner.settled(case, folder, header_text, netlist, setcode=settings["setcode"],
                    all_stages=settings["all_stages"], load=settings["load"], stop=stop,
-                   start=stop - 2e-9, control=capture, waves=output)
+                   start=stop - 2e-9, control=capture, waves=output, state=settings.get("start"))
     voltages = node_voltages(output)
     print(f"{case} at {corner}: {len(voltages)} nodes, VOUT {voltages['vout']:.4f} V", file=sys.stderr)
     print(f"nodes = {len(voltages)}")
@@ -154,10 +156,11 @@ def choice(values):
     return text if not earlier else "{" + text[1:-1] + "}"
 
 
-def collect(folder):
+def collect(folder, cases):
     STATES.mkdir(parents=True, exist_ok=True)
     digest = run_digest(folder)
-    for case, settings in CASES.items():
+    for case in cases:
+        settings = CASES[case]
         corners = settings["corners"]
         found = {}
         for corner in corners:
@@ -204,11 +207,12 @@ def main(argv=None):
     one.add_argument("case", choices=sorted(CASES))
     many = commands.add_parser("collect", help="write benches/states from a signoff sim folder")
     many.add_argument("folder")
+    many.add_argument("cases", nargs="+", choices=sorted(CASES))
     options = parser.parse_args(argv)
     if options.command == "run":
         run(options.case)
     else:
-        collect(options.folder)
+        collect(options.folder, options.cases)
 
 
 if __name__ == "__main__":
