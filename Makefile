@@ -54,10 +54,10 @@ CROSSING_BENCHES := bypass clockgen comparator divider stage_rout
 
 crossings: rtl
 	mkdir -p build
-	$(SIGNOFF) sim $(CROSSINGS) $(CROSSING_BENCHES) --samples 0 \
+	$(SIGNOFF) sim $(CROSSINGS) $(CROSSING_BENCHES) --samples 0 --schematic -j 4 \
 	    --corner ss_cold_high,ff_hot_low,ss_rc_high,ff_rc_low --out build/crossings/ranges \
 	    > build/crossings.ranges.log 2>&1; echo "exit status $$?" >> build/crossings.ranges.log
-	$(SIGNOFF) sim $(CROSSINGS) bypass comparator --samples 0 \
+	$(SIGNOFF) sim $(CROSSINGS) bypass comparator --samples 0 --schematic -j 4 \
 	    --corner sf_cold_low,fs_cold_low --out build/crossings/skew \
 	    > build/crossings.skew.log 2>&1; echo "exit status $$?" >> build/crossings.skew.log
 	test -s build/crossings/ranges/spec/table.md

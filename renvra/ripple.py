@@ -13,7 +13,7 @@ import sys
 
 import numpy as np
 
-from . import cycles, efficiency, waveform
+from . import cycles, efficiency, runner, waveform
 
 
 def ripple(time, columns, least=3):
@@ -42,8 +42,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (ValueError, OSError) as error:
-        print(f"renvra.ripple: {error}", file=sys.stderr)
-        sys.exit(1)
+    runner.command(main, "renvra.ripple")
