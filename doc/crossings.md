@@ -19,10 +19,10 @@ The first four corners run the bypass, clock generator, comparator, divider and 
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| one stage at 20 MHz, input at 0 V, between 100 uA and 300 uA | at most 1000 | 911.7 | Ohm | ss_cold_high | 773.91 | 911.7 | met on the schematic |
-| one stage at 20 MHz, input at 0 V, between 100 uA and 300 uA | at most 1200 | 911.7 | Ohm | ss_cold_high | 773.91 | 911.7 | met on the schematic |
-| open-circuit loss of one stage as a share of VDD | at most 3 | 4.066 | % | ss_rc_high | 3.5378 | 4.066 | missed on the schematic |
-| supply energy per transfer beyond VDD times the delivered charge, at 1.98 V | at most 5 | 17.16 | pJ | ff_rc_low | 10.908 | 17.16 | missed on the schematic |
+| one stage at 20 MHz, input at 0 V, between 100 uA and 300 uA | at most 1000 | 967.69 | Ohm | ss_rc_high | 802 | 967.69 | met on the schematic |
+| one stage at 20 MHz, input at 0 V, between 100 uA and 300 uA | at most 1200 | 967.69 | Ohm | ss_rc_high | 802 | 967.69 | met on the schematic |
+| open-circuit loss of one stage as a share of VDD | at most 3 | 3.0951 | % | ss_rc_high | 1.8009 | 3.0951 | missed on the schematic |
+| supply energy per transfer beyond VDD times the delivered charge, at 1.98 V | at most 5 | 7.4192 | pJ | ff_rc_low | 4.8909 | 7.4192 | missed on the schematic |
 | bypass switch on-resistance, stage output held at -5.2 V through 1 kOhm | at most 50 | 38.406 | Ohm | ss_rc_high | 19.608 | 38.406 | met on the schematic |
 | BYP rise to the stage output within 10 % of 0 V, four clock cycles | at most 200 | 16.762 | ns | ss_rc_high | 8.0067 | 16.762 | met on the schematic |
 | BYP fall to the switch gate back at its stage output, four clock cycles | at most 200 | 87.282 | ns | ss_rc_high | 72.424 | 87.282 | met on the schematic |
@@ -30,30 +30,30 @@ The first four corners run the bypass, clock generator, comparator, divider and 
 | largest gate-to-VL voltage of the bypass switch, bypassed from -5.3 V through 1 kOhm and 300 pF, and with VL forced from 0 V to -5.4 V | at most 5.5 | 4.2688 | V | ss_cold_high | 3.4802 | 4.2688 | met on the schematic |
 | largest voltage across any gate oxide of the switch, latch, clamps and cascodes in the same two cases | at most 5.5 | 5.4 | V | ss_cold_high | 5.4 | 5.4 | met on the schematic |
 | highest stage output with BYP high from time zero, started at 0 V and from the operating point, 200 uA into 60 pF | at most 0.3 | 0.020013 | V | ss_rc_high | 0.010498 | 0.020013 | met on the schematic |
-| 10-90 % edge into a flying capacitor | at most 2 | 2.021 | ns | ss_rc_high | 0.90914 | 2.021 | missed on the schematic |
-| smallest gap between the two flying-capacitor phases | at least 1 | 1.4077 | ns | ss_cold_high | 1.4077 | 3.0156 | met on the schematic |
-| clock generator supply at 20 MHz with every stage enabled, no transfer (PUMPD low) and GCLK gated: clock buffer, comparator clock into the bench's comparator load, enable registers, clock gate and leakage | at most 40 | 99.702 | uW | ff_hot_low | 16.948 | 99.702 | missed on the schematic |
-| decision at 1 mV overdrive | at most 5 | 2.1525 | ns | ss_rc_high | 1.0861 | 2.1525 | met on the schematic |
-| input-referred kickback offset with the real divider at SET 12 | at least -2, at most 2 | 0.6875 | mV | ff_rc_low | 0.4375 | 0.6875 | met on the schematic |
-| input-referred kickback offset with the real divider at SET 25 | at least -2, at most 2 | -0.4375 | mV | ss_cold_high | -0.4375 | 0.0625 | met on the schematic |
-| input-referred kickback offset with the real divider at SET 32 | at least -2, at most 2 | -0.4375 | mV | ss_cold_high | -0.4375 | 0.0625 | met on the schematic |
-| input-referred kickback offset with the real divider at SET 38 | at least -2, at most 2 | -1.1875 | mV | ss_cold_high | -1.1875 | -0.1875 | met on the schematic |
-| input-referred kickback offset with the real divider at SET 50 | at least -2, at most 2 | -1.6875 | mV | ss_cold_high | -1.6875 | -0.4375 | met on the schematic |
-| regulation point of the divider at SET 12, mid trim | at least -0.3, at most 0.3 | -0.10825 | % | ss_cold_high | -0.10825 | 0.08575 | met on the schematic |
-| regulation point of the divider at SET 25, mid trim | at least -0.3, at most 0.3 | -0.084 | % | ss_cold_high | -0.084 | 0.05888 | met on the schematic |
-| regulation point of the divider at SET 32, mid trim | at least -0.3, at most 0.3 | -0.079344 | % | ss_cold_high | -0.079344 | 0.053812 | met on the schematic |
-| regulation point of the divider at SET 38, mid trim | at least -0.3, at most 0.3 | -0.077132 | % | ss_cold_high | -0.077132 | 0.049447 | met on the schematic |
-| regulation point of the divider at SET 50, mid trim | at least -0.3, at most 0.3 | -0.0746 | % | ss_cold_high | -0.0746 | 0.045 | met on the schematic |
-| TAP to 90 % of a 100 mV VOUT step at SET 12 | at most 10 | 1.8331 | ns | ss_cold_high | 1.7218 | 1.8331 | met on the schematic |
-| TAP to 90 % of a 100 mV VOUT step at SET 25 | at most 10 | 1.0474 | ns | ss_cold_high | 1.029 | 1.0474 | met on the schematic |
-| TAP to 90 % of a 100 mV VOUT step at SET 32 | at most 10 | 0.92581 | ns | ss_cold_high | 0.91059 | 0.92581 | met on the schematic |
-| TAP to 90 % of a 100 mV VOUT step at SET 38 | at most 10 | 0.85878 | ns | ss_cold_high | 0.84493 | 0.85878 | met on the schematic |
-| TAP to 90 % of a 100 mV VOUT step at SET 50 | at most 10 | 0.75677 | ns | ss_cold_high | 0.74464 | 0.75677 | met on the schematic |
-| TAP within 10 % of its final change after a 100 mV VOUT step at SET 12 | at most 10 | 1.8331 | ns | ss_cold_high | 1.7218 | 1.8331 | met on the schematic |
-| TAP within 10 % of its final change after a 100 mV VOUT step at SET 25 | at most 10 | 955.23 | ns | ff_hot_low | 496.4 | 955.23 | missed on the schematic |
-| TAP within 10 % of its final change after a 100 mV VOUT step at SET 32 | at most 10 | 1288.2 | ns | ff_hot_low | 680.39 | 1288.2 | missed on the schematic |
-| TAP within 10 % of its final change after a 100 mV VOUT step at SET 38 | at most 10 | 1310.3 | ns | ff_hot_low | 695.44 | 1310.3 | missed on the schematic |
-| TAP within 10 % of its final change after a 100 mV VOUT step at SET 50 | at most 10 | 1286.3 | ns | ff_hot_low | 686.49 | 1286.3 | missed on the schematic |
+| 10-90 % edge into a flying capacitor | at most 2 | 2.3075 | ns | ss_rc_high | 1.0785 | 2.3075 | missed on the schematic |
+| smallest gap between the two flying-capacitor phases | at least 1 | 1.1277 | ns | ff_rc_low | 1.1277 | 1.9428 | met on the schematic |
+| clock generator supply at 20 MHz with every stage enabled, no transfer (PUMPD low) and GCLK gated: clock buffer, comparator clock into the bench's comparator load, enable registers, clock gate and leakage | at most 40 | 54.269 | uW | ff_hot_low | 16.621 | 54.269 | missed on the schematic |
+| decision at 1 mV overdrive | at most 5 | 2.1692 | ns | ss_rc_high | 1.1079 | 2.1692 | met on the schematic |
+| input-referred kickback offset with the real divider at SET 12 | at least -2, at most 2 | 1.0625 | mV | ss_cold_high | 0.0625 | 1.0625 | met on the schematic |
+| input-referred kickback offset with the real divider at SET 25 | at least -2, at most 2 | 0.6875 | mV | ss_rc_high | -0.1875 | 0.6875 | met on the schematic |
+| input-referred kickback offset with the real divider at SET 32 | at least -2, at most 2 | 0.5625 | mV | ss_rc_high | -0.3125 | 0.5625 | met on the schematic |
+| input-referred kickback offset with the real divider at SET 38 | at least -2, at most 2 | -0.5625 | mV | ff_rc_low | -0.5625 | 0.3125 | met on the schematic |
+| input-referred kickback offset with the real divider at SET 50 | at least -2, at most 2 | -0.8125 | mV | ff_rc_low | -0.8125 | 0.1875 | met on the schematic |
+| regulation point of the divider at SET 12, mid trim | at least -0.3, at most 0.3 | -0.10858 | % | ss_cold_high | -0.10858 | 0.08475 | met on the schematic |
+| regulation point of the divider at SET 25, mid trim | at least -0.3, at most 0.3 | -0.08464 | % | ss_cold_high | -0.08464 | 0.05732 | met on the schematic |
+| regulation point of the divider at SET 32, mid trim | at least -0.3, at most 0.3 | -0.080937 | % | ss_cold_high | -0.080937 | 0.051312 | met on the schematic |
+| regulation point of the divider at SET 38, mid trim | at least -0.3, at most 0.3 | -0.078079 | % | ss_cold_high | -0.078079 | 0.048842 | met on the schematic |
+| regulation point of the divider at SET 50, mid trim | at least -0.3, at most 0.3 | -0.07598 | % | ss_cold_high | -0.07598 | 0.04378 | met on the schematic |
+| TAP to 90 % of a 100 mV VOUT step at SET 12 | at most 10 | 1.395 | ns | ff_rc_low | 1.1672 | 1.395 | met on the schematic |
+| TAP to 90 % of a 100 mV VOUT step at SET 25 | at most 10 | 1.1201 | ns | ff_rc_low | 0.96723 | 1.1201 | met on the schematic |
+| TAP to 90 % of a 100 mV VOUT step at SET 32 | at most 10 | 1.0415 | ns | ff_rc_low | 0.91292 | 1.0415 | met on the schematic |
+| TAP to 90 % of a 100 mV VOUT step at SET 38 | at most 10 | 1.0086 | ns | ff_rc_low | 0.88368 | 1.0086 | met on the schematic |
+| TAP to 90 % of a 100 mV VOUT step at SET 50 | at most 10 | 0.96679 | ns | ff_rc_low | 0.83527 | 0.96679 | met on the schematic |
+| TAP within 10 % of its final change after a 100 mV VOUT step at SET 12 | at most 10 | 1.395 | ns | ff_rc_low | 1.1672 | 1.395 | met on the schematic |
+| TAP within 10 % of its final change after a 100 mV VOUT step at SET 25 | at most 10 | 1.56 | ns | ss_rc_high | 1.0061 | 1.56 | met on the schematic |
+| TAP within 10 % of its final change after a 100 mV VOUT step at SET 32 | at most 10 | 1.56 | ns | ss_cold_high | 0.96668 | 1.56 | met on the schematic |
+| TAP within 10 % of its final change after a 100 mV VOUT step at SET 38 | at most 10 | 1.56 | ns | ss_cold_high | 0.94293 | 1.56 | met on the schematic |
+| TAP within 10 % of its final change after a 100 mV VOUT step at SET 50 | at most 10 | 1.56 | ns | ss_cold_high | 0.96679 | 1.56 | met on the schematic |
 
 ## Skewed devices
 
@@ -66,12 +66,12 @@ The first four corners run the bypass, clock generator, comparator, divider and 
 | largest gate-to-VL voltage of the bypass switch, bypassed from -5.3 V through 1 kOhm and 300 pF, and with VL forced from 0 V to -5.4 V | at most 5.5 | 4.1386 | V | fs_cold_low | 3.2169 | 4.1386 | met on the schematic |
 | largest voltage across any gate oxide of the switch, latch, clamps and cascodes in the same two cases | at most 5.5 | 5.4 | V | fs_cold_low | 5.4 | 5.4 | met on the schematic |
 | highest stage output with BYP high from time zero, started at 0 V and from the operating point, 200 uA into 60 pF | at most 0.3 | 0.022277 | V | sf_cold_low | 0.019027 | 0.022277 | met on the schematic |
-| decision at 1 mV overdrive | at most 5 | 2.3788 | ns | sf_cold_low | 1.8876 | 2.3788 | met on the schematic |
-| input-referred kickback offset with the real divider at SET 12 | at least -2, at most 2 | 0.4375 | mV | sf_cold_low | 0.3125 | 0.4375 | met on the schematic |
-| input-referred kickback offset with the real divider at SET 25 | at least -2, at most 2 | -0.1875 | mV | fs_cold_low | -0.1875 | -0.0625 | met on the schematic |
-| input-referred kickback offset with the real divider at SET 32 | at least -2, at most 2 | -0.1875 | mV | fs_cold_low | -0.1875 | -0.0625 | met on the schematic |
-| input-referred kickback offset with the real divider at SET 38 | at least -2, at most 2 | -0.5625 | mV | fs_cold_low | -0.5625 | -0.3125 | met on the schematic |
-| input-referred kickback offset with the real divider at SET 50 | at least -2, at most 2 | -0.8125 | mV | fs_cold_low | -0.8125 | -0.5625 | met on the schematic |
+| decision at 1 mV overdrive | at most 5 | 2.3967 | ns | sf_cold_low | 1.8884 | 2.3967 | met on the schematic |
+| input-referred kickback offset with the real divider at SET 12 | at least -2, at most 2 | 0.4375 | mV | sf_cold_low | 0.4375 | 0.4375 | met on the schematic |
+| input-referred kickback offset with the real divider at SET 25 | at least -2, at most 2 | 0.1875 | mV | sf_cold_low | 0.1875 | 0.1875 | met on the schematic |
+| input-referred kickback offset with the real divider at SET 32 | at least -2, at most 2 | 0.1875 | mV | sf_cold_low | 0.1875 | 0.1875 | met on the schematic |
+| input-referred kickback offset with the real divider at SET 38 | at least -2, at most 2 | 0.0625 | mV | sf_cold_low | 0.0625 | 0.0625 | met on the schematic |
+| input-referred kickback offset with the real divider at SET 50 | at least -2, at most 2 | 0.0625 | mV | sf_cold_low | -0.0625 | 0.0625 | met on the schematic |
 
 ## Exit status of signoff sim
 
