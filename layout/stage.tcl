@@ -1,12 +1,16 @@
 # Renvra stage layout
 
-# pump cell devices, branch A: name, device, finger width, length, fingers, drain gate source body
-# Branch B is drawn as the mirror image, with every net swapped by twin.
+# pump cell devices, branch A, innermost first: name, device, finger width, length, fingers, drain gate source body
+# Branch B is drawn as the mirror image, with every net swapped by twin. The
+# reset and gate-tracking switches sit next to the axis, so that the HA, HB,
+# GA and GB tracks stay short, because every femtofarad on HA takes a share of
+# the 60 fF reset pulse.
 set pump_devices {
-    MOA nfet_g5v0d10v5 10   0.5 6 A   B  VOUT VOUT
-    MIA nfet_g5v0d10v5 10   0.5 6 VIN GA A    VOUT
-    MXA nfet_g5v0d10v5 10   0.5 2 GA  HA A    VOUT
-    MHA nfet_g5v0d10v5 0.5  0.5 1 VIN HB HA   VOUT
+    MHA nfet_g5v0d10v5 0.5  0.5 1 VIN   HB HA   PWELL
+    MXA nfet_g5v0d10v5 4    0.5 2 GA    HA A    PWELL
+    MIA nfet_g5v0d10v5 10   0.5 4 VIN   GA A    PWELL
+    MOA nfet_g5v0d10v5 10   0.5 6 A     B  VOUT PWELL
+    MWA nfet_g5v0d10v5 2    0.5 1 PWELL B  A    PWELL
 }
 
 # pump cell capacitors, branch A: name, top, middle, bottom, width, length, units
@@ -15,11 +19,11 @@ set pump_devices {
 # innermost first.
 set pump_caps {
     CFA A  FA CA 30 30 33
-    CBA GA SA BA 20 30 1
-    CRA HA TA RA 15 20 1
+    CBA GA SA BA 8  30 1
+    CRA HA TA RA 6  10 1
 }
 
-# bypass switch and latch, in the isolated p-well
+# bypass switch and latch, in their own isolated p-well at VOUT
 set bypass_devices {
     XMN  nfet_g5v0d10v5 10   0.5 15 VSS X   VOUT VOUT
     XN1  nfet_g5v0d10v5 0.42 4   1  X   Y   VOUT VOUT
@@ -55,7 +59,7 @@ set shifter_cap {XCD D VSS 5 5}
 # channel tracks on metal 2, bottom up: net and width
 # The flying nodes, VIN, VOUT and VSS carry the transfer and bypass currents.
 set tracks {
-    VOUT 3 VIN 3 A 3 B 3 GA 0.6 GB 0.6 HA 0.6 HB 0.6 VSS 3 X 0.6 Y 0.6
+    VOUT 3 VIN 3 A 3 B 3 GA 0.6 GB 0.6 HA 0.6 HB 0.6 PWELL 1 VSS 3 X 0.6 Y 0.6
     KX1 0.5 KX2 0.5 KY1 0.5 KY2 0.5 VDD 2 BYP 0.6 BYPB 0.5 SX 0.5 SY 0.5
     D 0.5 PYM 0.5 HY 0.5
 }
@@ -72,8 +76,9 @@ set unit_pitch_y 33
 set upper_shift -1.9
 set flying_columns 3
 
-# well margins around the isolated p-well
+# well margins around the isolated p-wells
 set dnw_margin 3
+set well_gap 4
 set guard_margin 2.2
 set channel_gap 12
 
@@ -302,8 +307,9 @@ lappend slots [list stack B [expr {$x + 2}] 1]
 lappend slots [list stack A [expr {-$x - 2}] -1]
 set pump_edge [expr {$x + 4}]
 
-# bypass switch and latch continue to the right
-set x $pump_edge
+# bypass switch and latch continue to the right, past the n-well between the p-wells
+set well_split [expr {$pump_edge + $well_gap}]
+set x [expr {$well_split + $well_gap}]
 foreach {name kind w l nf drain gate source body} $bypass_devices {
     lassign [fet_span $kind $w $l $nf $drain $source] left right
     set centre [expr {$x + $left}]
@@ -333,10 +339,20 @@ foreach slot $slots {
     }
 }
 
-# deep n-well ring at VDD around the isolated p-well, substrate ring outside
+# deep n-well ring at VDD around the isolated p-wells, substrate ring outside
 set ring_top 9
 box [grid $pwell_left]um -${ring_top}um [grid $pwell_right]um ${ring_top}um
 sky130::mvdeep_nwell_draw
+
+# split the p-well with an n-well bar, tapped like the ring sides
+rect nwell [expr {$well_split - 0.79}] [expr {-$ring_top - 0.55}] \
+    [expr {$well_split + 0.79}] [expr {$ring_top + 0.55}]
+rect li [expr {$well_split - 0.085}] [expr {-$ring_top - 0.03}] \
+    [expr {$well_split + 0.085}] [expr {$ring_top + 0.03}]
+rect mvnsd [expr {$well_split - 0.185}] [expr {-$ring_top - 0.03}] \
+    [expr {$well_split + 0.185}] [expr {$ring_top + 0.03}]
+rect mvnsc [expr {$well_split - 0.085}] [expr {-$ring_top + 0.3}] \
+    [expr {$well_split + 0.085}] [expr {$ring_top - 0.3}]
 set guard_left [expr {$pwell_left - $guard_margin}]
 set guard_right [expr {$pwell_right + $guard_margin}]
 set guard_top [expr {$ring_top + $guard_margin}]
@@ -537,7 +553,7 @@ foreach branch {A B} {
 }
 
 # ports at the left ends of their tracks
-foreach net {VIN VOUT VDD VSS BYP} {
+foreach net {VIN VOUT PWELL VDD VSS BYP} {
     lassign [dict get $track_ends $net] x_end y_track width
     rect m2 [expr {$x_end - 2}] $y_track $x_end [expr {$y_track + $width}]
     label_port $net m2 [expr {$x_end - 1}] [expr {$y_track + $width / 2.0}]
