@@ -59,7 +59,7 @@ set shifter_cap {XCD D VSS 5 5}
 # channel tracks on metal 2, bottom up: net and width
 # The flying nodes, VIN, VOUT and VSS carry the transfer and bypass currents.
 set tracks {
-    VOUT 3 VIN 3 A 3 B 3 GA 0.6 GB 0.6 HA 0.6 HB 0.6 PWELL 1 VSS 3 X 0.6 Y 0.6
+    HA 0.4 HB 0.4 GA 0.4 GB 0.4 VOUT 3 VIN 3 A 3 B 3 PWELL 1 VSS 3 X 0.6 Y 0.6
     KX1 0.5 KX2 0.5 KY1 0.5 KY2 0.5 VDD 2 BYP 0.6 BYPB 0.5 SX 0.5 SY 0.5
     D 0.5 PYM 0.5 HY 0.5
 }
