@@ -115,32 +115,33 @@ The pump stage (`stage`: one pump cell with its bypass switch and negative level
 
 The two flying capacitors fill the upper part. Each is 33 series MIM units of 30 um by 30 um (cap_mim_m3_1 with cap_mim_m3_2 stacked above it, as in the schematic) in three columns of eleven, and the columns are joined on all three plates. The upper cap of each pair sits 1.9 um to the left of the lower one, and the two contact arrays cover opposite sides of the unit, because the kit forbids a metal 4 to metal 5 cap contact over a metal 3 to metal 4 one (cap2m.8). Branch A is drawn left of the vertical axis and branch B is its mirror image: the pump transistors, their straps, and the boost and reset capacitors in the gap between the arrays. Each terminal rises on metal 3 to a channel of metal 2 tracks, one a net, below the arrays.
 
-Every HV NMOS sits in one isolated p-well at VOUT, and each transistor has its own p+ guard ring tied to VOUT. A deep n-well under the p-well has an n+ ring tied to VDD, and a p+ substrate ring at VSS surrounds it. The rings hold the p-well and the substrate at their own potentials close to every device, against the latch-up path of design review finding 14 (a flying n+ node, the p-well and the deep n-well at VDD). Keeping each flying node above its p-well is left to the pump cell's drive. The level shifter's 1.8 V transistors and HV PMOS sit to the left, outside the deep n-well, each in its own guard ring.
+The pump transistors sit in one isolated p-well at PWELL, and the bypass switch and its latch in a second isolated p-well at VOUT. Both lie in one deep n-well, whose n+ ring is tied to VDD, and an n-well bar with its own n+ tap at VDD splits the two p-wells. Each transistor has its own p+ guard ring tied to its well (PWELL in the pump, VOUT in the bypass). A p+ substrate ring at VSS surrounds the deep n-well. The rings hold each well and the substrate at their own potentials close to every device, against the latch-up path of design review finding 14 (a flying n+ node, the p-well and the deep n-well at VDD). The pump's reset and gate-tracking switches sit next to the axis, and the HA, HB, GA and GB tracks run narrow at the foot of the channel, to keep the load on the small reset and boost capacitors low. The level shifter's 1.8 V transistors and HV PMOS sit to the left, outside the deep n-well, each in its own guard ring.
 
 | Port | Layer | Place |
 |---|---|---|
-| VIN, VOUT, VDD, VSS, BYP | metal 2 | left end of each track |
+| VIN, VOUT, PWELL, VDD, VSS, BYP | metal 2 | left end of each track |
 | CA, CB | metal 3 | bar under each flying-capacitor array |
 | BA, BB, RA, RB | metal 3 | bottom plate of each boost and reset capacitor |
 
-The figures below come from `signoff run signoff/stage.toml` (SIGNOFF PASS) on the extracted stage, and the stage bench rows of `signoff/renvra.toml` are judged on the same netlist.
+The figures below come from `signoff run signoff/stage.toml -j 2` on the extracted stage. The run ends in SIGNOFF FAIL, because the output resistance misses its limit at ss_hot and ss_cold, and the row is open in `signoff/pending`. Every other check passes.
 
 | Check | Result |
 |---|---|
 | DRC, KLayout deck and Magic's full rules | no violation |
-| LVS, Magic and Netgen | 43 devices and 11 ports match |
-| Area | 205,930 um2 (443 um by 465 um) |
+| LVS, Magic and Netgen | 57 devices and 12 ports match |
+| Area | 218,248 um2 (468.6 um by 465.7 um) |
 | Extracted wiring capacitance | 11.7 pF |
+| PWELL to VDD in the extracted netlist | 0.30 pF |
 | Planted fault `stage_cross_gate` | caught by LVS |
 
 | Corner | rout_ohm | alpha_pct | energy_pj |
 |---|---|---|---|
-| tt | 786 | 4.06 | 12.6 |
-| ss_hot | 905 | 4.73 | 9.4 |
-| ss_cold | 876 | 4.65 | 9.0 |
-| ff_cold | 693 | 4.02 | 18.7 |
+| tt | 1114 | 3.47 | 8.25 |
+| ss_hot | 1828 | 39.8 | 5.69 |
+| ss_cold | 1868 | 38.4 | 5.54 |
+| ff_cold | 689 | 2.48 | 12.0 |
 
-On the schematic alone the same bench gives 815 Ohm, 3.50 % and 10.0 pJ at tt. The drawn wiring adds about 0.11 pF to each flying node and 0.51 pF from each bottom plate to VSS, which raises the parasitic ratio and the energy per transfer; both rows stay open in `signoff/pending`. The picture is made by `make doc/stage_layout.png` (`layout/render.py`, KLayout with the kit's layer colours, from the GDS).
+On the schematic alone the same bench gives 801 Ohm, 2.03 % and 5.93 pJ at tt (`signoff sim signoff/stage.toml stage_rout --corner tt --schematic`). The drawn wiring on HA and GA takes a share of the 60 fF reset pulse and of the boost, so the input switch no longer pulls the rising flying node to VIN at the slow corners (see the design notes). The extracted stage carries the junction capacitance of both p-wells, so the whole macro adds only the forward paths of the well junctions (`stage_wells`). The picture is made by `make doc/stage_layout.png` (`layout/render.py`, KLayout with the kit's layer colours, from the GDS).
 
 ## Using the macro
 

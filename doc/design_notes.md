@@ -375,6 +375,16 @@ The settled start and the stress bench named inner nets as in the schematic (xdu
 
 On the extracted stage the stage bench gives 4.06 % at tt against 3.50 % on the schematic, and 12.6 pJ per transfer against 10.0 pJ. Each flying node carries about 0.11 pF of drawn wiring to VSS, VOUT, VIN, its bottom plate and the other node, and each middle node 0.11 pF to VSS, while each bottom plate has 0.51 pF to VSS. Where that capacitance sits in the drawing is not broken down yet, and it is not mended.
 
+### The reset and boost nodes lost their swing to the drawn wiring
+
+The first drawing of the toggle-drive cell passed DRC and LVS, but the extracted stage gave 1832 Ohm and 12.1 % at tt, against 801 Ohm and 2.03 % on the schematic (`signoff sim signoff/stage.toml stage_rout --corner tt`, with and without `--schematic`). In that drawing HA carried 42 fF of wiring and GA 43 fF. The reset capacitor is now 60 fF and the boost capacitor 0.24 pF, so the wiring took a large share of both pulses. In a copy of the tt deck that saved the inner nodes, HA peaked at 1.24 V instead of 1.71 V, MXA left GA 0.35 V below A before the boost, and GA reached 1.25 V instead of 1.50 V. The input switch then left A 0.22 V above VIN after each rise.
+
+The reset and gate-tracking switches now sit next to the axis, and the HA, HB, GA and GB tracks run 0.4 um wide at the foot of the channel. HA now carries 28 fF (4 fF of it to its own middle plate) and GA 40 fF (14 fF of it to its own middle plate). The stage then gives 1114 Ohm and 3.47 % at tt and 689 Ohm and 2.48 % at ff_cold, but 1828 Ohm and 39.8 % at ss_hot and 1868 Ohm and 38.4 % at ss_cold (`signoff run signoff/stage.toml`). Most of what remains on HA is coupling to the substrate under the channel and to the p-well, which the drawing cannot remove. The reset and boost capacitors of the pump cell must be sized for the drawn load, which is a change to the cell, and the row stays open.
+
+### The p-wells of the pump and the bypass
+
+The pump devices sit in their own isolated p-well at PWELL and the bypass devices in theirs at VOUT, inside one deep n-well. An n-well bar with its own n+ tap at VDD splits the two, and it joins the ring at both ends. Its n+ diffusion must run into the ring's diffusion, because a bar that stopped 0.3 um short broke the tap spacing (diff/tap.3) and the tap's contact overlap (licon.7). The drawn pump p-well is 153 um by 16 um (2,440 um2, 338 um of edge) and the bypass p-well 111 um by 16 um (1,776 um2, 255 um of edge). The forward-only diodes of `stage_wells` still use the estimates of 2,100 um2 and 3,200 um2.
+
 ### The mode step with the new divider
 
 `modestep` was run with the cell before the held branches at tt (`signoff sim signoff/renvra.toml modestep --corner tt`) and, with the larger VT load, at ff_cold (`--corner ff_cold`). Its waves were read against the resistive value of TAP, ((CODE + 0.62) VREF + 11.38 VOUT) / (CODE + 12), averaged over each 0.5 us.
