@@ -141,7 +141,7 @@ The figures below come from `signoff run signoff/stage.toml -j 2` on the extract
 | ss_cold | 1868 | 38.4 | 5.54 |
 | ff_cold | 689 | 2.48 | 12.0 |
 
-On the schematic alone the same bench gives 801 Ohm, 2.03 % and 5.93 pJ at tt (`signoff sim signoff/stage.toml stage_rout --corner tt --schematic`). The drawn wiring on HA and GA takes a share of the 60 fF reset pulse and of the boost, so the input switch no longer pulls the rising flying node to VIN at the slow corners (see the design notes). The extracted stage carries the junction capacitance of both p-wells, so the whole macro adds only the forward paths of the well junctions (`stage_wells`). The picture is made by `make doc/stage_layout.png` (`layout/render.py`, KLayout with the kit's layer colours, from the GDS).
+On the schematic alone the same bench gives 801 Ohm, 2.03 % and 5.93 pJ at tt (`signoff sim signoff/stage.toml stage_rout --corner tt --schematic`). The drawn wiring on HA and GA takes a share of the 60 fF reset pulse and of the boost, so the input switch no longer pulls the rising flying node to VIN at the slow corners (see the design notes). In the whole-macro configuration the same bench on the extracted stage gives 1113 Ohm, 3.54 % and 8.19 pJ at tt (`signoff sim signoff/renvra.toml stage_rout --corner tt`). The extracted stage carries the junction capacitance of both p-wells, so the whole macro adds only the forward paths of the well junctions (`stage_wells`). The picture is made by `make doc/stage_layout.png` (`layout/render.py`, KLayout with the kit's layer colours, from the GDS).
 
 ## Using the macro
 
