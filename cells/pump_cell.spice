@@ -40,16 +40,18 @@ XCFA2 A FA sky130_fd_pr__cap_mim_m3_2 w=30 l=30 m=33
 XCFB1 FB CB sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=33
 XCFB2 B FB sky130_fd_pr__cap_mim_m3_2 w=30 l=30 m=33
 
-* boost capacitors, 0.24 pF as two 0.48 pF halves
-XCBA1 SA BA sky130_fd_pr__cap_mim_m3_1 w=8 l=30
-XCBA2 GA SA sky130_fd_pr__cap_mim_m3_2 w=8 l=30
-XCBB1 SB BB sky130_fd_pr__cap_mim_m3_1 w=8 l=30
-XCBB2 GB SB sky130_fd_pr__cap_mim_m3_2 w=8 l=30
+* boost capacitors, 0.36 pF as two 0.72 pF halves
+XCBA1 SA BA sky130_fd_pr__cap_mim_m3_1 w=12 l=30
+XCBA2 GA SA sky130_fd_pr__cap_mim_m3_2 w=12 l=30
+XCBB1 SB BB sky130_fd_pr__cap_mim_m3_1 w=12 l=30
+XCBB2 GB SB sky130_fd_pr__cap_mim_m3_2 w=12 l=30
 
-* reset-pulse capacitors, 60 fF as two 0.12 pF halves
-XCRA1 TA RA sky130_fd_pr__cap_mim_m3_1 w=6 l=10
-XCRA2 HA TA sky130_fd_pr__cap_mim_m3_2 w=6 l=10
-XCRB1 TB RB sky130_fd_pr__cap_mim_m3_1 w=6 l=10
-XCRB2 HB TB sky130_fd_pr__cap_mim_m3_2 w=6 l=10
+* reset-pulse capacitors, 0.12 pF as two 0.24 pF halves
+* The drawn HA node carries about 28 fF of wiring, which held a 60 fF stack
+* to 1.24 V of lift and let the input switch close late at the slow corners.
+XCRA1 TA RA sky130_fd_pr__cap_mim_m3_1 w=12 l=10
+XCRA2 HA TA sky130_fd_pr__cap_mim_m3_2 w=12 l=10
+XCRB1 TB RB sky130_fd_pr__cap_mim_m3_1 w=12 l=10
+XCRB2 HB TB sky130_fd_pr__cap_mim_m3_2 w=12 l=10
 
 .ends pump_cell

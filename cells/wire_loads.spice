@@ -19,11 +19,11 @@
 + js=1.4693e-17 jsw=7.41e-18 n=1.0791 eg=1.17 xti=3 tref=30
 
 * stage wells
-* Pump p-well 70 x 30 um at PWELL, bypass p-well 160 x 20 um at the stage
-* output, estimated from the device list.
+* Drawn pump p-well at PWELL and bypass p-well at the stage output, from the
+* stage layout.
 .subckt stage_wells PWELL VOUT VDD
-DPUMP PWELL VDD renvra_pwell_forward area=2100 pj=200
-DBYPASS VOUT VDD renvra_pwell_forward area=3200 pj=360
+DPUMP PWELL VDD renvra_pwell_forward area=2440 pj=338
+DBYPASS VOUT VDD renvra_pwell_forward area=1776 pj=255
 .ends stage_wells
 
 * storage capacitor wells

@@ -19,8 +19,8 @@ set pump_devices {
 # innermost first.
 set pump_caps {
     CFA A  FA CA 30 30 33
-    CBA GA SA BA 8  30 1
-    CRA HA TA RA 6  10 1
+    CBA GA SA BA 12 30 1
+    CRA HA TA RA 12 10 1
 }
 
 # bypass switch and latch, in their own isolated p-well at VOUT

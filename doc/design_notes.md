@@ -381,9 +381,13 @@ The first drawing of the toggle-drive cell passed DRC and LVS, but the extracted
 
 The reset and gate-tracking switches now sit next to the axis, and the HA, HB, GA and GB tracks run 0.4 um wide at the foot of the channel. HA now carries 28 fF (4 fF of it to its own middle plate) and GA 40 fF (14 fF of it to its own middle plate). The stage then gives 1114 Ohm and 3.47 % at tt and 689 Ohm and 2.48 % at ff_cold, but 1828 Ohm and 39.8 % at ss_hot and 1868 Ohm and 38.4 % at ss_cold (`signoff run signoff/stage.toml`). Most of what remains on HA is coupling to the substrate under the channel and to the p-well, which the drawing cannot remove. The reset and boost capacitors of the pump cell must be sized for the drawn load, which is a change to the cell, and the row stays open.
 
+### Reset and boost capacitors for the drawn load
+
+Two changes to the pump cell were tried against the slow corners of the extracted stage (`signoff sim signoff/stage.toml stage_rout`). A reset capacitor of 0.12 pF instead of 60 fF gave 1772 Ohm and 23.3 % at ss_hot and 1491 Ohm and 38.7 % at ss_cold. A boost capacitor of 0.36 pF instead of 0.24 pF on top of it gave 1421 Ohm and 26.8 % at ss_hot, where the schematic of the same cell gives 1107 Ohm and 7.5 % (`--schematic`). Both changes are kept. Even at 100 uA the extracted stage delivers -1.04 V at ss_hot against -1.39 V on the schematic, so a loss remains that the reset and boost sizes do not explain, and it has not been traced. With the drawing's own attempt (the gate and reset tracks moved to the foot of the channel) these are three recorded attempts on the output-resistance rows.
+
 ### The p-wells of the pump and the bypass
 
-The pump devices sit in their own isolated p-well at PWELL and the bypass devices in theirs at VOUT, inside one deep n-well. An n-well bar with its own n+ tap at VDD splits the two, and it joins the ring at both ends. Its n+ diffusion must run into the ring's diffusion, because a bar that stopped 0.3 um short broke the tap spacing (diff/tap.3) and the tap's contact overlap (licon.7). The drawn pump p-well is 153 um by 16 um (2,440 um2, 338 um of edge) and the bypass p-well 111 um by 16 um (1,776 um2, 255 um of edge). The forward-only diodes of `stage_wells` still use the estimates of 2,100 um2 and 3,200 um2.
+The pump devices sit in their own isolated p-well at PWELL and the bypass devices in theirs at VOUT, inside one deep n-well. An n-well bar with its own n+ tap at VDD splits the two, and it joins the ring at both ends. Its n+ diffusion must run into the ring's diffusion, because a bar that stopped 0.3 um short broke the tap spacing (diff/tap.3) and the tap's contact overlap (licon.7). The drawn pump p-well is 153 um by 16 um (2,440 um2, 338 um of edge) and the bypass p-well 111 um by 16 um (1,776 um2, 255 um of edge). The forward-only diodes of `stage_wells` take these drawn areas.
 
 ### The mode step with the new divider
 
