@@ -76,9 +76,11 @@ crossings: rtl
 STATES := states/renvra.toml
 
 states: rtl layout
-	$(SIGNOFF) sim $(STATES) state_deep state_shallow state_shallow_all --samples 0 -j 9 \
+	$(SIGNOFF) sim $(STATES) state_deep state_shallow --samples 0 -j 8 \
 	    --corner tt,ss_hot,ss_cold,ff_cold --out build/states
-	$(PYTHON) -m renvra.states collect build/states deep shallow shallow_all
+	$(SIGNOFF) sim $(STATES) state_shallow_all --samples 0 --corner tt --out build/states_all
+	$(PYTHON) -m renvra.states collect build/states deep shallow
+	$(PYTHON) -m renvra.states collect build/states_all shallow_all
 	$(SIGNOFF) sim $(STATES) state_idle --samples 0 --corner tt --out build/states_idle
 	$(PYTHON) -m renvra.states collect build/states_idle idle
 

@@ -116,9 +116,7 @@ def run(case):
     corner = os.environ["SIGNOFF_CORNER"]
     settings = CASES[case]
     if corner not in settings["corners"]:
-        print(f"{case}: no state is needed at {corner}", file=sys.stderr)
-        print("nodes = 0")
-        return
+        raise RuntimeError(f"{case} has no settled bench at {corner}; run it at {', '.join(settings['corners'])}")
 
     # Run long, keeping only the last 2 ns
     (Path(folder) / "sources.txt").write_text(source_digest() + "\n")
