@@ -98,6 +98,10 @@ These changes were kept. KLU factors the matrix in half the time of Sparse, and 
 
 Device bypass (`.options bypass=1`) cut the time by a further 40 %, but it moved the stage bench to 700 Ohm, 4.38 % and 11.65 pJ, against 821 Ohm, 3.58 % and 12.71 pJ with reltol tightened to 1e-4. It was dropped, because it is an error of 15 %, not a tolerance.
 
+### Cost of the new cells and of the drawn stage
+
+The 6 us `startup_12` deck at tt (`signoff sim`, one thread on a quiet machine) took 155 s with the first-cut pump and the code-following divider on the schematic, 203 s with the first-cut stage extracted, and 200 s with the toggle-drive stage on the schematic, whose clock generator has 491 MOSFETs where the first cut had 338. The whole macro therefore costs about 33 CPU seconds per simulated microsecond on the schematic and more with the drawn stage, against about 20 in the previous clean-clone run. The sweep runs as two halves of 16.5 us and 19.5 us side by side, the efficiency decks 4.5 us and the trim runs 2 us, to keep every bench near 15 minutes of one thread.
+
 ## Clock generator
 
 ### The kit delay cells were too short
