@@ -389,6 +389,10 @@ The reset and gate-tracking switches now sit next to the axis, and the HA, HB, G
 
 Two changes to the pump cell were tried against the slow corners of the extracted stage (`signoff sim signoff/stage.toml stage_rout`). A reset capacitor of 0.12 pF instead of 60 fF gave 1772 Ohm and 23.3 % at ss_hot and 1491 Ohm and 38.7 % at ss_cold. A boost capacitor of 0.36 pF instead of 0.24 pF on top of it gave 1421 Ohm and 26.8 % at ss_hot, where the schematic of the same cell gives 1107 Ohm and 7.5 % (`--schematic`). Both changes are kept. Even at 100 uA the extracted stage delivers -1.04 V at ss_hot against -1.39 V on the schematic, so a loss remains that the reset and boost sizes do not explain, and it has not been traced. With the drawing's own attempt (the gate and reset tracks moved to the foot of the channel) these are three recorded attempts on the output-resistance rows.
 
+### The extracted stage does not reach -5.0 V at ss_hot
+
+The settled run of the whole macro at SET = 50, 200 uA and ss_hot (`make states`, extracted stage) ended at -3.6 V, with the loop pumping at every decision, and the efficiency bench there found no whole regulation cycle (`signoff sim signoff/renvra.toml eff_5v0 --corner ss_hot`). Four extracted stages at 1421 Ohm, each losing 27 % of VDD at no load, reach only about -3.6 V at 200 uA from 1.62 V. At ss_cold the same stage regulates, at 28.9 % efficiency over 34 whole cycles, and at ff_cold it gives 45.2 %. The loss at light load that the schematic does not show (under Reset and boost capacitors for the drawn load) is the first thing to trace, and the rows that need -5.0 V at ss_hot are listed in `signoff/pending`.
+
 ### The p-wells of the pump and the bypass
 
 The pump devices sit in their own isolated p-well at PWELL and the bypass devices in theirs at VOUT, inside one deep n-well. An n-well bar with its own n+ tap at VDD splits the two, and it joins the ring at both ends. Its n+ diffusion must run into the ring's diffusion, because a bar that stopped 0.3 um short broke the tap spacing (diff/tap.3) and the tap's contact overlap (licon.7). The drawn pump p-well is 153 um by 16 um (2,440 um2, 338 um of edge) and the bypass p-well 111 um by 16 um (1,776 um2, 255 um of edge). The forward-only diodes of `stage_wells` take these drawn areas.
