@@ -23,85 +23,28 @@ The design follows the stage-selective negative voltage generator of Lin and Ker
 
 ## Results
 
-Every figure below is from the schematic, before the stage was drawn, simulated by `signoff run signoff/renvra.toml` in one clean-clone CI run of revision 29d4a77 (`.ci/run` in a fresh clone with an empty HOME, 8 cores, verdict SIGNOFF OPEN), at the corners of the locked limits: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, 0 C) and ff_cold (1.98 V, 0 C). None comes from the model, which is not built yet. A row marked open is listed in `signoff/pending` with its reason. The table is printed by `python3 -m renvra.results build/signoff/renvra/spec/values.csv`, with a few cells filled by hand from the same run's post logs: the efficiency cells of benches that gave no value at some corners, the idle row, whose post found no whole transfer period, and the transfer energy at tt, ss_hot and ss_cold, which the stage bench prints although its row is judged at ff_cold alone.
+The figures below come from the clean-clone CI run of revision a9e5421 (`.ci/run` in a fresh clone with an empty HOME, 8 cores), with the drawn stage extracted in all four places of the chain, at the corners of the locked limits: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, 0 C) and ff_cold (1.98 V, 0 C). They were read from that run's bench logs while it was still running: its start-up bench at ss_cold had not finished when this was written, so that run's verdict and CI time are not recorded here. That run lists `idle_supply_current` in `signoff/pending` although the row is met, so it ends in SIGNOFF FAIL on that row alone or more. The row has been removed since, and no clean-clone run of the later revision was made. None of the figures comes from the model, which is not built yet.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| output_after_trim | max 2 % | 0.556 | 0.294 | 0.184 | 1.03 | met |
-| output_after_trim_mismatch | max 2 % | 0.426 (worst of 8) |  |  |  | met |
-| efficiency_5v0 | min 40 % | not measured | not measured | not measured | 36.8 | open |
-| efficiency_1v2 | min 45 % | 40.6 | not measured | not measured | 31.3 | open |
-| stage_selection_gain | min 2 | 3.78 |  |  |  | met |
-| startup_time | max 10 us | 5.01 | 7.06 | 7.06 | 4.96 | met |
-| ripple | max 80 mV | 88.3 | 55.1 | 56.6 | 85.1 | open |
-| idle_supply_current | max 100 uA | not measured |  |  |  | open |
-| regulation_typical | max 3 % | 1.72 |  |  |  | met |
-| regulation_corners | max 3 % | 0.76 | 1.32 | 1.24 | 1.62 | met |
-| model_agreement | max 4 pp |  |  |  |  | open |
-| sequencer_bench | max 0 |  |  |  |  | open |
-| sequencer_reset | max 0 |  |  |  |  | open |
-| flow_route_violations | max 0 |  |  |  |  | open |
-| flow_derate | min 5 % |  |  |  |  | open |
-| flow_setup_slack_slow | min 0 ns |  |  |  |  | open |
-| flow_setup_slack_fast | min 0 ns |  |  |  |  | open |
-| flow_hold_slack_slow | min 0 ns |  |  |  |  | open |
-| flow_hold_slack_fast | min 0 ns |  |  |  |  | open |
-| untrimmed_error_mismatch | max 3 % | 1.5 (worst of 8) |  |  |  | stretch |
-| model_efficiency_1v2 | min 55 % |  |  |  |  | stretch |
-| stage_output_resistance_typical | max 1000 Ohm | 816 |  |  |  | met |
-| stage_output_resistance | max 1200 Ohm | 816 | 947 | 927 | 717 | met |
-| stage_parasitic_ratio | max 3 % | 3.5 | 3.83 | 3.61 | 3.54 | open |
-| stage_transfer_energy | max 5 pJ | 13.1 | 10.1 | 9.8 | 18.7 | open |
-| bypass_resistance | max 50 Ohm | 25.8 | 38.4 | 29.9 | 19.6 | met |
-| bypass_switch_on_time | max 200 ns | 11.5 | 16.8 | 20.3 | 8 | met |
-| bypass_switch_off_time | max 200 ns | 77.5 | 87.3 | 80.8 | 72.9 | met |
-| bypass_static_current | max 0.5 uA | 0.121 | 0.0774 | 0.0685 | 0.206 | met |
-| bypass_gate_stress | max 5.5 V | 3.88 | 3.78 | 3.84 | 3.96 | met |
-| bypass_oxide_stress | max 5.5 V | 5.4 | 5.4 | 5.4 | 5.4 | met |
-| bypass_start_output | max 0.3 V | 0.0143 | 0.02 | 0.0234 | 0.0105 | met |
-| clock_edge | max 2 ns | 1.35 | 1.61 | 1.56 | 1.14 | met |
-| clock_nonoverlap | min 1 ns | 2.16 | 1.5 | 1.91 | 2.94 | met |
-| clock_fixed_power | max 40 uW |  |  |  | 31.1 | met |
-| comparator_decision | max 5 ns | 1.51 | 2.17 | 2.5 | 1.08 | met |
-| comparator_kickback_12 | min -2 mV and max 2 mV | 0.562 | 0.312 | 0.312 | 0.688 | met |
-| comparator_kickback_25 | min -2 mV and max 2 mV | -0.188 | -0.312 | -0.312 | 0.0625 | met |
-| comparator_kickback_32 | min -2 mV and max 2 mV | -0.0625 | -0.438 | -0.312 | 0.188 | met |
-| comparator_kickback_38 | min -2 mV and max 2 mV | -0.562 | -0.938 | -0.688 | -0.312 | met |
-| comparator_kickback_50 | min -2 mV and max 2 mV | -0.938 | -1.31 | -1.06 | -0.688 | met |
-| divider_error_12 | min -0.3 % and max 0.3 % | -0.0134 | -0.029 | -0.111 | 0.00967 | met |
-| divider_error_25 | min -0.3 % and max 0.3 % | -0.0142 | -0.0275 | -0.0868 | 0.0038 | met |
-| divider_error_32 | min -0.3 % and max 0.3 % | -0.0145 | -0.0272 | -0.082 | 0.00228 | met |
-| divider_error_38 | min -0.3 % and max 0.3 % | -0.0151 | -0.0278 | -0.0798 | 0.00121 | met |
-| divider_error_50 | min -0.3 % and max 0.3 % | -0.016 | -0.0285 | -0.0773 | -0.0003 | met |
-| divider_settling_12 | max 10 ns | 1.77 | 1.82 | 1.82 | 1.73 | met |
-| divider_settling_25 | max 10 ns | 1.04 | 1.05 | 0.981 | 1.03 | met |
-| divider_settling_32 | max 10 ns | 0.918 | 0.925 | 0.924 | 0.913 | met |
-| divider_settling_38 | max 10 ns | 0.852 | 0.858 | 0.857 | 0.846 | met |
-| divider_settling_50 | max 10 ns | 0.75 | 0.756 | 0.756 | 0.746 | met |
-| divider_band_12 | max 10 ns | 1.77 | 1.82 | 1.82 | 1.73 | met |
-| divider_band_25 | max 10 ns | 692 | 519 | 440 | 223 | open |
-| divider_band_32 | max 10 ns | 943 | 712 | 681 | 808 | open |
-| divider_band_38 | max 10 ns | 803 | 727 | 695 | 1.25e+03 | open |
-| divider_band_50 | max 10 ns | 947 | 718 | 686 | 993 | open |
-| stress_gate | max 5.5 V | 5.3 |  |  |  | met |
-| stress_drain | max 10.5 V | 5.3 |  |  |  | met |
-| stress_mim | max 5 V | 2.88 |  |  |  | met |
-| stress_pwell_forward | max 0.3 V | 1.13 |  |  |  | open |
-| stress_tap | min -0.1 V | -0.03 |  |  |  | met |
-| startup_shallow_peak | max 1.32 V | 1.44 |  |  |  | open |
-| startup_shallow_time | max 10 us | 0.957 |  |  |  | met |
+| efficiency_5v0 | min 40 % | 51.8 | no whole cycle (VOUT stops near -3.6 V) | 28.9 | 45.2 | open |
+| efficiency_1v2 | min 45 % | 48.8 | 29.1 | 27.3 | 40.1 | open |
+| stage_selection_gain | min 2 | 3.24 | | | | met |
+| startup_time | max 10 us | 4.26 | not reached | not finished | | open |
+| ripple | max 80 mV | 89.5 | no whole cycle | no whole cycle | 2 whole cycles | open |
+| idle_supply_current | max 100 uA | 44.2 (6 whole cycles) | | | | met |
+| regulation_typical | max 3 % | 1.79 | | | | met |
+| regulation_corners | max 3 % | 1.62 | 27.8 | 36.2 | 0.31 | open |
+| output_after_trim | max 2 % | | no whole cycle | 36.2 | | open |
+| stage output resistance (stage bench) | max 1200 Ohm | 880 | 1421 | 1213 | 687 | open |
+| stress_pwell_forward | max 0.3 V | 0.757 | | | | open |
+| stress gate | max 5.5 V | 5.40 | | | | met |
 
-The mismatch rows draw 8 fixed-seed samples at tt and give the worst. The comparator decides in 1.1 ns (ff_cold) to 2.5 ns (ss_cold) at 1 mV, with a kickback offset within 1.4 mV at SET 12, 25, 32, 38 and 50. The divider's regulation point lies within 0.12 % of 0.1 V x SET, and TAP first reaches 90 % of a VOUT step within 2 ns at every code. Away from SET 12, TAP then overshoots and takes 0.2 us to 1.3 us to come within 10 % (the divider_band rows), because the feed-forward capacitor is sized for SET 12. A shallower code step also leaves TAP high for about a microsecond, which is why the start-up at SET 12 overshoots to -1.44 V.
-
-Efficiency is the weak part of the design. At -5.0 V it reaches 36.8 % at ff_cold, and at -1.2 V 40.6 % at tt and 31.3 % at ff_cold. The stage bench puts the overhead at 13.1 pJ per transfer at tt and 18.7 pJ at ff_cold, against a 5 pJ budget. At the other corners the 6 us settled runs still drift and hold fewer than three whole regulation cycles, so the post gives no figure there. The settled states per corner that finding 18 of the design review asks for are not built yet, and neither the ripple window nor the idle window is proven settled.
-
-The stress bench at tt keeps every gate within 5.30 V and every MIM dielectric within 2.88 V, and the stage outputs stay within 6 mV of ground before EN. Parked flying nodes still sit up to 1.13 V below their p-wells when a stage starts and at EN low (finding 14), which needs the new drive of the pump cell.
-
-The block benches were also run once at the crossings of the specification's ranges (`make crossings`, outside CI). The table is in `doc/crossings.md`, and its new misses are listed in `signoff/pending`.
+At tt the whole macro now meets both efficiency rows, the stage-selection gain, idle current and both regulation rows. The extracted stage loses far more than its schematic at the slow corners (27 % of VDD at no load at ss_hot, against 7.5 % on the schematic), so at ss_hot the four stages cannot hold -5.0 V at 200 uA and every row that needs it fails there. That loss has not been traced yet (`doc/design_notes.md`). Block-bench figures (bypass, clock generator, comparator, divider) are in the same run's `spec/table.md` and were met at every corner in the helpers' runs named in the design notes. The crossings are in `doc/crossings.md`.
 
 ### CI time
 
-The CI run took 24.7 minutes on 8 cores (1483 s for `make test`) and 155 CPU minutes in all, against 104 minutes and 634 CPU minutes for the previous clean-clone run. The whole macro now costs about 20 CPU seconds per simulated microsecond (the 23 us mode step at tt ran 448 s), against 93 before. The decks solve with KLU, cap the time step at 5 ns, and run hand-drawn gates in place of kit cells in the clock generator, the logic's output buffers and the level shifter, with 338 MOSFETs in the clock generator where there were 571 (`doc/design_notes.md`). The longest bench, the 41.5 us sweep, still ran 16 minutes on one thread, just over the 15 minutes allowed for one bench. The plots below are drawn by `renvra.plots` from the waveforms of the same run.
+The whole macro costs about 33 CPU seconds per simulated microsecond on the schematic and more with the drawn stage (`doc/design_notes.md`, Cost of the new cells and of the drawn stage), against about 20 in the previous clean-clone run, because the clock generator grew from 338 to 491 MOSFETs and the divider gained its switched branches. The CI run of revision a9e5421 had run longer than 50 minutes when this was written, with its start-up bench at ss_cold still going after 38 minutes of one thread. It is over the 30-minute aim and very likely over 200 CPU minutes. The plots below are from an earlier run and show the first-cut pump stage.
 
 ![Setpoint sweep at tt](doc/sweep.png)
 
@@ -123,7 +66,7 @@ The pump transistors sit in one isolated p-well at PWELL, and the bypass switch 
 | CA, CB | metal 3 | bar under each flying-capacitor array |
 | BA, BB, RA, RB | metal 3 | bottom plate of each boost and reset capacitor |
 
-The figures below come from `signoff run signoff/stage.toml -j 2` on the extracted stage. The run ends in SIGNOFF FAIL, because the output resistance misses its limit at ss_hot and ss_cold, and the row is open in `signoff/pending`. Every other check passes.
+The figures below come from `signoff run signoff/stage.toml -j 2` on the extracted stage. The output resistance misses its limit at ss_hot and ss_cold, and the row is open in `signoff/pending`. Every other check passes.
 
 | Check | Result |
 |---|---|
@@ -134,12 +77,14 @@ The figures below come from `signoff run signoff/stage.toml -j 2` on the extract
 | PWELL to VDD in the extracted netlist | 0.30 pF |
 | Planted fault `stage_cross_gate` | caught by LVS |
 
-| Corner | rout_ohm | alpha_pct | energy_pj |
-|---|---|---|---|
-| tt | 1114 | 3.47 | 8.25 |
-| ss_hot | 1828 | 39.8 | 5.69 |
-| ss_cold | 1868 | 38.4 | 5.54 |
-| ff_cold | 689 | 2.48 | 12.0 |
+| Corner | rout_ohm |
+|---|---|
+| tt | 880 |
+| ss_hot | 1421 |
+| ss_cold | 1213 |
+| ff_cold | 687 |
+
+These output resistances are from `signoff run signoff/stage.toml` in the clean-clone CI run of revision a9e5421 (SIGNOFF OPEN, with the row listed in `signoff/pending`), after the reset and boost capacitors were resized for the drawn load. The first table of figures in this section and the next paragraph describe the drawing before that change.
 
 On the schematic alone the same bench gives 801 Ohm, 2.03 % and 5.93 pJ at tt (`signoff sim signoff/stage.toml stage_rout --corner tt --schematic`). The drawn wiring on HA and GA takes a share of the 60 fF reset pulse and of the boost, so the input switch no longer pulls the rising flying node to VIN at the slow corners (see the design notes). In the whole-macro configuration the same bench on the extracted stage gives 1113 Ohm, 3.54 % and 8.19 pJ at tt (`signoff sim signoff/renvra.toml stage_rout --corner tt`). The extracted stage carries the junction capacitance of both p-wells, so the whole macro adds only the forward paths of the well junctions (`stage_wells`). The picture is made by `make doc/stage_layout.png` (`layout/render.py`, KLayout with the kit's layer colours, from the GDS).
 
