@@ -128,8 +128,11 @@ XLNs outns 0 0 vdd vdd lns sky130_fd_sc_hd__inv_1
 .option klu
 
 .control
-set steps = 7
-set span = 8m
+* bisection over +-16 mV in 8 halvings, 0.125 mV a step: the span reaches
+* well past the +-2 mV rows, so a latch with a gross imbalance is measured
+* and fails its row instead of leaving it without a figure
+set steps = 8
+set span = 16m
 set tstop = 167n
 
 * find the static balance of each divider
