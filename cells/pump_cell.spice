@@ -19,8 +19,8 @@ XMIB VIN GB B PWELL sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=20 as=20 pd=52 ps
 * gate tracking
 * HA is pulsed above VIN while A rises, so GA follows A up to VIN before the
 * boost. With HA back at VIN the switch still pulls GA down with a falling A.
-XMXA GA HA A PWELL sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=4 as=4 pd=17 ps=17
-XMXB GB HB B PWELL sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=4 as=4 pd=17 ps=17
+XMXA GA HA A PWELL sky130_fd_pr__nfet_g5v0d10v5 w=32 l=0.5 ad=16 as=16 pd=65 ps=65
+XMXB GB HB B PWELL sky130_fd_pr__nfet_g5v0d10v5 w=32 l=0.5 ad=16 as=16 pd=65 ps=65
 
 * reset-pulse nodes, cross-coupled to VIN
 XMHA VIN HB HA PWELL sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
@@ -49,9 +49,9 @@ XCBB2 GB SB sky130_fd_pr__cap_mim_m3_2 w=12 l=30
 * reset-pulse capacitors, 0.12 pF as two 0.24 pF halves
 * The drawn HA node carries about 28 fF of wiring, which held a 60 fF stack
 * to 1.24 V of lift and let the input switch close late at the slow corners.
-XCRA1 TA RA sky130_fd_pr__cap_mim_m3_1 w=12 l=10
-XCRA2 HA TA sky130_fd_pr__cap_mim_m3_2 w=12 l=10
-XCRB1 TB RB sky130_fd_pr__cap_mim_m3_1 w=12 l=10
-XCRB2 HB TB sky130_fd_pr__cap_mim_m3_2 w=12 l=10
+XCRA1 TA RA sky130_fd_pr__cap_mim_m3_1 w=12 l=20
+XCRA2 HA TA sky130_fd_pr__cap_mim_m3_2 w=12 l=20
+XCRB1 TB RB sky130_fd_pr__cap_mim_m3_1 w=12 l=20
+XCRB2 HB TB sky130_fd_pr__cap_mim_m3_2 w=12 l=20
 
 .ends pump_cell

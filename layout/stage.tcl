@@ -7,7 +7,7 @@
 # the 60 fF reset pulse.
 set pump_devices {
     MHA nfet_g5v0d10v5 0.5  0.5 1 VIN   HB HA   PWELL
-    MXA nfet_g5v0d10v5 4    0.5 2 GA    HA A    PWELL
+    MXA nfet_g5v0d10v5 4    0.5 8 GA    HA A    PWELL
     MIA nfet_g5v0d10v5 10   0.5 4 VIN   GA A    PWELL
     MOA nfet_g5v0d10v5 10   0.5 6 A     B  VOUT PWELL
     MWA nfet_g5v0d10v5 2    0.5 1 PWELL B  A    PWELL
@@ -20,7 +20,7 @@ set pump_devices {
 set pump_caps {
     CFA A  FA CA 30 30 33
     CBA GA SA BA 12 30 1
-    CRA HA TA RA 12 10 1
+    CRA HA TA RA 12 20 1
 }
 
 # bypass switch and latch, in their own isolated p-well at VOUT
