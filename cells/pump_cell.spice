@@ -49,9 +49,9 @@ XCBB2 GB SB sky130_fd_pr__cap_mim_m3_2 w=12 l=30
 * reset-pulse capacitors, 0.12 pF as two 0.24 pF halves
 * The drawn HA node carries about 28 fF of wiring, which held a 60 fF stack
 * to 1.24 V of lift and let the input switch close late at the slow corners.
-XCRA1 TA RA sky130_fd_pr__cap_mim_m3_1 w=12 l=20
-XCRA2 HA TA sky130_fd_pr__cap_mim_m3_2 w=12 l=20
-XCRB1 TB RB sky130_fd_pr__cap_mim_m3_1 w=12 l=20
-XCRB2 HB TB sky130_fd_pr__cap_mim_m3_2 w=12 l=20
+XCRA1 TA RA sky130_fd_pr__cap_mim_m3_1 w=12 l=30
+XCRA2 HA TA sky130_fd_pr__cap_mim_m3_2 w=12 l=30
+XCRB1 TB RB sky130_fd_pr__cap_mim_m3_1 w=12 l=30
+XCRB2 HB TB sky130_fd_pr__cap_mim_m3_2 w=12 l=30
 
 .ends pump_cell

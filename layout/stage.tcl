@@ -20,7 +20,7 @@ set pump_devices {
 set pump_caps {
     CFA A  FA CA 30 30 33
     CBA GA SA BA 12 30 1
-    CRA HA TA RA 12 20 1
+    CRA HA TA RA 12 30 1
 }
 
 # bypass switch and latch, in their own isolated p-well at VOUT
