@@ -71,14 +71,18 @@ crossings: rtl
 
 # Settled states of the whole macro, outside CI
 # Each case runs once at every corner that has a settled bench, and the runs'
-# last time points become benches/states. The no-load case starts from the
-# loaded state at -5.0 V, so it runs second.
+# last time points become benches/states. The all-stages case at tt runs beside
+# the corner runs, one thread each. The no-load case starts from the loaded
+# state at -5.0 V, so it runs last.
 STATES := states/renvra.toml
 
 states: rtl layout
-	$(SIGNOFF) sim $(STATES) state_deep state_shallow --samples 0 -j 8 \
-	    --corner tt,ss_hot,ss_cold,ff_cold --out build/states
-	$(SIGNOFF) sim $(STATES) state_shallow_all --samples 0 --corner tt --out build/states_all
+	$(SIGNOFF) sim $(STATES) state_shallow_all --samples 0 --corner tt --out build/states_all \
+	    > build/states_all.log 2>&1 & all=$$!; \
+	$(SIGNOFF) sim $(STATES) state_deep state_shallow --samples 0 -j 7 \
+	    --corner tt,ss_hot,ss_cold,ff_cold --out build/states; corners=$$?; \
+	wait $$all; shallow_all=$$?; cat build/states_all.log; \
+	test $$corners -eq 0 -a $$shallow_all -eq 0
 	$(PYTHON) -m renvra.states collect build/states deep shallow
 	$(PYTHON) -m renvra.states collect build/states_all shallow_all
 	$(SIGNOFF) sim $(STATES) state_idle --samples 0 --corner tt --out build/states_idle

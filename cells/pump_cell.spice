@@ -19,6 +19,9 @@ XMIB VIN GB B PWELL sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=20 as=20 pd=52 ps
 * gate tracking
 * HA is pulsed above VIN while A rises, so GA follows A up to VIN before the
 * boost. With HA back at VIN the switch still pulls GA down with a falling A.
+* Its drive then is only VIN - A, and while GA lags, the input switch conducts
+* from VIN into the delivering node. On the drawn stage at ss_hot, 8 um lost
+* 27 % of VDD at no load and 32 um loses 7 %.
 XMXA GA HA A PWELL sky130_fd_pr__nfet_g5v0d10v5 w=32 l=0.5 ad=16 as=16 pd=65 ps=65
 XMXB GB HB B PWELL sky130_fd_pr__nfet_g5v0d10v5 w=32 l=0.5 ad=16 as=16 pd=65 ps=65
 
@@ -46,9 +49,10 @@ XCBA2 GA SA sky130_fd_pr__cap_mim_m3_2 w=12 l=30
 XCBB1 SB BB sky130_fd_pr__cap_mim_m3_1 w=12 l=30
 XCBB2 GB SB sky130_fd_pr__cap_mim_m3_2 w=12 l=30
 
-* reset-pulse capacitors, 0.12 pF as two 0.24 pF halves
-* The drawn HA node carries about 28 fF of wiring, which held a 60 fF stack
-* to 1.24 V of lift and let the input switch close late at the slow corners.
+* reset-pulse capacitors, 0.36 pF as two 0.72 pF halves
+* HA carries about 28 fF of drawn wiring and the 32 um gate of MXA. The
+* stack sets HA's lift while A rises and so MXA's drive; 0.36 pF against
+* 0.24 pF moved the extracted stage from -1.01 V to -1.07 V at 300 uA, ss_cold.
 XCRA1 TA RA sky130_fd_pr__cap_mim_m3_1 w=12 l=30
 XCRA2 HA TA sky130_fd_pr__cap_mim_m3_2 w=12 l=30
 XCRB1 TB RB sky130_fd_pr__cap_mim_m3_1 w=12 l=30

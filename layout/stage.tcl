@@ -4,7 +4,7 @@
 # Branch B is drawn as the mirror image, with every net swapped by twin. The
 # reset and gate-tracking switches sit next to the axis, so that the HA, HB,
 # GA and GB tracks stay short, because every femtofarad on HA takes a share of
-# the 60 fF reset pulse.
+# the reset pulse.
 set pump_devices {
     MHA nfet_g5v0d10v5 0.5  0.5 1 VIN   HB HA   PWELL
     MXA nfet_g5v0d10v5 4    0.5 8 GA    HA A    PWELL

@@ -22,7 +22,13 @@ CODES = 32
 STEP_FRACTION = 0.004
 TEST_TEMP = 27.0
 TEST_VDD = 1.8
-SETTLE = 0.5e-6
+# Each run starts from the corner's settled state at TRIM 16 and 200 uA. A
+# changed code or test condition moves the output by up to about 0.1 V, which
+# the 200 uA load takes about 0.9 us to carry on C_OUT while the pump skips, so
+# the average starts after 1.5 us and runs 2 us, four or more whole cycles at
+# typical (a cycle lasts 0.1 us to 0.45 us there).
+SETTLE = 1.5e-6
+STOP = 3.5e-6
 
 
 def compute_code(vout, target=TARGET, step_fraction=STEP_FRACTION, mid=MID_CODE):
@@ -59,7 +65,7 @@ def main():
     folder, netlist, corner_header = runner.bench_inputs()
 
     def output(name, code, header_text):
-        waves = runner.settled(name, folder, header_text, netlist, setcode=50, trimcode=code, stop=2e-6,
+        waves = runner.settled(name, folder, header_text, netlist, setcode=50, trimcode=code, stop=STOP,
                                state="deep")
         return mean_output(waves, SETTLE)
 
