@@ -78,16 +78,27 @@ def start_deck(deck, folder, header_text, netlist):
     run = folder / "run.sp"
     run.write_text(text)
     print(f"running {deck} in {folder}", file=sys.stderr)
-    log = open(folder / "run.log", "w")
-    environment = os.environ | {"ROOT": str(ROOT)}
-    return subprocess.Popen(["ngspice", "-b", str(run)], stdout=log, stderr=subprocess.STDOUT, cwd=folder, env=environment)
+    return spawn(run, folder / "run.log", folder)
 
 
 def finish_deck(process, folder):
     """Wait for a deck started by start_deck and return its log, or raise if ngspice failed."""
+    return finish(process, Path(folder) / "run.log")
+
+
+def spawn(deck, log, folder):
+    """Start ngspice in batch mode on a deck, its output into log, and return the process."""
+    # The included files name their paths from $ROOT, which ngspice reads from the environment
+    environment = os.environ | {"ROOT": str(ROOT)}
+    with open(log, "w") as out:
+        return subprocess.Popen(["ngspice", "-b", str(deck)], stdout=out, stderr=subprocess.STDOUT, cwd=folder,
+                                env=environment)
+
+
+def finish(process, log):
+    """Wait for ngspice and return its log, or raise if it failed."""
     process.wait()
-    log = Path(folder) / "run.log"
-    text = log.read_text(errors="replace")
+    text = Path(log).read_text(errors="replace")
     if process.returncode != 0 or FAILURE.search(text):
         raise RuntimeError(f"ngspice failed; see {log}")
     return text
@@ -113,10 +124,7 @@ def state_index(header_text):
     vdd = re.search(r"(?m)^\.param vdd=(\S+)", header_text)
     if not temp or not vdd:
         raise ValueError("the header sets no .temp or no .param vdd")
-    for index, supply, temperature in states.CORNERS.values():
-        if abs(float(vdd.group(1)) - supply) < 0.005 and abs(float(temp.group(1)) - temperature) < 0.5:
-            return index
-    raise RuntimeError(f"no settled state at {vdd.group(1)} V and {temp.group(1)} C")
+    return states.corner_at(float(vdd.group(1)), float(temp.group(1)))
 
 
 def settled(name, folder, header_text, netlist, setcode, trimcode=16, all_stages=0, load=200e-6, stop=2e-6,
@@ -156,12 +164,7 @@ def settled(name, folder, header_text, netlist, setcode, trimcode=16, all_stages
 
     print(f"running {name}: SET {setcode}, TRIM {trimcode}, ALL_STAGES {all_stages}, {stop * 1e6:g} us", file=sys.stderr)
     log = deck.with_suffix(".log")
-    with open(log, "w") as out:
-        # The included files name their paths from $ROOT, which ngspice reads from the environment
-        environment = os.environ | {"ROOT": str(ROOT)}
-        done = subprocess.run(["ngspice", "-b", str(deck)], stdout=out, stderr=subprocess.STDOUT, cwd=folder, env=environment)
-    if done.returncode != 0 or FAILURE.search(log.read_text(errors="replace")):
-        raise RuntimeError(f"ngspice failed in {name}; see {log}")
+    finish(spawn(deck, log, folder), log)
     if not waves.is_file():
         raise RuntimeError(f"{name} wrote no waveform; see {log}")
     return waves

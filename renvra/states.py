@@ -81,6 +81,20 @@ def recorded_digest(path):
     raise RuntimeError(f"{path} records no digest of its sources")
 
 
+# A header's supply and temperature pick the corner's state within these
+# tolerances, in the decks (pick.inc) and in the command benches alike.
+SUPPLY_MATCH = 0.005
+TEMP_MATCH = 0.5
+
+
+def corner_at(supply, temperature):
+    """The state number of the corner at this supply (V) and temperature (C)."""
+    for index, vdd, temp in CORNERS.values():
+        if abs(supply - vdd) < SUPPLY_MATCH and abs(temperature - temp) < TEMP_MATCH:
+            return index
+    raise RuntimeError(f"no settled state at {supply:g} V and {temperature:g} C")
+
+
 def corner_index(name):
     if name not in CORNERS:
         raise RuntimeError(f"no settled states are made at corner {name}")
@@ -189,7 +203,7 @@ def collect(folder, cases):
              "* Set state from the corner's supply and temperature, and stop if the state file lacks it",
              "let state_temp = $temp", "let state_found = 0"]
     for corner, (index, vdd, temp) in CORNERS.items():
-        lines += [f"if abs(supply - {vdd:g}) < 0.005 & abs(state_temp - {temp:g}) < 0.5",
+        lines += [f"if abs(supply - {vdd:g}) < {SUPPLY_MATCH:g} & abs(state_temp - {temp:g}) < {TEMP_MATCH:g}",
                   f"  alterparam state={index}", f"  let state_found = state_at{index}", "end"]
     lines += ["if state_found = 0", "  echo Error: the settled state holds no state at this supply and temperature",
               "  quit 1", "end", "reset", ""]

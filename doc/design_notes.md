@@ -393,6 +393,29 @@ Two changes to the pump cell were tried against the slow corners of the extracte
 
 The settled run of the whole macro at SET = 50, 200 uA and ss_hot (`make states`, extracted stage) ended at -3.6 V, with the loop pumping at every decision, and the efficiency bench there found no whole regulation cycle (`signoff sim signoff/renvra.toml eff_5v0 --corner ss_hot`). Four extracted stages at 1421 Ohm, each losing 27 % of VDD at no load, reach only about -3.6 V at 200 uA from 1.62 V. At ss_cold the same stage regulates, at 28.9 % efficiency over 34 whole cycles, and at ff_cold it gives 45.2 %. The loss at light load that the schematic does not show (under Reset and boost capacitors for the drawn load) is the first thing to trace, and the rows that need -5.0 V at ss_hot are listed in `signoff/pending`.
 
+### The slow-corner loss traced to the gate-tracking switch
+
+The stage bench at ss_hot was rerun in two scratch copies that saved the inner nodes of branch A, one with the extracted stage and one with the schematic (`signoff sim signoff/stage.toml stage_rout --corner ss_hot`, with and without `--schematic`, each deck cut to 2 us). Over 1.4 us to 2 us at 100 uA the extracted stage held VOUT at -1.04 V and the schematic at -1.38 V, from the same start.
+
+- When CA falls, A falls by about VDD and GA has to follow it through MXA, whose gate HA then sits at VIN, so its drive is only VIN - A. On the extracted stage GA stayed 0.73 V, 0.37 V and 0.12 V above A 1.5 ns, 3 ns and 4.5 ns after the fall, against 0.66 V, 0.06 V and 0 V on the schematic. While GA lags, the input switch conducts backwards from VIN into the delivering node.
+- The rising node then started higher and the input switch, with its gate 1.16 V above VIN and its body 1.05 V below, pulled A only from 0.55 V to 0.47 V above VIN in the half period (0.21 V to 0.13 V on the schematic). The input switch has almost no overdrive at ss_hot either way.
+- The loss feeds itself: a shallower output leaves MXA less drive, and the drawn HA (28 fF of wiring, a reset pulse of 1.30 V against 1.59 V) was enough to start it on the extracted stage.
+
+Scratch copies of the extracted netlist with one change each gave these outputs at 100 uA, ss_hot (same deck): boost capacitor 1.5 times larger -0.954 V (worse, more charge on GA for MXA to pull), MXA 16 um -1.286 V, reset capacitor 0.24 pF -1.189 V, MXA 24 um -1.353 V, MXA 16 um with 0.24 pF -1.364 V, MXA 32 um with 0.24 pF -1.408 V.
+
+The cell and the drawing were then changed together, and each was checked with `signoff run signoff/stage.toml` (DRC, LVS, extraction and the stage bench at the four corners):
+
+| MXA, reset capacitor | tt | ss_hot | ss_cold | ff_cold | VOUT at 300 uA, ss_cold | DRC, LVS |
+|---|---|---|---|---|---|---|
+| 8 um, 0.12 pF (before) | 880 Ohm | 1421 Ohm, 26.8 % | 1213 Ohm, 37.1 % | 687 Ohm, 12.9 pJ | -0.655 V | clean |
+| 24 um, 0.12 pF | 780 Ohm | 1494 Ohm, 9.2 % | 1777 Ohm, 19.2 % | 664 Ohm | -0.776 V | clean |
+| 32 um, 0.24 pF | 766 Ohm | 1114 Ohm, 7.3 % | 1348 Ohm, 12.9 % | 665 Ohm | -1.007 V | clean |
+| 48 um, 0.24 pF | 762 Ohm | 1082 Ohm, 7.7 % | 1479 Ohm, 12.4 % | 663 Ohm | -0.976 V | clean |
+| 32 um, 0.36 pF (kept) | 765 Ohm | 1033 Ohm, 7.1 % | 1204 Ohm, 11.5 % | 666 Ohm, 12.0 pJ | -1.072 V | clean |
+| 32 um, 0.54 pF; 40 um, 0.48 pF | | | | | | LVS mismatch, not pursued |
+
+The percentages are the loss of VDD at no load (alpha). The output resistance is a difference between 100 uA and 300 uA, so it rises where the light-load point improves more than the heavy one (24 um at ss_cold); the output at 300 uA is the figure that the deep setpoint needs. With the kept sizes the output resistance misses its 1200 Ohm limit only at ss_cold, by 4 Ohm. The energy per transfer at ff_cold fell from 12.9 pJ to 12.0 pJ, because less charge flows backwards through the input switch. The two larger reset capacitors did not fit between the arrays as drawn: LVS found a mismatch, which was not traced, and the rows use the 0.36 pF cell.
+
 ### The p-wells of the pump and the bypass
 
 The pump devices sit in their own isolated p-well at PWELL and the bypass devices in theirs at VOUT, inside one deep n-well. An n-well bar with its own n+ tap at VDD splits the two, and it joins the ring at both ends. Its n+ diffusion must run into the ring's diffusion, because a bar that stopped 0.3 um short broke the tap spacing (diff/tap.3) and the tap's contact overlap (licon.7). The drawn pump p-well is 153 um by 16 um (2,440 um2, 338 um of edge) and the bypass p-well 111 um by 16 um (1,776 um2, 255 um of edge). The forward-only diodes of `stage_wells` take these drawn areas.
