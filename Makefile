@@ -41,10 +41,9 @@ doc/stage_layout.png: build/layout/stage.gds layout/render.py
 	$(PYTHON_KLAYOUT) layout/render.py $< stage $@ 700
 
 # Start-up and setpoint sweep at typical, with a plot
-sim: rtl
-	$(SIGNOFF) sim $(CONFIG) startup --corner tt
-	$(SIGNOFF) sim $(CONFIG) sweep --corner tt
-	$(PYTHON) -m renvra.plots build/signoff doc
+sim: rtl layout
+	$(SIGNOFF) sim $(CONFIG) startup sweep --corner tt -j 3 --out build/sim
+	$(PYTHON) -m renvra.plots build/sim/spec doc
 
 # Block benches at the crossings of the ranges, outside CI
 # A missed row is recorded, not fatal: each run's exit status goes into its log

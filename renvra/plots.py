@@ -1,9 +1,10 @@
 """Datasheet plots from the start-up and sweep benches.
 
-    python3 -m renvra.plots BUILD DOC
+    python3 -m renvra.plots SPEC DOC
 
-BUILD is signoff's output folder (build/signoff) and DOC the folder
-that receives startup.png and sweep.png.
+SPEC is the spec folder of a signoff run that holds startup/tt and
+sweep/tt (build/sim/spec after make sim, or build/signoff/renvra/spec after
+signoff run), and DOC the folder that receives startup.png and sweep.png.
 """
 
 import sys
@@ -12,12 +13,12 @@ from pathlib import Path
 from . import waveform
 
 
-def plot(build, doc, bench, title):
+def plot(spec, doc, bench, title):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    path = Path(build) / f"renvra.sim.{bench}" / "spec" / bench / "tt" / "waves.txt"
+    path = Path(spec) / bench / "tt" / "waves.txt"
     time, columns = waveform.read(path, ["vout", "stages"])
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
     axis.plot(time * 1e6, columns["vout"], color="tab:blue", linewidth=0.8)
@@ -38,9 +39,9 @@ def plot(build, doc, bench, title):
 def main(argv):
     if len(argv) != 2:
         raise SystemExit(__doc__)
-    build, doc = argv
-    plot(build, doc, "startup", "Start-up to SET = 50 at 200 uA, tt (schematic)")
-    plot(build, doc, "sweep", "SET 12, 25, 38, 50, 38, 25, 12 at 200 uA, tt (schematic)")
+    spec, doc = argv
+    plot(spec, doc, "startup", "Start-up to SET = 50 at 200 uA, tt, extracted stage")
+    plot(spec, doc, "sweep", "SET 12, 25, 38, 50 (one run), then 50, 38, 25, 12 (a second run),\n200 uA, tt, extracted stage")
 
 
 if __name__ == "__main__":

@@ -66,27 +66,25 @@ The pump transistors sit in one isolated p-well at PWELL, and the bypass switch 
 | CA, CB | metal 3 | bar under each flying-capacitor array |
 | BA, BB, RA, RB | metal 3 | bottom plate of each boost and reset capacitor |
 
-The figures below come from `signoff run signoff/stage.toml -j 2` on the extracted stage. The output resistance misses its limit at ss_hot and ss_cold, and the row is open in `signoff/pending`. Every other check passes.
+The figures below come from `signoff run signoff/stage.toml` on the drawn stage with its 32 um gate-tracking switches and 0.36 pF reset capacitors (run in a work tree of the same files before the merge; the clean-clone CI run repeats it). The output resistance misses its limit at ss_cold, by 4 Ohm, and the row is open in `signoff/pending`. Every other check passes.
 
 | Check | Result |
 |---|---|
 | DRC, KLayout deck and Magic's full rules | no violation |
-| LVS, Magic and Netgen | 57 devices and 12 ports match |
-| Area | 218,248 um2 (468.6 um by 465.7 um) |
-| Extracted wiring capacitance | 11.7 pF |
-| PWELL to VDD in the extracted netlist | 0.30 pF |
+| LVS, Magic and Netgen | 45 devices and 12 ports match |
+| Area | 222,663 um2 (478.1 um by 465.7 um) |
+| Extracted wiring capacitance | 11.9 pF |
+| PWELL to VDD in the extracted netlist | 0.32 pF |
 | Planted fault `stage_cross_gate` | caught by LVS |
 
-| Corner | rout_ohm |
-|---|---|
-| tt | 880 |
-| ss_hot | 1421 |
-| ss_cold | 1213 |
-| ff_cold | 687 |
+| Corner | rout_ohm | loss of VDD at no load (alpha) | energy per transfer |
+|---|---|---|---|
+| tt | 765 | 3.23 % | 8.95 pJ |
+| ss_hot | 1033 | 7.07 % | 6.76 pJ |
+| ss_cold | 1204 | 11.5 % | 6.56 pJ |
+| ff_cold | 666 | 2.60 % | 12.0 pJ |
 
-These output resistances are from `signoff run signoff/stage.toml` in the clean-clone CI run of revision a9e5421 (SIGNOFF OPEN, with the row listed in `signoff/pending`), after the reset and boost capacitors were resized for the drawn load. The first table of figures in this section and the next paragraph describe the drawing before that change.
-
-On the schematic alone the same bench gives 801 Ohm, 2.03 % and 5.93 pJ at tt (`signoff sim signoff/stage.toml stage_rout --corner tt --schematic`). The drawn wiring on HA and GA takes a share of the 60 fF reset pulse and of the boost, so the input switch no longer pulls the rising flying node to VIN at the slow corners (see the design notes). In the whole-macro configuration the same bench on the extracted stage gives 1113 Ohm, 3.54 % and 8.19 pJ at tt (`signoff sim signoff/renvra.toml stage_rout --corner tt`). The extracted stage carries the junction capacitance of both p-wells, so the whole macro adds only the forward paths of the well junctions (`stage_wells`). The picture is made by `make doc/stage_layout.png` (`layout/render.py`, KLayout with the kit's layer colours, from the GDS).
+Before the gate-tracking switch grew from 8 um to 32 um, the same run gave 1421 Ohm and 26.8 % at ss_hot: the gate of each input switch lagged its falling flying node, so the switch conducted backwards from VIN into the delivering node (design notes, The slow-corner loss traced to the gate-tracking switch). The extracted stage carries the junction capacitance of both p-wells, so the whole macro adds only the forward paths of the well junctions (`stage_wells`). The picture is made by `make doc/stage_layout.png` (`layout/render.py`, KLayout with the kit's layer colours, from the GDS).
 
 ## Using the macro
 
@@ -118,11 +116,7 @@ The production trim measures VOUT once at SET = 50, TRIM = 16, 27 C and 1.8 V, a
 | `benches/` | plain ngspice decks, one a bench, with the shared testbench fixture and the settled states in `benches/states/` |
 | `states/` | the configuration that makes the settled states (`make states`) |
 | `renvra/` | Python product code: waveform reading, whole-cycle efficiency, ripple and idle current, production trim, the stage-selection ratio, the settled-state generator, plots |
-| `tests/` | pytest tests of the Python code, with their own inputs in `tests/cases/` |
-| `signoff/` | the sign-off configuration, the copied locked limits and the list of open items (`pending`) |
-| `benches/` | plain ngspice decks, one a bench, with the shared testbench fixture |
 | `layout/` | the Magic script that draws `stage`, and the script that renders its picture |
-| `renvra/` | Python product code: waveform reading, whole-cycle efficiency and idle current, production trim, the stage-selection ratio, plots |
 | `tests/` | pytest tests of the Python code, with their own inputs in `tests/cases/`, and the planted fault patches in `tests/faults/` |
 | `signoff/` | the sign-off configurations (`renvra.toml` for the macro, `stage.toml` for the drawn stage), the copied locked limits and the list of open items (`pending`) |
 | `doc/` | design review, design notes and plots |
