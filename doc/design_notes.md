@@ -416,6 +416,8 @@ The cell and the drawing were then changed together, and each was checked with `
 
 The percentages are the loss of VDD at no load (alpha). The output resistance is a difference between 100 uA and 300 uA, so it rises where the light-load point improves more than the heavy one (24 um at ss_cold); the output at 300 uA is the figure that the deep setpoint needs. With the kept sizes the output resistance misses its 1200 Ohm limit only at ss_cold, by 4 Ohm. The energy per transfer at ff_cold fell from 12.9 pJ to 12.0 pJ, because less charge flows backwards through the input switch. The two larger reset capacitors did not fit between the arrays as drawn: LVS found a mismatch, which was not traced, and the rows use the 0.36 pF cell.
 
+With the kept cell, the settled run of the whole macro at SET = 50 and 200 uA ended at -4.985 V at ss_hot and -4.977 V at ss_cold (`make states`), against -3.6 V at ss_hot before. From those states the efficiency bench gives 48.6 % at ss_hot over 13 whole cycles (`signoff sim signoff/renvra.toml eff_5v0 --corner ss_hot`), the trim bench 0.34 % (`trim --corner ss_hot`) and the start-up bench 8.36 us (`startup --corner ss_hot`).
+
 ### The p-wells of the pump and the bypass
 
 The pump devices sit in their own isolated p-well at PWELL and the bypass devices in theirs at VOUT, inside one deep n-well. An n-well bar with its own n+ tap at VDD splits the two, and it joins the ring at both ends. Its n+ diffusion must run into the ring's diffusion, because a bar that stopped 0.3 um short broke the tap spacing (diff/tap.3) and the tap's contact overlap (licon.7). The drawn pump p-well is 153 um by 16 um (2,440 um2, 338 um of edge) and the bypass p-well 111 um by 16 um (1,776 um2, 255 um of edge). The forward-only diodes of `stage_wells` take these drawn areas.
@@ -496,3 +498,13 @@ With the longer pull devices `modestep` reads as follows (`signoff sim signoff/r
 | TAP below -0.1 V after the step | -120 mV at 24 to 23 | -105 mV to -144 mV at 48 to 47, 40 to 39, 32 to 31, 24 to 23 and 16 to 15 |
 
 The dip at 32 to 31 fell from -0.46 V to -0.11 V at ff_cold. The carries at which bit 3 opens (40 to 39 and 24 to 23) are now the deepest, because the held branch of bit 3 still pulls its far plate through a 1.26/0.3 um device. The stress_tap limit of -0.1 V is therefore still exceeded in the mode step at ff_cold, by up to 44 mV, and at tt by 20 mV. The comparator still decides to pump at codes 13 to 50 with TAP 16 mV to 19 mV (tt) and 28 mV to 38 mV (ff_cold) below VT just before the clock edge, as in the runs above.
+
+## Benches that lost their figures in the clean-clone run
+
+### The trim window held too few cycles
+
+In the clean-clone run of revision a9e5421 the trim bench gave a figure only at ss_cold and in one of the eight mismatch samples: the other runs found 0 to 2 whole regulation cycles where 3 are needed. Each run averaged from 0.5 us to 2 us after a start from the settled state at TRIM 16. A trimmed code moves the target by 0.4 % of 5.0 V a step, and the 200 uA load takes about 0.7 us to carry 80 mV on C_OUT while the pump skips, so at code 20 (tt) the first cycle began at 1.19 us. At mid-code the same window held 7 cycles. The runs now last 3.5 us and average from 1.5 us (`renvra/trim.py`); at tt this gives 0.80 % with code 20 on the earlier cell (`signoff sim signoff/renvra.toml trim --corner tt`).
+
+### The comparator bench lost the planted fault at ff_cold
+
+The threshold search covered +-8 mV. With the planted buffer fault the thresholds at ff_cold fell outside it, so the bench printed no figure, the row had an error instead of a miss, and signoff did not count the fault as caught. The search now covers +-16 mV in 8 halvings, the same 0.125 mV step; with the fault applied to a copy, ff_cold reads -8.19 mV at SET 12 (the row that the fault names) to -9.31 mV at SET 50 (`signoff sim signoff/renvra.toml comparator --corner ff_cold`), and the unchanged comparator at tt reads -0.19 mV to +0.69 mV at the five codes (`comparator --corner tt`).
