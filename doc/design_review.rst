@@ -128,7 +128,7 @@ The first cut of the whole macro was read against its clean-clone sign-off run, 
    * - 15
      - A transfer costs 12.9 pJ at tt and 18.8 pJ at 1.98 V against 5 pJ, most of the loss at -1.2 V.
      - Serious
-     - Partly fixed. With the toggle drive each gate node of an input switch makes one move per transfer instead of a pulse up and down, the boost capacitor is 0.24 pF instead of 0.6 pF, the split-gate drivers never conduct through both devices and are sized to 1.9 ns (10 to 90 %) at the slow corners, the phases are gated per stage, and the bottom plates are 0.45 pF from the metal 3 area. ``stage_rout`` reads 10.75 pJ at ff_cold (18.7 pJ before) and 7.79 pJ at tt. Charge recycling was tried with ideal drives and dropped, because the delivering output switch still conducts halfway through the shared swing (alpha 2.0 % to 4.2 %). The row stays open after four recorded attempts.
+     - Partly fixed. With the toggle drive each gate node of an input switch makes one move per transfer instead of a pulse up and down, the boost capacitor is 0.24 pF instead of 0.6 pF, the split-gate drivers never conduct through both devices and are sized to 1.9 ns (10 to 90 %) at the slow corners, the phases are gated per stage, and the bottom plates are 0.45 pF from the metal 3 area. ``stage_rout`` read 10.75 pJ at ff_cold (18.7 pJ before) and 7.79 pJ at tt on the schematic, and reads 12.0 pJ at ff_cold and 8.95 pJ at tt on the extracted stage with the 32 um gate-tracking switch (``signoff run signoff/stage.toml``). Charge recycling was tried with ideal drives and dropped, because the delivering output switch still conducts halfway through the shared swing (alpha 2.0 % to 4.2 %). The row stays open after four recorded attempts.
      - ``stage_rout`` (energy_pj, at ff_cold), ``clockgen`` (etransfer_pj, pclock_uw 29.0 uW at ff_cold), ``eff_1v2`` (49.0 % at tt, 38.2 % at ff_cold).
    * - 16
      - The sequencer reads PUMP only in one half period, so a limit cycle in the other half freezes CODE.
@@ -143,7 +143,7 @@ The first cut of the whole macro was read against its clean-clone sign-off run, 
    * - 18
      - Settled starts come from one tt profile, the ripple and trim benches do not check regulation, the idle window holds no whole cycle, start-up stops at its first crossing, and the deep n-well under C_OUT is missing.
      - Serious
-     - Partly fixed. The start-up bench now runs 1.5 us past the crossing and prints no time unless VOUT regulates inside the band and never overshoots it. The settled benches start their pins at their levels, and the logic preset waits for them, because a preset taken at 1 ps read SET as 0 and started with one stage. The efficiency, ripple, idle, trim and stage-selection benches start from settled states for each corner, setpoint and load, made by ``make states`` from one long run each and committed in ``benches/states`` with a digest of the sources they simulated. Each of these benches fails unless its window holds three whole regulation cycles and no node between stages moves its cycle mean by more than 25 mV. The idle window runs 20 us, which holds three whole cycles only if they last under about 6.7 us. The mode step and the sweep start from the same states, so the divider's inner nodes start where the loop holds them. The p-well to deep n-well junctions of the stages, C_OUT and the node capacitors are in the schematic (finding 14).
+     - Partly fixed. The start-up bench now runs 1.5 us past the crossing and prints no time unless VOUT regulates inside the band and never overshoots it. The settled benches start their pins at their levels, and the logic preset waits for them, because a preset taken at 1 ps read SET as 0 and started with one stage. The efficiency, ripple, idle, trim and stage-selection benches start from settled states for each corner, setpoint and load, made by ``make states`` from one long run each and committed in ``benches/states`` with a digest of the sources they simulated. Each of these benches fails unless its window holds three whole regulation cycles and no node between stages moves its cycle mean by more than 25 mV. The idle window runs 20 us, which holds three whole cycles only if they last under about 6.7 us. The trim runs last 3.5 us and average from 1.5 us, because a trimmed code moves the target by up to about 0.1 V, which the load carries in about 0.9 us (design notes, The trim window held too few cycles). The mode step and the sweep start from the same states, so the divider's inner nodes start where the loop holds them. The p-well to deep n-well junctions of the stages, C_OUT and the node capacitors are in the schematic (finding 14).
      - The rows themselves, the posts' whole-cycle and drift checks (``renvra.efficiency``, ``renvra.ripple``, ``renvra.trim``), and the pytest test that fails when a state is older than its sources.
    * - 19
      - The clean-clone run took 83 minutes and 487 CPU minutes, and the sweep alone 43 to 65 minutes of one thread.
