@@ -10,9 +10,9 @@ XMOA A B VOUT PWELL sky130_fd_pr__nfet_g5v0d10v5 w=60 l=0.5 ad=30 as=30 pd=72 ps
 XMOB B A VOUT PWELL sky130_fd_pr__nfet_g5v0d10v5 w=60 l=0.5 ad=30 as=30 pd=72 ps=72
 
 * input switches, boosted gates
-* 40 um with a 0.24 pF boost capacitor holds 1.2 kOhm at ss_hot, where the
-* body sits about VDD below the source. A wider switch needs a larger boost
-* capacitor, and that charge is lost on every transfer.
+* 40 um gives the drawn stage 1.03 kOhm at ss_hot, where the body sits about
+* VDD below the source. A wider switch needs a larger boost capacitor, and
+* that charge is lost on every transfer.
 XMIA VIN GA A PWELL sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=20 as=20 pd=52 ps=52
 XMIB VIN GB B PWELL sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=20 as=20 pd=52 ps=52
 
@@ -44,6 +44,8 @@ XCFB1 FB CB sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=33
 XCFB2 B FB sky130_fd_pr__cap_mim_m3_2 w=30 l=30 m=33
 
 * boost capacitors, 0.36 pF as two 0.72 pF halves
+* With 0.24 pF the drawn stage gave 1772 Ohm at ss_hot; 0.54 pF loads GA
+* with more charge than the gate-tracking switch pulls down in time.
 XCBA1 SA BA sky130_fd_pr__cap_mim_m3_1 w=12 l=30
 XCBA2 GA SA sky130_fd_pr__cap_mim_m3_2 w=12 l=30
 XCBB1 SB BB sky130_fd_pr__cap_mim_m3_1 w=12 l=30
