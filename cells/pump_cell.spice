@@ -44,8 +44,9 @@ XCFB1 FB CB sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=33
 XCFB2 B FB sky130_fd_pr__cap_mim_m3_2 w=30 l=30 m=33
 
 * boost capacitors, 0.36 pF as two 0.72 pF halves
-* With 0.24 pF the drawn stage gave 1772 Ohm at ss_hot; 0.54 pF loads GA
-* with more charge than the gate-tracking switch pulls down in time.
+* With the earlier 8 um gate-tracking switch, 0.24 pF gave the drawn stage
+* 1772 Ohm at ss_hot, and 0.54 pF a shallower output than 0.36 pF, because
+* GA then carries more charge for that switch to pull down.
 XCBA1 SA BA sky130_fd_pr__cap_mim_m3_1 w=12 l=30
 XCBA2 GA SA sky130_fd_pr__cap_mim_m3_2 w=12 l=30
 XCBB1 SB BB sky130_fd_pr__cap_mim_m3_1 w=12 l=30
