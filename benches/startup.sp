@@ -25,6 +25,17 @@ set wr_vecnames
 stop when v(VOUT) lt -4.9
 run
 let t_stop = time[length(time) - 1]
+let vout = v(VOUT)
+let stages = 4*(v(STAGES2) gt 0.9) + 2*(v(STAGES1) gt 0.9) + (v(STAGES0) gt 0.9)
+
+* a run that ends without the crossing has no start-up time; a resume would
+* start the co-simulated logic afresh, so stop here
+if t_stop > 12.49e-6
+  let vout_end = vout[length(vout) - 1]
+  echo "VOUT did not reach -4.9 V within 10.3 us of EN: $&vout_end V at 12.5 us"
+  wrdata waves.txt vout stages
+  quit 1
+end
 let window_end = t_stop + 1.5e-6
 delete all
 stop when time > $&window_end

@@ -40,7 +40,7 @@ def main(argv):
     if len(argv) != 2:
         raise SystemExit(__doc__)
     spec, doc = argv
-    plot(spec, doc, "startup", "Start-up to SET = 50 at 200 uA, tt, extracted stage")
+    plot(spec, doc, "startup", "Start-up to SET = 50 at 200 uA and TRIM 16, tt, extracted stage")
     plot(spec, doc, "sweep", "SET 12, 25, 38, 50 (one run), then 50, 38, 25, 12 (a second run),\n200 uA, tt, extracted stage")
 
 

@@ -23,28 +23,33 @@ The design follows the stage-selective negative voltage generator of Lin and Ker
 
 ## Results
 
-The figures below come from the clean-clone CI run of revision a9e5421 (`.ci/run` in a fresh clone with an empty HOME, 8 cores), with the drawn stage extracted in all four places of the chain, at the corners of the locked limits: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, 0 C) and ff_cold (1.98 V, 0 C). They were read from that run's bench logs while it was still running: its start-up bench at ss_cold had not finished when this was written, so that run's verdict and CI time are not recorded here. That run lists `idle_supply_current` in `signoff/pending` although the row is met, so it ends in SIGNOFF FAIL on that row alone or more. The row has been removed since, and no clean-clone run of the later revision was made. None of the figures comes from the model, which is not built yet.
+The figures below come from the clean-clone CI run of revision 35556fd (`.ci/run` in a fresh clone with an empty HOME, 8 cores), with the drawn stage extracted in all four places of the chain, at the corners of the locked limits: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, 0 C) and ff_cold (1.98 V, 0 C). Every figure is a transistor-level simulation with the extracted stage and the schematic of the other blocks; none comes from the model, which is not built yet. That run ended in SIGNOFF FAIL for `renvra` on its pending list alone: it listed three rows that it met (output_after_trim, efficiency_5v0, regulation_corners) and lacked two that it missed (startup_time, output_after_trim_mismatch). `signoff/pending` has been corrected from that run, and the start-up bench now stops with its reason when VOUT never reaches the band (see the design notes). The `stage` configuration ended SIGNOFF OPEN, with its one miss listed.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| efficiency_5v0 | min 40 % | 51.8 | no whole cycle (VOUT stops near -3.6 V) | 28.9 | 45.2 | open |
-| efficiency_1v2 | min 45 % | 48.8 | 29.1 | 27.3 | 40.1 | open |
-| stage_selection_gain | min 2 | 3.24 | | | | met |
-| startup_time | max 10 us | 4.26 | not reached | not finished | | open |
-| ripple | max 80 mV | 89.5 | no whole cycle | no whole cycle | 2 whole cycles | open |
-| idle_supply_current | max 100 uA | 44.2 (6 whole cycles) | | | | met |
-| regulation_typical | max 3 % | 1.79 | | | | met |
-| regulation_corners | max 3 % | 1.62 | 27.8 | 36.2 | 0.31 | open |
-| output_after_trim | max 2 % | | no whole cycle | 36.2 | | open |
-| stage output resistance (stage bench) | max 1200 Ohm | 880 | 1421 | 1213 | 687 | open |
-| stress_pwell_forward | max 0.3 V | 0.757 | | | | open |
-| stress gate | max 5.5 V | 5.40 | | | | met |
+| output_after_trim | max 2 % | 0.613 | 0.342 | 0.412 | 0.672 | met |
+| output_after_trim_mismatch | max 2 % | 0.117 to 0.688 in samples 1, 3, 6 and 7; samples 2, 4, 5 and 8 no whole cycle | | | | open |
+| efficiency_5v0 | min 40 % | 51.8 | 48.6 | 47.1 | 45.9 | met |
+| efficiency_1v2 | min 45 % | 49.0 | 47.9 | 49.3 | 36.5 | open |
+| stage_selection_gain | min 2 | 3.20 | | | | met |
+| startup_time | max 10 us | reaches the band, then 2.6 % deep at TRIM 16 | 8.36 | -4.9 V not reached in 12.5 us | 2.96 | open |
+| ripple | max 80 mV | 97.4 | 44.9 | 38.8 | 120 | open |
+| idle_supply_current | max 100 uA | 44.0 (5 whole cycles) | | | | met |
+| regulation_typical | max 3 % | 2.14 | | | | met |
+| regulation_corners | max 3 % | 1.76 | 0.324 | 0.315 | 1.90 | met |
+| stage_output_resistance (whole-macro configuration) | max 1200 Ohm | 765 | 1030 | 1180 | 667 | met |
+| stage_output_resistance (stage configuration) | max 1200 Ohm | 765 | 1033 | 1204 | 666 | open |
+| stage_parasitic_ratio | max 3 % | 3.21 | 7.01 | 11.1 | 2.60 | open |
+| stage_transfer_energy | max 5 pJ | | | | 11.9 | open |
+| stress_pwell_forward | max 0.3 V | 0.747 | | | | open |
+| stress_gate | max 5.5 V | 5.37 | | | | met |
+| startup_shallow_time | max 10 us | 2.29 | | | | met |
 
-At tt the whole macro now meets both efficiency rows, the stage-selection gain, idle current and both regulation rows. The extracted stage loses far more than its schematic at the slow corners (27 % of VDD at no load at ss_hot, against 7.5 % on the schematic), so at ss_hot the four stages cannot hold -5.0 V at 200 uA and every row that needs it fails there. That loss has not been traced yet (`doc/design_notes.md`). Block-bench figures (bypass, clock generator, comparator, divider) are in the same run's `spec/table.md` and were met at every corner in the helpers' runs named in the design notes. The crossings are in `doc/crossings.md`.
+Every block-bench row (bypass, clock generator, comparator and divider) is met at all four corners in the same run; `python3 -m renvra.results build/signoff/renvra/spec/values.csv` prints the whole table from a run. The planted faults `comparator_buffer_load` and `stage_cross_gate` were both caught. With the 32 um gate-tracking switch (design notes, The slow-corner loss traced to the gate-tracking switch) the macro now reaches and holds -5.0 V at ss_hot and ss_cold at 200 uA, where the earlier cell stopped near -3.6 V. The crossings are in `doc/crossings.md` (run on the schematic of the earlier cell).
 
 ### CI time
 
-The whole macro costs about 33 CPU seconds per simulated microsecond on the schematic and more with the drawn stage (`doc/design_notes.md`, Cost of the new cells and of the drawn stage), against about 20 in the previous clean-clone run, because the clock generator grew from 338 to 491 MOSFETs and the divider gained its switched branches. The CI run of revision a9e5421 had run longer than 50 minutes when this was written, with its start-up bench at ss_cold still going after 38 minutes of one thread. It is over the 30-minute aim and very likely over 200 CPU minutes. The plots below are from an earlier run and show the first-cut pump stage.
+The clean-clone CI run of revision 35556fd took 70.9 minutes and 443 CPU minutes (user time of `.ci/run` under `time`) on 8 cores, while a `make states` run at the lowest priority shared the machine; it is over the 30-minute aim and over 200 CPU minutes. Single-thread runs of the whole macro cost about 60 CPU seconds per simulated microsecond with the extracted stage (eff_5v0 at ss_hot: 4.5 us in 278 s), against about 33 on the schematic. Read from the run folders' file times in that run (one ngspice thread a bench, with the machine shared), the mode step took 20 to 24 minutes at each corner, each sweep half 23, start-up 20 at ss_hot and 30 at ss_cold (two runs, before the bench stopped at a missed band), idle 16 and trim at ss_cold 15: these exceed the 15 minutes of one thread that a bench may take, and are not yet cut. The plots below are from the same run (`python3 -m renvra.plots build/signoff/renvra/spec doc`).
 
 ![Setpoint sweep at tt](doc/sweep.png)
 

@@ -508,3 +508,7 @@ In the clean-clone run of revision a9e5421 the trim bench gave a figure only at 
 ### The comparator bench lost the planted fault at ff_cold
 
 The threshold search covered +-8 mV. With the planted buffer fault the thresholds at ff_cold fell outside it, so the bench printed no figure, the row had an error instead of a miss, and signoff did not count the fault as caught. The search now covers +-16 mV in 8 halvings, the same 0.125 mV step; with the fault applied to a copy, ff_cold reads -8.19 mV at SET 12 (the row that the fault names) to -9.31 mV at SET 50 (`signoff sim signoff/renvra.toml comparator --corner ff_cold`), and the unchanged comparator at tt reads -0.19 mV to +0.69 mV at the five codes (`comparator --corner tt`).
+
+### The start-up bench restarted its logic when VOUT never crossed
+
+In the clean-clone run of revision 35556fd the start-up at ss_cold never reached -4.9 V in its 12.5 us, so the first run ended without the crossing, and the bench's `resume` for the window after the crossing started a second run. ngspice cannot reuse the co-simulated sequencer in a second run ("This VVP simulation has already run and can not be reused"), so the logic stopped, the bypass switches opened, and the waves written at the end showed VOUT at +0.67 V, one junction above VSS. The bench printed no figure, which was right, but its waves described a run that never happened. The bench now stops after the first run when it ends without the crossing, prints the output at 12.5 us, writes the waves of that run and exits with 1. The same run also showed that at tt and TRIM 16 the output settles at a mean of -5.087 V with its lowest point at -5.130 V, outside the 2 % band: the untrimmed output at tt sits 1.75 % deep (trim bench), and the ripple adds half its height. The bench runs at mid-code; a run at the corner's own trim code is not built.
