@@ -32,7 +32,7 @@ The figures below come from the clean-clone CI run of revision 35556fd (`.ci/run
 | efficiency_5v0 | min 40 % | 51.8 | 48.6 | 47.1 | 45.9 | met |
 | efficiency_1v2 | min 45 % | 49.0 | 47.9 | 49.3 | 36.5 | open |
 | stage_selection_gain | min 2 | 3.20 | | | | met |
-| startup_time | max 10 us | reaches the band, then 2.6 % deep at TRIM 16 | 8.36 | -4.9 V not reached in 12.5 us | 2.96 | open |
+| startup_time | max 10 us | reaches the band, then 2.6 % deep at TRIM 16 | 8.36 | -4.9 V not reached: -4.826 V 10.3 us after EN | 2.96 | open |
 | ripple | max 80 mV | 97.4 | 44.9 | 38.8 | 120 | open |
 | idle_supply_current | max 100 uA | 44.0 (5 whole cycles) | | | | met |
 | regulation_typical | max 3 % | 2.14 | | | | met |
