@@ -45,7 +45,7 @@ The figures below come from the clean-clone CI run of revision 35556fd (`.ci/run
 | stress_gate | max 5.5 V | 5.37 | | | | met |
 | startup_shallow_time | max 10 us | 2.29 | | | | met |
 
-Every block-bench row (bypass, clock generator, comparator and divider) is met at all four corners in the same run; `python3 -m renvra.results build/signoff/renvra/spec/values.csv` prints the whole table from a run. The planted faults `comparator_buffer_load` and `stage_cross_gate` were both caught. With the 32 um gate-tracking switch (design notes, The slow-corner loss traced to the gate-tracking switch) the macro now reaches and holds -5.0 V at ss_hot and ss_cold at 200 uA, where the earlier cell stopped near -3.6 V. The crossings are in `doc/crossings.md` (run on the schematic of the earlier cell).
+The start-up figure at ss_cold comes from a later run of the fixed start-up bench alone (`signoff sim signoff/renvra.toml startup --corner ss_cold`). Every block-bench row (bypass, clock generator, comparator and divider) is met at all four corners in the same run; `python3 -m renvra.results build/signoff/renvra/spec/values.csv` prints the whole table from a run. The planted faults `comparator_buffer_load` and `stage_cross_gate` were both caught. With the 32 um gate-tracking switch (design notes, The slow-corner loss traced to the gate-tracking switch) the macro now reaches and holds -5.0 V at ss_hot and ss_cold at 200 uA, where the earlier cell stopped near -3.6 V. The crossings are in `doc/crossings.md` (run on the schematic of the earlier cell).
 
 ### CI time
 
