@@ -149,7 +149,7 @@ The first cut of the whole macro was read against its clean-clone sign-off run, 
      - The clean-clone run took 83 minutes and 487 CPU minutes, and the sweep alone 43 to 65 minutes of one thread.
      - Serious
      - Partly fixed. The whole-macro decks solve with KLU and cap the time step at 5 ns, and the logic's output buffers are hand-drawn. On 1 us of the ``eff_1v2`` deck this took the cost from 80 s to 46 s. Device bypass was tried and dropped because it moved the stage figures by 15 % (design notes). The sweep runs as two halves from the settled states at -1.2 V and -5.0 V, each an ngspice run of one thread, side by side in one command bench.
-     - The README records the CI time, its CPU minutes and the cost per simulated microsecond (70.9 minutes and 443 CPU minutes in the clean-clone run of revision 35556fd, with a lower-priority run sharing the machine, and about 60 CPU seconds per simulated microsecond with the extracted stage). Still open: the mode step, the sweep halves, start-up at the slow corners and idle each take more than 15 minutes of one thread, and CI is over 200 CPU minutes.
+     - The README records the CI time, its CPU minutes and the cost per simulated microsecond (62.4 minutes and 400 CPU minutes in the clean-clone run of revision 154ead3, and about 60 CPU seconds per simulated microsecond with the extracted stage). Still open: the mode step, the sweep halves, start-up at the slow corners and idle each take more than 15 minutes of one thread, and CI is over 200 CPU minutes.
    * - 20
      - The series MIM midpoints have no DC path, so in silicon leakage sets the split.
      - Minor

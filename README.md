@@ -23,7 +23,7 @@ The design follows the stage-selective negative voltage generator of Lin and Ker
 
 ## Results
 
-The figures below come from the clean-clone CI run of revision 35556fd (`.ci/run` in a fresh clone with an empty HOME, 8 cores), with the drawn stage extracted in all four places of the chain, at the corners of the locked limits: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, 0 C) and ff_cold (1.98 V, 0 C). Every figure is a transistor-level simulation with the extracted stage and the schematic of the other blocks; none comes from the model, which is not built yet. That run ended in SIGNOFF FAIL for `renvra` on its pending list alone: it listed three rows that it met (output_after_trim, efficiency_5v0, regulation_corners) and lacked two that it missed (startup_time, output_after_trim_mismatch). `signoff/pending` has been corrected from that run, and the start-up bench now stops with its reason when VOUT never reaches the band (see the design notes). The `stage` configuration ended SIGNOFF OPEN, with its one miss listed.
+The figures below come from the clean-clone CI run of revision 154ead3 (`.ci/run` in a fresh clone with an empty HOME, 8 cores), with the drawn stage extracted in all four places of the chain, at the corners of the locked limits: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, 0 C) and ff_cold (1.98 V, 0 C). That run passed: `make test` exited 0, with SIGNOFF OPEN for both `stage` and `renvra`, every miss listed in `signoff/pending`, and both planted faults caught. It is not signed off: only SIGNOFF PASS is. Every figure is a transistor-level simulation with the extracted stage and the schematic of the other blocks; none comes from the model, which is not built yet. The run before it (revision 35556fd) gave the same figures and ended in SIGNOFF FAIL, because two rows that it missed were not in `signoff/pending` (startup_time and output_after_trim_mismatch) while three rows listed there were met (output_after_trim, efficiency_5v0 and regulation_corners); the list was corrected from that run.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
@@ -45,11 +45,11 @@ The figures below come from the clean-clone CI run of revision 35556fd (`.ci/run
 | stress_gate | max 5.5 V | 5.37 | | | | met |
 | startup_shallow_time | max 10 us | 2.29 | | | | met |
 
-The start-up figure at ss_cold comes from a later run of the fixed start-up bench alone (`signoff sim signoff/renvra.toml startup --corner ss_cold`). Every block-bench row (bypass, clock generator, comparator and divider) is met at all four corners in the same run; `python3 -m renvra.results build/signoff/renvra/spec/values.csv` prints the whole table from a run. The planted faults `comparator_buffer_load` and `stage_cross_gate` were both caught. With the 32 um gate-tracking switch (design notes, The slow-corner loss traced to the gate-tracking switch) the macro now reaches and holds -5.0 V at ss_hot and ss_cold at 200 uA, where the earlier cell stopped near -3.6 V. The crossings are in `doc/crossings.md` (run on the schematic of the earlier cell).
+Every block-bench row (bypass, clock generator, comparator and divider) is met at all four corners in the same run; `python3 -m renvra.results build/signoff/renvra/spec/values.csv` prints the whole table from a run. The planted faults `comparator_buffer_load` and `stage_cross_gate` were both caught. With the 32 um gate-tracking switch (design notes, The slow-corner loss traced to the gate-tracking switch) the macro now reaches and holds -5.0 V at ss_hot and ss_cold at 200 uA, where the earlier cell stopped near -3.6 V. The crossings are in `doc/crossings.md` (run on the schematic of the earlier cell).
 
 ### CI time
 
-The clean-clone CI run of revision 35556fd took 70.9 minutes and 443 CPU minutes (user time of `.ci/run` under `time`) on 8 cores, while a `make states` run at the lowest priority shared the machine; it is over the 30-minute aim and over 200 CPU minutes. Single-thread runs of the whole macro cost about 60 CPU seconds per simulated microsecond with the extracted stage (eff_5v0 at ss_hot: 4.5 us in 278 s), against about 33 on the schematic. Read from the run folders' file times in that run (one ngspice thread a bench, with the machine shared), the mode step took 20 to 24 minutes at each corner, each sweep half 23, start-up 20 at ss_hot and 30 at ss_cold (two runs, before the bench stopped at a missed band), idle 16 and trim at ss_cold 15: these exceed the 15 minutes of one thread that a bench may take, and are not yet cut. The plots below are from the same run (`python3 -m renvra.plots build/signoff/renvra/spec doc`).
+The clean-clone CI run of revision 154ead3 took 62.4 minutes (62.3 minutes of it in `make test`) and 400 CPU minutes (user time of `.ci/run` under `time`) on 8 cores, with nothing else running. It is over the 30-minute aim and over 200 CPU minutes. Single-thread runs of the whole macro cost about 60 CPU seconds per simulated microsecond with the extracted stage (eff_5v0 at ss_hot: 4.5 us in 278 s), against about 33 on the schematic. Read from the run folders' file times in the run of revision 35556fd (one ngspice thread a bench, with the machine shared), the mode step took 20 to 24 minutes at each corner, each sweep half 23, start-up 20 at ss_hot and 30 at ss_cold (two runs, before the bench stopped when VOUT never crossed), idle 16 and trim at ss_cold 15: these exceed the 15 minutes of one thread that a bench may take, and are not yet cut. The plots below are from the run of revision 35556fd, whose start-up and sweep waves the later run repeats (`python3 -m renvra.plots build/signoff/renvra/spec doc`).
 
 ![Setpoint sweep at tt](doc/sweep.png)
 
