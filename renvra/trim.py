@@ -26,7 +26,8 @@ TEST_VDD = 1.8
 # changed code or test condition moves the output by up to about 0.1 V, which
 # the 200 uA load takes about 0.9 us to carry on C_OUT while the pump skips, so
 # the average starts after 1.5 us and runs 2 us, four or more whole cycles at
-# typical (a cycle lasts 0.1 us to 0.45 us there).
+# the tt corner itself (a cycle lasts 0.1 us to 0.45 us there); half of the
+# mismatch samples still find no whole cycle in that window (signoff/pending).
 SETTLE = 1.5e-6
 STOP = 3.5e-6
 
