@@ -9,7 +9,7 @@ PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 
 include rtl/Makefile.inc
 
-.PHONY: all test pytest signoff layout sim crossings states clean
+.PHONY: all test pytest signoff layout extracted sim crossings states clean
 
 all: rtl
 
@@ -19,7 +19,7 @@ test: rtl pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl layout
+signoff: rtl layout extracted
 	$(SIGNOFF) run $(STAGE_CONFIG)
 	$(SIGNOFF) run $(CONFIG)
 	@echo "Open items (signoff/pending):"
@@ -36,12 +36,21 @@ build/layout/stage.gds: layout/stage.tcl
 	@grep "^stage:" $(@D)/magic.log | tail -n 2
 	test -s $@
 
+# Extract the stage and merge its parallel fingers and MIM units
+# The merged netlist is what the sign-off runs simulate. It stays apart from
+# the layout target, so a planted layout fault rebuilds only the GDS.
+extracted: build/extracted/stage_merged.spice
+
+build/extracted/stage_merged.spice: build/layout/stage.gds layout/merge_devices.py
+	$(SIGNOFF) extract layout/extract.toml stage
+	$(PYTHON) layout/merge_devices.py build/extracted/stage.spice $@
+
 # Picture of the stage for the documents
 doc/stage_layout.png: build/layout/stage.gds layout/render.py
 	$(PYTHON_KLAYOUT) layout/render.py $< stage $@ 700
 
 # Start-up and setpoint sweep at typical, with a plot
-sim: rtl layout
+sim: rtl layout extracted
 	$(SIGNOFF) sim $(CONFIG) startup sweep --corner tt -j 3 --out build/sim
 	$(PYTHON) -m renvra.plots build/sim/spec doc
 
@@ -51,7 +60,7 @@ sim: rtl layout
 CROSSINGS := crossings/renvra.toml
 CROSSING_BENCHES := bypass clockgen comparator divider stage_rout
 
-crossings: rtl
+crossings: rtl layout extracted
 	mkdir -p build
 	$(SIGNOFF) sim $(CROSSINGS) $(CROSSING_BENCHES) --samples 0 --schematic -j 4 \
 	    --corner ss_cold_high,ff_hot_low,ss_rc_high,ff_rc_low --out build/crossings/ranges \
@@ -75,7 +84,7 @@ crossings: rtl
 # state at -5.0 V, so it runs last.
 STATES := states/renvra.toml
 
-states: rtl layout
+states: rtl layout extracted
 	$(SIGNOFF) sim $(STATES) state_shallow_all --samples 0 --corner tt --out build/states_all \
 	    > build/states_all.log 2>&1 & all=$$!; \
 	$(SIGNOFF) sim $(STATES) state_deep state_shallow --samples 0 -j 7 \

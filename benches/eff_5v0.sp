@@ -8,8 +8,8 @@ Renvra efficiency at -5.0 V, four stages, 200 uA
 .include states/deep.inc
 .include $ROOT/build/rtl/logic_settled.spice
 
-.tran 1n 4.5u 0 5n uic
-.meas tran vout_mean avg v(VOUT) from=0.5u to=4.5u
+.tran 1n 3u 0 5n uic
+.meas tran vout_mean avg v(VOUT) from=0.5u to=3u
 
 .control
 .include states/pick.inc

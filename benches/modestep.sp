@@ -19,26 +19,35 @@ Vset5 set_source5 0 pwl(0 {vdd} 1.5u {vdd} 1.501u 0)
 
 .tran 1n 23u 0 5n uic
 
-* settled means before and after the step
-* The load lifts VOUT from -5.0 V to -1.2 V at about 0.2 V/us.
-.meas tran mean_deep avg v(VOUT) from=0.9u to=1.5u
-.meas tran mean_shallow avg v(VOUT) from=22.4u to=23u
-
-.meas tran error_deep param='100*abs(mean_deep + 5.0)/5.0'
-.meas tran error_shallow param='100*abs(mean_shallow + 1.2)/1.2'
-.meas tran worst_error_pct param='max(error_deep, error_shallow)'
 .control
 .include states/pick.inc
 set wr_singlescale
 set wr_vecnames
+
+* run past the step, then on until READY returns with CODE 12 and one stage
+* The run then goes on 2 us for the settled window, and a READY that never
+* returns leaves the run at 23 us, where the post finds no settled output.
+stop when time > 2.5e-6
 run
+delete all
+stop when v(READY) > 0.8
+resume
+let window_end = time[length(time) - 1] + 2e-6
+delete all
+stop when time > $&window_end
+resume
+
 let vout = v(VOUT)
+let vl2 = v(xdut.vl2)
+let vl3 = v(xdut.vl3)
+let vl4 = v(xdut.vl4)
+let ready = v(READY)
 let stages = 4*(v(STAGES2) gt 0.9) + 2*(v(STAGES1) gt 0.9) + (v(STAGES0) gt 0.9)
 let code = 32*(v(xdut.code5) gt 0.9) + 16*(v(xdut.code4) gt 0.9) + 8*(v(xdut.code3) gt 0.9) + 4*(v(xdut.code2) gt 0.9) + 2*(v(xdut.code1) gt 0.9) + (v(xdut.code0) gt 0.9)
 let pump = v(xdut.pump)
 let tap = v(xdut.tap)
 let vt = v(xdut.vt)
-wrdata waves.txt vout stages code pump tap vt
+wrdata waves.txt vout vl2 vl3 vl4 ready stages code pump tap vt
 quit
 .endc
 .end

@@ -20,9 +20,9 @@ NODES = ("vout", "vl2", "vl3", "vl4")
 # Whole cycles start and end VOUT at the same crossing, so only the nodes
 # between stages can hand stored charge to the window. A settled window moves
 # none of their cycle means by more than 25 mV. On 60 pF of node capacitance
-# and up to 60 pF of flying capacitance that is 3 pC, under 0.5 % of what
-# 200 uA delivers in a 4 us window, and it still catches the 0.2 V offsets of
-# an unsettled start.
+# and up to 60 pF of flying capacitance that is 3 pC, 0.6 % of what 200 uA
+# delivers in a 2.5 us window, and it still catches the 0.2 V offsets of an
+# unsettled start.
 DRIFT = 0.025
 
 
