@@ -78,13 +78,18 @@ crossings: rtl layout extracted
 	  tail -n 1 build/crossings.skew.log | sed 's/^/- skew: /'; } > doc/crossings.md
 
 # Settled states of the whole macro, outside CI
-# Each case runs once at every corner that has a settled bench, and the runs'
+# The production trim runs first at every corner, and each state is then taken
+# at its corner's production code. Each case runs once at every corner that
+# has a settled bench, and the runs'
 # last time points become benches/states. The all-stages case at tt runs beside
 # the corner runs, one thread each. The no-load case starts from the loaded
 # state at -5.0 V, so it runs last.
 STATES := states/renvra.toml
 
 states: rtl layout extracted
+	$(SIGNOFF) sim $(STATES) state_trim --samples 0 -j 4 --corner tt,ss_hot,ss_cold,ff_cold \
+	    --out build/states_trim
+	$(PYTHON) -m renvra.states codes build/states_trim
 	$(SIGNOFF) sim $(STATES) state_shallow_all --samples 0 --corner tt --out build/states_all \
 	    > build/states_all.log 2>&1 & all=$$!; \
 	$(SIGNOFF) sim $(STATES) state_deep state_shallow --samples 0 -j 7 \

@@ -12,6 +12,7 @@ Renvra efficiency at -1.2 V, one stage, 200 uA
 .meas tran vout_mean avg v(VOUT) from=0.5u to=3u
 
 .control
+.include states/ship.inc
 .include states/pick.inc
 set wr_singlescale
 set wr_vecnames

@@ -11,6 +11,7 @@ Renvra supply current at -5.0 V, no load
 .tran 1n 21u 0 5n uic
 
 .control
+.include states/ship.inc
 .include states/pick.inc
 set wr_singlescale
 set wr_vecnames

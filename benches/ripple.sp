@@ -11,6 +11,7 @@ Renvra ripple at -5.0 V, 200 uA, with a supply aggressor
 .tran 1n 3u 0 5n uic
 
 .control
+.include states/ship.inc
 .include states/pick.inc
 set wr_singlescale
 set wr_vecnames

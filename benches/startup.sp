@@ -1,6 +1,7 @@
 Renvra start-up from 0 V to -5.0 V at 200 uA
 
 .param trimcode=16 load=200u aggressor=0
+.csparam supply={vdd}
 
 .include fixture.inc
 .include $ROOT/cells/logic.spice
@@ -18,6 +19,8 @@ Vset5 set_source5 0 {vdd}
 
 .tran 1n 12.5u 0 5n uic
 .control
+.include states/ship.inc
+reset
 set wr_singlescale
 set wr_vecnames
 

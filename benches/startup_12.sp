@@ -1,6 +1,7 @@
 Renvra start-up at SET = 12, time and peak output
 
 .param trimcode=16 load=200u aggressor=0
+.csparam supply={vdd}
 
 .include fixture.inc
 .include $ROOT/cells/logic.spice
@@ -24,6 +25,8 @@ Vset5 set_source5 0 0
 .meas tran time_us param='1e6*(t_settled - 2.2e-6)'
 .meas tran peak_v param='-vmin'
 .control
+.include states/ship.inc
+reset
 set wr_singlescale
 set wr_vecnames
 run

@@ -3,12 +3,12 @@
     python3 -m renvra.ratio
 
 Runs as a signoff command bench. It simulates the macro from its settled
-states at SET = 12 and 200 uA twice, with one stage and with ALL_STAGES
-high, and prints each efficiency over whole regulation cycles and their
+states at SET = 12 and 200 uA twice, at the corner's production trim
+code, with one stage and with ALL_STAGES high, and prints each efficiency over whole regulation cycles and their
 ratio.
 """
 
-from . import efficiency, runner, waveform
+from . import efficiency, runner, states, waveform
 
 SETTLE = 0.5e-6
 
@@ -16,6 +16,7 @@ SETTLE = 0.5e-6
 def measure(name, folder, header_text, netlist, all_stages):
     state = "shallow_all" if all_stages else "shallow"
     waves = runner.settled(name, folder, header_text, netlist, setcode=12, all_stages=all_stages, stop=3e-6,
+                           trimcode=states.ship_code(header_text),
                            state=state)
     time, columns = waveform.read(waves, efficiency.COLUMNS + efficiency.NODES[1:])
     time, columns = efficiency.window(time, columns, SETTLE)

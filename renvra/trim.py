@@ -61,18 +61,24 @@ def mean_output(path, start):
     return cycles.cycle_average(time, columns["vout"], edges)
 
 
-def main():
-    folder, netlist, corner_header = runner.bench_inputs()
+def output(name, folder, netlist, header_text, code):
+    """Mean VOUT over whole cycles of one settled run at SET 50 and the given code."""
+    waves = runner.settled(name, folder, header_text, netlist, setcode=50, trimcode=code, stop=STOP, state="deep")
+    return mean_output(waves, SETTLE)
 
-    def output(name, code, header_text):
-        waves = runner.settled(name, folder, header_text, netlist, setcode=50, trimcode=code, stop=STOP,
-                               state="deep")
-        return mean_output(waves, SETTLE)
 
+def measure(folder, netlist, corner_header):
+    """The production measurement at mid-code, 27 C and 1.8 V, and the code it gives."""
     test_header = runner.header(corner_header, TEST_TEMP, TEST_VDD)
-    measured = output("measure", MID_CODE, test_header)
+    measured = output("measure", folder, netlist, test_header, MID_CODE)
     code = compute_code(measured)
     print(f"measured {measured:.4f} V at mid-code, 27 C, 1.8 V: code {code}", file=sys.stderr)
+    return test_header, measured, code
+
+
+def main():
+    folder, netlist, corner_header = runner.bench_inputs()
+    test_header, measured, code = measure(folder, netlist, corner_header)
 
     # Reuse a run where two would simulate the same thing
     # At the test condition itself the mid-code run is the untrimmed one, and
@@ -80,11 +86,11 @@ def main():
     if test_header == corner_header:
         untrimmed = measured
     else:
-        untrimmed = output("untrimmed", MID_CODE, corner_header)
+        untrimmed = output("untrimmed", folder, netlist, corner_header, MID_CODE)
     if code == MID_CODE:
         trimmed = untrimmed
     else:
-        trimmed = output("trimmed", code, corner_header)
+        trimmed = output("trimmed", folder, netlist, corner_header, code)
 
     print(f"measured_v = {measured:.6g}")
     print(f"code = {code}")

@@ -43,3 +43,19 @@ def test_state_index_follows_supply_and_temperature():
     assert runner.state_index(".temp 0\n.param vdd=1.98\n") == 4
     with pytest.raises(RuntimeError, match="no settled state"):
         runner.state_index(".temp 50\n.param vdd=1.98\n")
+
+
+def test_ship_codes_match_the_sources():
+    assert states.recorded_digest(states.SHIP) == states.source_digest(), \
+        "benches/states/ship.inc was made from other cells or benches: run make states and commit benches/states"
+    codes = states.ship_codes()
+    assert set(codes) == set(states.CORNERS)
+    assert all(0 <= code <= 31 for code in codes.values())
+
+
+def test_ship_code_follows_the_header():
+    codes = states.ship_codes()
+    header = ".temp 0\n.param vdd=1.98\n"
+    assert states.ship_code(header) == codes["ff_cold"]
+    with pytest.raises(RuntimeError):
+        states.ship_code(".temp 50\n.param vdd=1.7\n")
