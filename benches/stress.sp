@@ -1,6 +1,7 @@
 Renvra device stress through start-up to TRIM 0 and discharge
 
 .param trimcode=0 load=200u aggressor=0
+.csparam supply={vdd}
 
 .include fixture.inc
 .include $ROOT/cells/logic.spice
@@ -112,4 +113,45 @@ Vset5 set_source5 0 {vdd}
 .meas tran gate_max_v param='max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(gate_ia1, gate_ib1), gate_byp1), gate_bypd1), gate_ia2), gate_ib2), gate_byp2), gate_bypd2), gate_ia3), gate_ib3), gate_byp3), gate_bypd3), gate_ia4), gate_ib4), gate_byp4), gate_bypd4), gate_cout)'
 .meas tran drain_max_v param='max(max(drain_byp1, drain_byp2), max(drain_byp3, drain_byp4))'
 .meas tran pwell_forward_v param='max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(fwd_a1, fwd_b1), fwd_w1), fwd_vl1), fwd_a2), fwd_b2), fwd_w2), fwd_vl2), fwd_a3), fwd_b3), fwd_w3), fwd_vl3), fwd_a4), fwd_b4), fwd_w4), fwd_vl4)'
+
+.control
+run
+
+* count transfers into a closed bypass
+* A transfer toggles both bottom plates of a stage, CA and CB. The count starts
+* at 1 us, after reset, so that the drivers settling from time zero are not
+* taken for transfers. A stage that never transferred with BYP low shows that
+* the count saw nothing, so the figure is left out.
+let last = length(time) - 1
+let level = supply/2
+let after_reset = time gt 1e-6
+let total = 0
+let unmeasured = 0
+if time[last] < 10.99e-6
+  echo "the run ended at $&time[$&last] s, before 11 us"
+  let unmeasured = 1
+end
+foreach stage 1 2 3 4
+  let bypassed = (v(xdut.byp$stage) gt level) * after_reset
+  let running = (v(xdut.byp$stage) lt level) * after_reset
+  let plate_a = v(xdut.ca$stage) gt level
+  let plate_b = v(xdut.cb$stage) gt level
+  let toggles_a = abs(plate_a[1,$&last] - plate_a[0,$&last - 1])
+  let toggles_b = abs(plate_b[1,$&last] - plate_b[0,$&last - 1])
+  let closed_a = mean(toggles_a * bypassed[1,$&last]) * length(toggles_a)
+  let closed_b = mean(toggles_b * bypassed[1,$&last]) * length(toggles_b)
+  let open_a = mean(toggles_a * running[1,$&last]) * length(toggles_a)
+  let closed = closed_a + (closed_b - closed_a) * (closed_b gt closed_a)
+  echo "stage $stage: $&closed transfers with BYP high, $&open_a with BYP low"
+  if open_a < 1
+    echo "stage $stage made no transfer with BYP low, so its count saw nothing"
+    let unmeasured = 1
+  end
+  let total = total + closed
+end
+if unmeasured = 0
+  echo "bypassed_transfers = $&total"
+end
+quit
+.endc
 .end
