@@ -25,7 +25,7 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
    * - 3
      - Releasing BYP before CLKEN left the node between two stages undriven, which forward-biased the isolated p-well.
      - Serious
-     - CLKEN rises before BYP falls, BYP rises before CLKEN falls, and the level shifter switches with a current-limited pull-up (8 ns to 20 ns in the ``bypass`` bench).
+     - A stage's BYP and CLKEN change on the same clock edge, so it is never clocked while bypassed, and the next step waits four cycles while the level shifter switches with a current-limited pull-up (8 ns to 20 ns in the ``bypass`` bench).
      - ``stress`` bench (pwell_forward_v through start-up and discharge). The sequencer's self-checking bench is not built yet.
    * - 4
      - A sequencer acting on SET events left stages running or half enabled after reversals and EN toggles.

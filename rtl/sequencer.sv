@@ -80,8 +80,6 @@ module sequencer #(
     logic [5:0] set_word;
 
     logic [DWELL_BITS-1:0] dwell_count;
-    logic                  step_enable;
-    logic [4:1]            step_stage;
     logic [TIMER_BITS-1:0] discharge_count;
 
     logic [5:0] code_target;
@@ -89,8 +87,8 @@ module sequencer #(
     logic [2:0] active;
     logic       busy;
     logic       finishing;
-    logic [4:1] byp_after;
-    logic [2:0] active_after;
+    logic [4:1] enable_stage;
+    logic [4:1] bypass_stage;
     logic       start_enable;
     logic       start_bypass;
     logic       discharged;
@@ -149,14 +147,14 @@ module sequencer #(
     assign finishing    = dwell_count == DWELL_BITS'(1);
     assign discharged   = discharge_count == '0;
 
-    // A step in the same direction starts on the edge that ends the last one,
-    // so four stages come up in 4 x DWELL cycles.
-    assign byp_after    = (finishing && step_enable) ? (byp & ~step_stage) : byp;
-    assign active_after = count_active(byp_after);
-    assign start_enable = en_on && active_after < count_target
-                          && (!busy || (finishing && step_enable));
-    assign start_bypass = active_after > count_target
-                          && (!busy || (finishing && !step_enable));
+    // The next step starts on the edge that ends the last one's dwell, so
+    // four stages come up in 4 x DWELL cycles. The dwell covers the level
+    // shifter's switching time, while the node capacitor holds the node
+    // between the stages.
+    assign enable_stage = next_to_enable(byp);
+    assign bypass_stage = next_to_bypass(byp);
+    assign start_enable = en_on && active < count_target && (!busy || finishing);
+    assign start_bypass = active > count_target && (!busy || finishing);
 
     // Accept pins and step the stages
     always_ff @(posedge clk or negedge rst_sync_n) begin
@@ -168,8 +166,6 @@ module sequencer #(
             clken           <= '0;
             byp             <= '1;
             dwell_count     <= '0;
-            step_enable     <= 1'b0;
-            step_stage      <= '0;
             discharge_count <= TIMER_LOAD;
         end else begin
             all_on <= all_sync;
@@ -187,9 +183,8 @@ module sequencer #(
                 // Load CODE with the first stage so a start-up never runs extra stages
                 en_on       <= 1'b1;
                 code        <= clamp_code(set_word);
+                byp[1]      <= 1'b0;
                 clken[1]    <= 1'b1;
-                step_enable <= 1'b1;
-                step_stage  <= 4'b0001;
                 dwell_count <= DWELL_LOAD;
             end else begin
                 // Move CODE deeper at once, shallower one step per pumping period
@@ -202,24 +197,17 @@ module sequencer #(
                         code <= code - 6'd1;
                 end
 
-                // Finish the second half of a step
-                if (finishing) begin
-                    if (step_enable)
-                        byp <= byp & ~step_stage;
-                    else
-                        clken <= clken & ~step_stage;
-                end
-
-                // Start the next step
+                // Step one stage
+                // BYP and CLKEN of a stage move on the same edge, because a
+                // stage clocked into its own closed bypass forward-biases its
+                // p-well on every transfer.
                 if (start_enable) begin
-                    clken       <= clken | next_to_enable(byp_after);
-                    step_enable <= 1'b1;
-                    step_stage  <= next_to_enable(byp_after);
+                    byp         <= byp & ~enable_stage;
+                    clken       <= clken | enable_stage;
                     dwell_count <= DWELL_LOAD;
                 end else if (start_bypass) begin
-                    byp         <= byp_after | next_to_bypass(byp_after);
-                    step_enable <= 1'b0;
-                    step_stage  <= next_to_bypass(byp_after);
+                    byp         <= byp | bypass_stage;
+                    clken       <= clken & ~bypass_stage;
                     dwell_count <= DWELL_LOAD;
                 end else if (busy) begin
                     dwell_count <= dwell_count - DWELL_BITS'(1);

@@ -53,8 +53,6 @@ module sequencer_settled (
         force dut.clken           = start_active;
         force dut.byp             = ~start_active;
         force dut.dwell_count     = '0;
-        force dut.step_enable     = 1'b0;
-        force dut.step_stage      = '0;
         force dut.discharge_count = '0;
         force dut.pump_first      = 1'b0;
 
@@ -75,8 +73,6 @@ module sequencer_settled (
         release dut.clken;
         release dut.byp;
         release dut.dwell_count;
-        release dut.step_enable;
-        release dut.step_stage;
         release dut.discharge_count;
         release dut.pump_first;
     end
