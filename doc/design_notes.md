@@ -505,6 +505,12 @@ The dip at 32 to 31 fell from -0.46 V to -0.11 V at ff_cold. The carries at whic
 
 In the clean-clone run of revision a9e5421 the trim bench gave a figure only at ss_cold and in one of the eight mismatch samples: the other runs found 0 to 2 whole regulation cycles where 3 are needed. Each run averaged from 0.5 us to 2 us after a start from the settled state at TRIM 16. A trimmed code moves the target by 0.4 % of 5.0 V a step, and the 200 uA load takes about 0.7 us to carry 80 mV on C_OUT while the pump skips, so at code 20 (tt) the first cycle began at 1.19 us. At mid-code the same window held 7 cycles. The runs now last 3.5 us and average from 1.5 us (`renvra/trim.py`); at tt this gives 0.80 % with code 20 on the earlier cell (`signoff sim signoff/renvra.toml trim --corner tt`).
 
+### Cycles lost to a drifting output
+
+The posts found regulation cycles at the falling crossings of VOUT's mean over the whole window. An output that drifts by about its own ripple crosses that mean only near the middle of the window, which is the likely reason why four of the eight mismatch samples of the trim bench gave no figure. The level crossed is now VOUT's mean over two cycles around each point, a cycle being the median time from one top of VOUT to the next, and a top counts once VOUT has fallen from it by the same hysteresis as before (`renvra/cycles.py`). The drift check on the nodes between stages is unchanged. On the waves of `signoff sim signoff/renvra.toml eff_1v2 --corner tt` the old edges give 13 whole cycles and 48.96 %, and the new ones 33 cycles and 49.00 %.
+
+Note that the new edges sit at the local mean, so VOUT at the first and the last edge differs by its own slow wander, -10.2 mV in that run. On C_OUT and the load capacitor that is about 5 pC, or 0.7 % of the output energy of the window. The reason given under Settled states from one long run each for leaving VOUT out of the drift check therefore holds only for a steady output, and this part is not judged. The trim bench's mismatch samples have not been rerun with the new edges.
+
 ### The comparator bench lost the planted fault at ff_cold
 
 The threshold search covered +-8 mV. With the planted buffer fault the thresholds at ff_cold fell outside it, so the bench printed no figure, the row had an error instead of a miss, and signoff did not count the fault as caught. The search now covers +-16 mV in 8 halvings, the same 0.125 mV step; with the fault applied to a copy, ff_cold reads -8.19 mV at SET 12 (the row that the fault names) to -9.31 mV at SET 50 (`signoff sim signoff/renvra.toml comparator --corner ff_cold`), and the unchanged comparator at tt reads -0.19 mV to +0.69 mV at the five codes (`comparator --corner tt`).
