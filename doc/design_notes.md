@@ -375,6 +375,10 @@ XPYD (0.15 um long) left its lower gate contact as a metal 1 pad of less than 0.
 
 The settled start and the stress bench named inner nets as in the schematic (xdut.xstage1.xpump.a). signoff renamed such probes in the stage bench, whose deck instantiates the stage itself, but not in the whole-macro decks, where the stage sits inside `renvra`, so ngspice ignored every initial condition of the settled start there with a warning. `benches/settled.py` and `benches/stress.sp` now name the nets of the flat extracted netlist (xdut.xstage1.xpump_a). A run with `--schematic` ignores those initial conditions in turn.
 
+### Initial conditions of the stage bench
+
+The stage bench names its initial conditions as in the schematic (xstage.xpump.a), while the extracted stage calls the net xstage.xpump_a. Because the deck instantiates the stage itself, signoff rewrites the names before each run on the extracted stage, and it voids a run in which ngspice warns of an initial condition on a node that does not exist. Both were checked at tt. The decks that `signoff sim signoff/stage.toml stage_rout --corner tt` and the same command on `signoff/renvra.toml` ran hold the rewritten names, and their logs carry no such warning. A 100 ns copy of the bench with one made-up node added to its `.ic` line was voided with "IC on non-existent node - xstage.xpump_nosuch, ignored", and the same copy without it ran. The bench is unchanged. A run of the deck by hand on the extracted netlist gets no rewrite, so its flying nodes start at 0 V.
+
 ### The drawn wiring raised the parasitic ratio
 
 On the extracted stage the stage bench gives 4.06 % at tt against 3.50 % on the schematic, and 12.6 pJ per transfer against 10.0 pJ. Each flying node carries about 0.11 pF of drawn wiring to VSS, VOUT, VIN, its bottom plate and the other node, and each middle node 0.11 pF to VSS, while each bottom plate has 0.51 pF to VSS. Where that capacitance sits in the drawing is not broken down yet, and it is not mended.
