@@ -160,6 +160,10 @@ ivlng runs one Icarus simulation per ngspice process, so a second `logic` instan
 
 The comparator decides at both clock edges, but the sequencer read PUMP only on the rising edge of GCLK, where the latch holds the second half's decision. A limit cycle that fired only in the first half left CODE where it was, and in the clean-clone run the ff_cold mode step stalled at -3.35 V. The sequencer now holds PUMP on the falling edge of GCLK and steps CODE shallower after a decision in either half, still one step per clock period. Rerun at ff_cold with `signoff sim`, CODE fell from 50 to 12 in about 13 us and VOUT reached -1.23 V to -1.28 V, where the slow recovery of TAP after a code step (see Divider and comparator at mid codes) holds it.
 
+### Stages clocked into their closed bypass
+
+The sequencer raised a stage's CLKEN four cycles before it released BYP, and raised BYP four cycles before it dropped CLKEN, so that the node between two stages was never undriven. In the start-up at TRIM 0 each new stage then made 8 transfers while its BYP was still high, 32 in all, each with its p-well forward-biased. BYP and CLKEN of a stage now change on the same clock edge, and the next step waits four cycles (200 ns), the limit of the bypass bench's switching rows, while the node capacitor holds the node between the stages. The stress bench counts the transfers that a stage makes while its BYP is high: 32 before and 0 after the change (`signoff sim signoff/renvra.toml stress --corner tt`). The largest p-well forward bias of that run stays at 0.75 V, because every transfer of a newly enabled stage forward-biases its well. The count reads the sequencer's BYP output, so a transfer made while the switch itself is still turning off is not counted.
+
 ## Whole macro
 
 ### Stages sharing charge through bare nodes
