@@ -517,7 +517,7 @@ In the clean-clone run of revision a9e5421 the trim bench gave a figure only at 
 
 The posts found regulation cycles at the falling crossings of VOUT's mean over the whole window. An output that drifts by about its own ripple crosses that mean only near the middle of the window, which is the likely reason why four of the eight mismatch samples of the trim bench gave no figure. The level crossed is now VOUT's mean over two cycles around each point, a cycle being the median time from one top of VOUT to the next, and a top counts once VOUT has fallen from it by the same hysteresis as before (`renvra/cycles.py`). The drift check on the nodes between stages is unchanged. On the waves of `signoff sim signoff/renvra.toml eff_1v2 --corner tt` the old edges give 13 whole cycles and 48.96 %, and the new ones 33 cycles and 49.00 %.
 
-Note that the new edges sit at the local mean, so VOUT at the first and the last edge differs by its own slow wander, -10.2 mV in that run. On C_OUT and the load capacitor that is about 5 pC, or 0.7 % of the output energy of the window. The reason given under Settled states from one long run each for leaving VOUT out of the drift check therefore holds only for a steady output, and this part is not judged. The trim bench's mismatch samples have not been rerun with the new edges.
+Note that the new edges sit at the local mean, so VOUT at the first and the last edge differs by its own slow wander, -10.2 mV in that run. On C_OUT and the load capacitor that is about 5 pC, or 0.7 % of the output energy of the window. The reason given under Settled states from one long run each for leaving VOUT out of the drift check therefore holds only for a steady output, and this part is not judged. With the new edges `signoff sim signoff/renvra.toml trim --corner tt --samples 8` read 0.347 %, 0.458 %, 0.301 % and 0.591 % in samples 1, 3, 4 and 5, so samples 4 and 5 now give a figure. Sample 2 still gives none: in its trimmed run VOUT swings by about 110 mV with a period near 1.5 us, while one transfer moves it by 20 mV, so the hysteresis of a quarter of the window's 122 mV span (30 mV) sees only the slow swing, and the window holds 2 whole cycles of it. Samples 6 to 8 were stopped before they finished.
 
 ### The comparator bench lost the planted fault at ff_cold
 
