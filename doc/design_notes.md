@@ -160,6 +160,10 @@ ivlng runs one Icarus simulation per ngspice process, so a second `logic` instan
 
 The comparator decides at both clock edges, but the sequencer read PUMP only on the rising edge of GCLK, where the latch holds the second half's decision. A limit cycle that fired only in the first half left CODE where it was, and in the clean-clone run the ff_cold mode step stalled at -3.35 V. The sequencer now holds PUMP on the falling edge of GCLK and steps CODE shallower after a decision in either half, still one step per clock period. Rerun at ff_cold with `signoff sim`, CODE fell from 50 to 12 in about 13 us and VOUT reached -1.23 V to -1.28 V, where the slow recovery of TAP after a code step (see Divider and comparator at mid codes) holds it.
 
+### Stages clocked into their closed bypass
+
+The sequencer raised a stage's CLKEN four cycles before it released BYP, and raised BYP four cycles before it dropped CLKEN, so that the node between two stages was never undriven. In the start-up at TRIM 0 each new stage then made 8 transfers while its BYP was still high, 32 in all, each with its p-well forward-biased. BYP and CLKEN of a stage now change on the same clock edge, and the next step waits four cycles (200 ns), the limit of the bypass bench's switching rows, while the node capacitor holds the node between the stages. The stress bench counts the transfers that a stage makes while its BYP is high: 32 before and 0 after the change (`signoff sim signoff/renvra.toml stress --corner tt`). The largest p-well forward bias of that run stays at 0.75 V, because every transfer of a newly enabled stage forward-biases its well. The count reads the sequencer's BYP output, so a transfer made while the switch itself is still turning off is not counted.
+
 ## Whole macro
 
 ### Stages sharing charge through bare nodes
@@ -375,6 +379,10 @@ XPYD (0.15 um long) left its lower gate contact as a metal 1 pad of less than 0.
 
 The settled start and the stress bench named inner nets as in the schematic (xdut.xstage1.xpump.a). signoff renamed such probes in the stage bench, whose deck instantiates the stage itself, but not in the whole-macro decks, where the stage sits inside `renvra`, so ngspice ignored every initial condition of the settled start there with a warning. `benches/settled.py` and `benches/stress.sp` now name the nets of the flat extracted netlist (xdut.xstage1.xpump_a). A run with `--schematic` ignores those initial conditions in turn.
 
+### Initial conditions of the stage bench
+
+The stage bench names its initial conditions as in the schematic (xstage.xpump.a), while the extracted stage calls the net xstage.xpump_a. Because the deck instantiates the stage itself, signoff rewrites the names before each run on the extracted stage, and it voids a run in which ngspice warns of an initial condition on a node that does not exist. Both were checked at tt. The decks that `signoff sim signoff/stage.toml stage_rout --corner tt` and the same command on `signoff/renvra.toml` ran hold the rewritten names, and their logs carry no such warning. A 100 ns copy of the bench with one made-up node added to its `.ic` line was voided with "IC on non-existent node - xstage.xpump_nosuch, ignored", and the same copy without it ran. The bench is unchanged. A run of the deck by hand on the extracted netlist gets no rewrite, so its flying nodes start at 0 V.
+
 ### The drawn wiring raised the parasitic ratio
 
 On the extracted stage the stage bench gives 4.06 % at tt against 3.50 % on the schematic, and 12.6 pJ per transfer against 10.0 pJ. Each flying node carries about 0.11 pF of drawn wiring to VSS, VOUT, VIN, its bottom plate and the other node, and each middle node 0.11 pF to VSS, while each bottom plate has 0.51 pF to VSS. Where that capacitance sits in the drawing is not broken down yet, and it is not mended.
@@ -504,6 +512,12 @@ The dip at 32 to 31 fell from -0.46 V to -0.11 V at ff_cold. The carries at whic
 ### The trim window held too few cycles
 
 In the clean-clone run of revision a9e5421 the trim bench gave a figure only at ss_cold and in one of the eight mismatch samples: the other runs found 0 to 2 whole regulation cycles where 3 are needed. Each run averaged from 0.5 us to 2 us after a start from the settled state at TRIM 16. A trimmed code moves the target by 0.4 % of 5.0 V a step, and the 200 uA load takes about 0.7 us to carry 80 mV on C_OUT while the pump skips, so at code 20 (tt) the first cycle began at 1.19 us. At mid-code the same window held 7 cycles. The runs now last 3.5 us and average from 1.5 us (`renvra/trim.py`); at tt this gives 0.80 % with code 20 on the earlier cell (`signoff sim signoff/renvra.toml trim --corner tt`).
+
+### Cycles lost to a drifting output
+
+The posts found regulation cycles at the falling crossings of VOUT's mean over the whole window. An output that drifts by about its own ripple crosses that mean only near the middle of the window, which is the likely reason why four of the eight mismatch samples of the trim bench gave no figure. The level crossed is now VOUT's mean over two cycles around each point, a cycle being the median time from one top of VOUT to the next, and a top counts once VOUT has fallen from it by the same hysteresis as before (`renvra/cycles.py`). The drift check on the nodes between stages is unchanged. On the waves of `signoff sim signoff/renvra.toml eff_1v2 --corner tt` the old edges give 13 whole cycles and 48.96 %, and the new ones 33 cycles and 49.00 %.
+
+Note that the new edges sit at the local mean, so VOUT at the first and the last edge differs by its own slow wander, -10.2 mV in that run. On C_OUT and the load capacitor that is about 5 pC, or 0.7 % of the output energy of the window. The reason given under Settled states from one long run each for leaving VOUT out of the drift check therefore holds only for a steady output, and this part is not judged. With the new edges `signoff sim signoff/renvra.toml trim --corner tt --samples 8` read 0.347 %, 0.458 %, 0.301 % and 0.591 % in samples 1, 3, 4 and 5, so samples 4 and 5 now give a figure. Sample 2 still gives none: in its trimmed run VOUT swings by about 110 mV with a period near 1.5 us, while one transfer moves it by 20 mV, so the hysteresis of a quarter of the window's 122 mV span (30 mV) sees only the slow swing, and the window holds 2 whole cycles of it. Samples 6 to 8 were stopped before they finished.
 
 ### The comparator bench lost the planted fault at ff_cold
 
