@@ -512,3 +512,45 @@ The threshold search covered +-8 mV. With the planted buffer fault the threshold
 ### The start-up bench restarted its logic when VOUT never crossed
 
 In the clean-clone run of revision 35556fd the start-up at ss_cold never reached -4.9 V in its 12.5 us, so the first run ended without the crossing, and the bench's `resume` for the window after the crossing started a second run. ngspice cannot reuse the co-simulated sequencer in a second run ("This VVP simulation has already run and can not be reused"), so the logic stopped, the bypass switches opened, and the waves written at the end showed VOUT at +0.67 V, one junction above VSS. The bench printed no figure, which was right, but its waves described a run that never happened. The bench now stops after the first run when it ends without the crossing, prints the output at 12.5 us, writes the waves of that run and exits with 1. The same run also showed that at tt and TRIM 16 the output settles at a mean of -5.087 V with its lowest point at -5.130 V, outside the 2 % band: the untrimmed output at tt sits 1.75 % deep (trim bench), and the ripple adds half its height. The bench runs at mid-code; a run at the corner's own trim code is not built.
+
+## Where the power goes at -1.2 V
+
+The efficiency_1v2 row runs one stage at SET 12 with a 200 uA load from its settled state. Its input power was split from the runs of `signoff sim signoff/renvra.toml eff_1v2 --corner ff_cold --samples 0` (36.5 %) and `--corner tt` (49.0 %). Four analysis copies of each run's deck were also simulated, and none of them is part of the project. The first is the signoff deck with event nodes and the stage-1 pull-up drain currents saved, whose waveforms match the signoff run's exactly, so its counts belong to the row's own figure. The second puts a zero-volt source in series with the supply pin of every block, of each group inside the clock generator, and of the flying-capacitor pull-ups. It runs on Sparse, because KLU took about four times as long with the sources, and it regulates along a different path (37.3 % at ff_cold, 48.8 % at tt), so it gives energies per event rather than counts. Two short copies have no transfers (TRIM 31, no load, measured from 0.45 us to 0.98 us) or the clock stopped (leakage, from 0.2 us to 0.4 us).
+
+| Events | ff_cold | tt |
+|---|---|---|
+| Whole cycles of the signoff run | 8, 1.310 us to 4.259 us | 13, 0.714 us to 4.310 us |
+| Transfers | 23, 7.80 per us | 42, 11.68 per us |
+| Charge per transfer | 25.8 pC | 17.2 pC |
+| Supply energy per transfer beyond VDD times its charge (ammeter copy) | 12.2 pJ | 8.6 pJ |
+| PUMPD pulses that start no transfer | 28, 0.22 ns to 0.70 ns | 1 |
+| Comparator decisions that hang until CMPCLK falls | 52 of 118 | 0 of 144 |
+| Comparator energy per decision (ammeter copy) | 0.73 pJ resolved, 6.2 pJ hung | 0.41 pJ |
+
+| Part | ff_cold, uW | % | tt, uW | % |
+|---|---|---|---|---|
+| Output power to the load | 240.3 | 36.5 | 241.7 | 49.0 |
+| Drop from VDD to VOUT on the load current | 155.7 | 23.6 | 118.3 | 23.9 |
+| Charge delivered beside the load (R_BOT, junctions) | 2.1 | 0.3 | 2.3 | 0.5 |
+| Transfers, pull-up charge beyond the delivered charge | 56.1 | 8.5 | 59.4 | 12.0 |
+| Transfers, gate chains of the charge drivers | 16.2 | 2.5 | 18.5 | 3.7 |
+| Transfers, boost and reset drivers | 6.8 | 1.0 | 7.7 | 1.6 |
+| Transfers, state and gating of stage 1 | 3.0 | 0.5 | 3.4 | 0.7 |
+| Transfers, shared timing (fire, delays, window, blank) | 12.9 | 2.0 | 10.8 | 2.2 |
+| PUMPD glitches in the clock generator | 6.3 | 1.0 | 0.0 | 0.0 |
+| Comparator at decisions far from threshold | 20.4 | 3.1 | 15.0 | 3.0 |
+| Comparator, extra in regulation (hung decisions at ff_cold) | 106.1 | 16.1 | 1.3 | 0.3 |
+| Clock generator without transfers | 15.5 | 2.3 | 10.0 | 2.0 |
+| Divider and reference | 2.7 | 0.4 | 3.1 | 0.6 |
+| Level shifter hold of stage 1 | 0.4 | 0.1 | 0.2 | 0.0 |
+| Level shifters of the bypassed stages 2 to 4 | 0.1 | 0.0 | 0.0 | 0.0 |
+| Logic output buffers | 0.1 | 0.0 | 0.0 | 0.0 |
+| Bench clock buffers on VDD | 1.4 | 0.2 | 1.0 | 0.2 |
+| Well junctions | 0.0 | 0.0 | 0.0 | 0.0 |
+| Leakage with the clock stopped | 1.7 | 0.3 | 0.3 | 0.1 |
+| Sum of the parts | 647.8 | 98.4 | 493.2 | 99.9 |
+| Input power of the signoff run (VDD and VREF) | 658.6 | 100 | 493.8 | 100 |
+
+The rows for transfers, glitches and the comparator multiply the signoff run's counts by the per-event energies of the ammeter copy, so the sum misses the measured input by 10.8 uW (1.6 %) at ff_cold and by 0.6 uW (0.1 %) at tt. The pull-up drain currents saved in the signoff run read 11.4 pJ (ff_cold) and 7.2 pJ (tt) of pull-up energy per transfer beyond VDD times the charge, against 7.2 pJ and 5.1 pJ from the ammeter copy. With those figures the sums would be 3.3 % and 4.8 % high, and this difference was not resolved. The level shifters of the bypassed stages draw almost nothing at -1.2 V, because their clamps do not conduct with VL at 0 V.
+
+At ff_cold the largest loss after the inherent drop is the comparator. In 44 % of its decisions it stays balanced through the whole evaluation of about 22 ns, drawing about 150 uA, and the hung decisions that tip towards PUMP as CMPCLK falls are the short PUMPD pulses of finding 26 (25 of the 28 start 0.28 ns to 0.49 ns before CMPCLK crosses half supply). At tt no decision hangs, and 90 % resolve within 1.6 ns. A designer would first make the StrongARM regenerate, or cut its current, when its inputs are balanced at ff_cold. By this table's arithmetic, with the counts unchanged, that alone would raise ff_cold from 36.5 % to about 43.5 %. Reaching 45 % also needs about 2.4 pJ less per transfer, whose 12.2 pJ (8.6 pJ at tt) is the main loss at tt and is mostly the pull-up charge that the plate and node parasitics take beyond the delivered charge. The fixed part, 36 uW for the clock generator and the comparator far from threshold at ff_cold, is within its 40 uW budget.
