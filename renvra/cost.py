@@ -6,7 +6,7 @@ Every ngspice run leaves its deck (X.sp) and its log (X.log) in its run
 folder, so the log's last write less the deck's is the run's wall time.
 Each run is one ngspice thread, so on a machine with a free core for each
 run that is also its CPU time. The simulated time is the last time point of
-the waveform file that the run wrote beside its deck. It prints a markdown
+the waveform file that the run wrote beside its deck, where it wrote one. It prints a markdown
 table of each bench's runs, CPU minutes and simulated microseconds.
 """
 
@@ -62,8 +62,9 @@ def table(spec):
         timed = [run for run in found if run[2] is not None]
         simulated = sum(run[2] for run in timed)
         per_us = sum(run[1] for run in timed) / (1e6 * simulated) if simulated > 0 else None
+        shown = f"{1e6 * simulated:.1f}" if timed else ""
         lines.append(f"| {bench.name} | {len(found)} | {seconds / 60:.1f} | {longest / 60:.1f} | "
-                     f"{1e6 * simulated:.1f} | {'' if per_us is None else f'{per_us:.0f}'} |")
+                     f"{shown} | {'' if per_us is None else f'{per_us:.0f}'} |")
         total_runs += len(found)
         total_seconds += seconds
         total_simulated += simulated
