@@ -15,6 +15,10 @@ Renvra efficiency at -5.0 V, four stages, 200 uA
 .include states/pick.inc
 set wr_singlescale
 set wr_vecnames
+* Hold the truncation tolerance at 1. The d_cosim logic would allow 7, at
+* which a step of a few ns rings on the comparator's reset nodes and the ringing,
+* not TAP and VT, decides.
+set xtrtol=1
 run
 let vout = v(VOUT)
 let vl2 = v(xdut.vl2)
@@ -26,7 +30,9 @@ let idd = -i(Vsupply)
 let iref = -i(Vreference)
 let vdd = v(vdd_source)
 let vref = v(vref_source)
-wrdata waves.txt vout vl2 vl3 vl4 iload idd iref vdd vref
+* the clock generator's transfer start, for the count of short transfers
+let fire = v(xdut.xclockgen.fire)
+wrdata waves.txt vout vl2 vl3 vl4 iload idd iref vdd vref fire
 quit
 .endc
 .end

@@ -1,11 +1,13 @@
 """Efficiency and supply current over whole regulation cycles.
 
-    python3 -m renvra.efficiency FILE [--from SECONDS] [--least N]
+    python3 -m renvra.efficiency FILE [--from SECONDS] [--least N] [--fire COLUMN]
     python3 -m renvra.efficiency FILE --idle [--from SECONDS] [--least N]
 
 FILE is an ngspice wrdata file with the columns time, vout, iload, idd,
 iref, vdd and vref. The deck writes the currents as delivered: idd and
-iref out of the supply and the reference, iload into the load.
+iref out of the supply and the reference, iload into the load. With --fire,
+the named column is the clock generator's transfer start, and its short
+pulses in the window are counted as well.
 """
 
 import argparse
@@ -13,7 +15,7 @@ import sys
 
 import numpy as np
 
-from . import cycles, waveform
+from . import cycles, pulses, waveform
 
 COLUMNS = ("vout", "iload", "idd", "iref", "vdd", "vref")
 NODES = ("vout", "vl2", "vl3", "vl4")
@@ -72,15 +74,19 @@ def main(argv=None):
     parser.add_argument("--idle", action="store_true", help="supply current at no load")
     parser.add_argument("--from", dest="start", type=float, default=0.0, help="start of the window, s")
     parser.add_argument("--least", type=int, help="fewest whole cycles accepted")
+    parser.add_argument("--fire", help="column of the transfer start, to count short pulses")
     options = parser.parse_args(argv)
 
     print(f"reading {options.file}", file=sys.stderr)
-    time, columns = waveform.read(options.file, COLUMNS + NODES[1:])
+    extra = (options.fire,) if options.fire else ()
+    time, columns = waveform.read(options.file, COLUMNS + NODES[1:] + extra)
     time, columns = window(time, columns, options.start)
     if options.idle:
         result = idle_current(time, columns, options.least or 3)
     else:
         result = efficiency(time, columns, options.least or 3)
+    if options.fire:
+        result.update(pulses.figures(time, columns[options.fire], columns["vdd"]))
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
 

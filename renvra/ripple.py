@@ -1,11 +1,13 @@
 """Output ripple over whole regulation cycles.
 
-    python3 -m renvra.ripple FILE [--from SECONDS] [--least N]
+    python3 -m renvra.ripple FILE [--from SECONDS] [--least N] [--fire COLUMN]
 
 FILE is the wrdata file of a settled deck, with the columns time, vout and
 the nodes between stages (vl2, vl3, vl4). The peak-to-peak figure is taken
 from the first to the last deepening crossing of VOUT, and only when the
-window holds enough whole cycles and no node has drifted.
+window holds enough whole cycles and no node has drifted. With --fire, the
+named column is the clock generator's transfer start, read with the vdd
+column, and its short pulses in the window are counted as well.
 """
 
 import argparse
@@ -13,7 +15,7 @@ import sys
 
 import numpy as np
 
-from . import cycles, efficiency, runner, waveform
+from . import cycles, efficiency, pulses, runner, waveform
 
 
 def ripple(time, columns, least=3):
@@ -32,12 +34,17 @@ def main(argv=None):
     parser.add_argument("file")
     parser.add_argument("--from", dest="start", type=float, default=0.0, help="start of the window, s")
     parser.add_argument("--least", type=int, default=3, help="fewest whole cycles accepted")
+    parser.add_argument("--fire", help="column of the transfer start, to count short pulses")
     options = parser.parse_args(argv)
 
     print(f"reading {options.file}", file=sys.stderr)
-    time, columns = waveform.read(options.file, efficiency.NODES)
+    extra = ("vdd", options.fire) if options.fire else ()
+    time, columns = waveform.read(options.file, efficiency.NODES + extra)
     time, columns = efficiency.window(time, columns, options.start)
-    for name, value in ripple(time, columns, options.least).items():
+    result = ripple(time, columns, options.least)
+    if options.fire:
+        result.update(pulses.figures(time, columns[options.fire], columns["vdd"]))
+    for name, value in result.items():
         print(f"{name} = {value:.6g}")
 
 

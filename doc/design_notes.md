@@ -512,3 +512,38 @@ The threshold search covered +-8 mV. With the planted buffer fault the threshold
 ### The start-up bench restarted its logic when VOUT never crossed
 
 In the clean-clone run of revision 35556fd the start-up at ss_cold never reached -4.9 V in its 12.5 us, so the first run ended without the crossing, and the bench's `resume` for the window after the crossing started a second run. ngspice cannot reuse the co-simulated sequencer in a second run ("This VVP simulation has already run and can not be reused"), so the logic stopped, the bypass switches opened, and the waves written at the end showed VOUT at +0.67 V, one junction above VSS. The bench printed no figure, which was right, but its waves described a run that never happened. The bench now stops after the first run when it ends without the crossing, prints the output at 12.5 us, writes the waves of that run and exits with 1. The same run also showed that at tt and TRIM 16 the output settles at a mean of -5.087 V with its lowest point at -5.130 V, outside the 2 % band: the untrimmed output at tt sits 1.75 % deep (trim bench), and the ripple adds half its height. The bench runs at mid-code; a run at the corner's own trim code is not built.
+
+## Decisions registered at the clock edge
+
+The comparator now decides late in each half period and the clock generator registers its held decision (PUMP) at the next clock edge, so every decision starts a whole transfer or none. The comparator resets for about 2 ns starting about 15 ns after each edge, and its decision must arrive in the 8.45 ns that remain at tt (decide_left_ns, `signoff sim signoff/renvra.toml clockgen --corner tt`). A transfer starts about 0.6 ns after slot rises, 2.6 ns after the edge, and ends at the next edge. At tt a transfer has delivered its charge to VOUT about 12 ns after it starts, before the comparator decides (read from the waves of `eff_5v0`). The sequencer reads PUMP at both clock edges, and PUMP at an edge is the decision that the edge registers. The `comparator_loop` bench runs the comparator with the real clock generator, divider and loads, ramps VOUT through 100 Ohm over 1.2 us up and 1.2 us down at SET 12, 32 and 50, and reads the trip points against the divider's static balance.
+
+### Decisions at a coarse time step followed numerical error
+
+The first runs of `comparator_loop` used a 1 ns step at the configuration's truncation tolerance (trtol 7). They read trip points 19 mV to 39 mV apart and decision times up to 22.8 ns for the previous clock generator, and a sequence of decisions that did not follow the input for the new one. A 0.1 ns step gave clean trips, and so did a 1 ns step with trtol 1, in 5,600 time points against 11,400, so the bench sets trtol 1. The whole-macro decks run at trtol 7 with steps up to 5 ns, so their comparator decisions can carry the same error.
+
+### The previous timing showed no offset on a slow ramp
+
+With trtol 1 the previous clock generator (the same bench with PUMPD into the clock generator, a span of +-24 mV and 1 mV between decisions) read the figures below. The loop's offset of about -16 mV at tt, SET 50 (design review, finding 26) does not appear on a slow ramp, so the slow ramp alone does not explain it.
+
+| Corner | offset_12 | offset_32 | offset_50 | hysteresis_12 | hysteresis_32 | hysteresis_50 | tdec_max |
+|---|---|---|---|---|---|---|---|
+| tt | +2.04 mV | +0.08 mV | -0.41 mV | 1.04 mV | 0.96 mV | 0.04 mV | 1.68 ns |
+| ff_cold | +2.03 mV | -1.43 mV | -1.42 mV | 1.07 mV | 0.07 mV | 0.07 mV | 1.15 ns |
+
+The hysteresis figures are within one step of the ramp. That clock generator started a transfer whenever PUMPD rose while CMPCLK was high, so a decision late in the half period made a transfer shorter than the transfer window.
+
+### A long reset moved the kickback balance
+
+The first cut kept the comparator in reset from each clock edge until about 12.5 ns later. On the same bench this read +0.05 mV, -2.92 mV and -2.91 mV at SET 12, 32 and 50 (tt), and +0.54 mV, -3.93 mV and -4.92 mV (ff_cold). The VT loads are sized for a clock that resets for 2 ns in 25 ns, and a reset of half the period changes the kick that each input carries at the decision. The reset is now 2 ns long again and starts about 15 ns after the edge, so the comparator's clock keeps its old duty.
+
+### The long delay was uneven between the two edges
+
+The first long delay compared the clock with a copy delayed through 400 um of res_high_po, as the 2 ns delay does. The comparator then reset for 8.5 ns after a rising edge and 18 ns after a falling one at tt, because the slow node does not settle within a half period. The delay now starts from slot and is cleared at each edge, so both edges give the same timing.
+
+### The register fired a glitch at the end of a transfer
+
+The first cut took PUMP on the rise of compare_n at the clock edge, while the transfer start (slot_late) was still high for a few tenths of a ns. A new decision to pump then raised the transfer start for 0.02 ns to 0.1 ns at the edge, 23 of them in 4.5 us of `eff_5v0` at tt. No stage toggled on them, but the short-pulse count saw them. The register now takes PUMP as slot_late falls.
+
+### The whole macro decided on numerical ringing
+
+With the new timing, `eff_5v0` at tt ran from -5.08 V to -5.42 V in 4.5 us (vout_mean -5.234 V) and `eff_1v2` at ff_cold settled near -1.59 V, both with the decks' usual settings (`signoff sim signoff/renvra.toml eff_5v0 --corner tt`, and `eff_1v2 --corner ff_cold`). A 0.12 us deck of `eff_1v2` at ff_cold that wrote the comparator's inner nodes showed it deciding to pump with TAP 70 mV below VT, while the comparator's reset nodes XA and XB rang by +-50 mV from one time step to the next. The d_cosim logic lets the decks run at trtol 7 (`xtrtol`), and the longer steps that the quiet middle of the half period allows turn the latch's reset into ringing, which then outweighs the input at the decision. The previous timing decided 2 ns after each clock edge, where the edge's breakpoint keeps the steps small, so the error was smaller there, but the in-loop offset of the design review (finding 26) was measured on runs with the same settings. The same circuit and clock generator on the `comparator_loop` bench at trtol 1 trip within 1 mV of the divider's balance. The three settled decks (`eff_5v0`, `eff_1v2`, `ripple`) now set xtrtol to 1, which took `eff_5v0` at tt from 7.9 to 13.6 CPU minutes. The other whole-macro decks (start-up, mode step, sweep, idle, trim, stress, the ratio bench) still run at trtol 7.
