@@ -547,3 +547,20 @@ The first cut took PUMP on the rise of compare_n at the clock edge, while the tr
 ### The whole macro decided on numerical ringing
 
 With the new timing, `eff_5v0` at tt ran from -5.08 V to -5.42 V in 4.5 us (vout_mean -5.234 V) and `eff_1v2` at ff_cold settled near -1.59 V, both with the decks' usual settings (`signoff sim signoff/renvra.toml eff_5v0 --corner tt`, and `eff_1v2 --corner ff_cold`). A 0.12 us deck of `eff_1v2` at ff_cold that wrote the comparator's inner nodes showed it deciding to pump with TAP 70 mV below VT, while the comparator's reset nodes XA and XB rang by +-50 mV from one time step to the next. The d_cosim logic lets the decks run at trtol 7 (`xtrtol`), and the longer steps that the quiet middle of the half period allows turn the latch's reset into ringing, which then outweighs the input at the decision. The previous timing decided 2 ns after each clock edge, where the edge's breakpoint keeps the steps small, so the error was smaller there, but the in-loop offset of the design review (finding 26) was measured on runs with the same settings. The same circuit and clock generator on the `comparator_loop` bench at trtol 1 trip within 1 mV of the divider's balance. The three settled decks (`eff_5v0`, `eff_1v2`, `ripple`) now set xtrtol to 1, which took `eff_5v0` at tt from 7.9 to 13.6 CPU minutes. The other whole-macro decks (start-up, mode step, sweep, idle, trim, stress, the ratio bench) still run at trtol 7.
+
+### Results and what is still open
+
+With the 2 ns reset starting about 15 ns after the edge, the register taking PUMP as slot_late falls, and the decks at xtrtol 1, the runs read as follows.
+
+| Run | Corner | Figures |
+|---|---|---|
+| `signoff sim signoff/renvra.toml comparator_loop --corner tt` | tt | offset +1.50 mV, +0.08 mV, -0.54 mV and hysteresis 0.48 mV, 0.07 mV, 0.48 mV at SET 12, 32, 50, tdec_max 2.19 ns, 0.42 mV between decisions |
+| `signoff sim signoff/renvra.toml ripple --corner tt` | tt | vpp_mv 48.6, vout_mean_v -5.003, 14 cycles, short_pulses 0 |
+| `eff_5v0` deck with xtrtol 1, as committed | tt | vout_mean -5.0056 V, efficiency 51.47 %, 16 cycles, short_pulses 4 |
+| `signoff sim signoff/renvra.toml eff_1v2 --corner ff_cold` | ff_cold | vout_mean -1.2313 V, efficiency 43.18 %, 10 cycles, short_pulses 17 of 36 |
+| `signoff sim signoff/renvra.toml clockgen --corner ff_cold` | ff_cold | pclock_uw 51.8, edge 1.35 ns, non-overlap 1.90 ns, decide_left_ns 5.48 |
+| `signoff sim signoff/renvra.toml clockgen --corner tt` | tt | pclock_uw 32.7, decide_left_ns 8.45 (before the register change, which does not touch the comparator clock) |
+
+The settled states in `benches/states` were taken with the previous clock generator, so the new nodes of the clock generator start at 0 V, and `tests/test_states.py` fails until `make states` is run again.
+
+Three failures remain. The short transfers start 12 ns to 13 ns after a clock edge at tt and 14 ns to 16 ns after it at ff_cold, which is where the comparator's reset starts and its decision follows, so the registered decision or the transfer start changes in the middle of the half period; the cause is not traced. At ff_cold the comparator on `comparator_loop` at SET 12 trips at +8.86 mV up and -8.80 mV down, with 25 decisions in which both outputs crossed half supply; the previous timing read 1.07 mV there. The fixed power at ff_cold is 51.8 uW against 40 uW. The cut with an 11 ns reset, which drove CMPCLK from the long delay through one inverter, read 39.49 uW there, so the 2 ns reset-end delay, the NAND and the minimum inverter behind the long delay's slow output are the suspects; this is not traced.
