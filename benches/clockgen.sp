@@ -11,17 +11,26 @@ Vclock clock_source 0 pulse(0 {vdd} 12.5n 0.5n 0.5n 24.5n 50n)
 XRclock clock_source clock_in 0 sky130_fd_pr__res_high_po w=0.35 l=10
 Xclockinv clock_in 0 0 bench bench clk sky130_fd_sc_hd__inv_2
 
-* comparator decisions, one bit a half period, held across each clock edge
-* Each bit arrives 8 ns before the edge that registers it, as a decision late
-* in the evaluation phase would. Half periods 2 to 5 ask to pump with every
-* stage parked, 9 to 16 hold six transfers for the energy, and 18 to 21 carry
-* the CLKEN2 changes. From 22 on the comparator answers no with every stage
-* enabled, and the logic clock gate opens in 28.
-Vpattern pattern_source 0 pwl(0 0 54.8n 0 55.1n {vdd} 204.8n {vdd} 205.1n 0
-+ 229.8n 0 230.1n {vdd} 329.8n {vdd} 330.1n 0 354.8n 0 355.1n {vdd} 404.8n {vdd}
-+ 405.1n 0 454.8n 0 455.1n {vdd} 554.8n {vdd} 555.1n 0)
+* comparator decisions, one bit a half period, changed during reset
+* Half periods 2 to 5 ask to pump with every stage parked, 9 to 16 hold six
+* transfers for the energy, and 18 to 21 carry the CLKEN2 changes. From 22 on
+* the comparator answers no with every stage enabled, and the logic clock gate
+* opens in 28.
+Vpattern pattern_source 0 pwl(0 0 63.8n 0 64.1n {vdd} 213.8n {vdd} 214.1n 0
++ 238.8n 0 239.1n {vdd} 338.8n {vdd} 339.1n 0 363.8n 0 364.1n {vdd} 413.8n {vdd}
++ 414.1n 0 463.8n 0 464.1n {vdd} 563.8n {vdd} 564.1n 0)
 XRpattern pattern_source pattern_in 0 sky130_fd_pr__res_high_po w=0.35 l=10
-Xpatternbuf pattern_in 0 0 bench bench pump sky130_fd_sc_hd__buf_2
+Xpatternbuf pattern_in 0 0 bench bench pattern sky130_fd_sc_hd__buf_2
+
+* stand-in comparator
+* OUTP answers about 2 ns after CMPCLK rises, the fast end of the comparator,
+* and the decision node is cleared at once when CMPCLK falls.
+Xcmpinv cmpclk 0 0 bench bench cmpclk_n sky130_fd_sc_hd__inv_1
+XRdecide cmpclk decide 0 sky130_fd_pr__res_high_po w=0.35 l=60
+XCdecide decide 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XMclear decide cmpclk_n 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdecidebuf decide 0 0 bench bench decided sky130_fd_sc_hd__buf_2
+Xoutp cmpclk decided pattern 0 0 bench bench pumpd sky130_fd_sc_hd__and3_1
 
 * comparator clock input load
 XCcmpclk cmpclk 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
@@ -42,7 +51,7 @@ Xclken4buf clken_in 0 0 bench bench clken4 sky130_fd_sc_hd__buf_2
 Xgatebuf gate_in 0 0 bench bench gate_en sky130_fd_sc_hd__buf_2
 
 * device under test
-Xdut clk pump clken1 clken2 clken3 clken4 gate_en cmpclk gclk
+Xdut clk pumpd clken1 clken2 clken3 clken4 gate_en cmpclk gclk
 + ca1 cb1 ba1 bb1 ra1 rb1 ca2 cb2 ba2 bb2 ra2 rb2
 + ca3 cb3 ba3 bb3 ra3 rb3 ca4 cb4 ba4 bb4 ra4 rb4 vdd 0 clockgen
 
@@ -167,20 +176,15 @@ foreach index 9 10 11 12 14 15
   let gap_boost_charge = (gap_boost_charge + gap - abs(gap_boost_charge - gap)) / 2
 end
 
-* comparator reset time and the start of its decision, both clock edges
-* The decision is registered at the next edge, so the time left after the
-* reset must hold the comparator's decision time.
+* comparator reset time, both clock edges
 echo "clockgen bench: comparator clock"
 let cmpclk_low = 1
-let decide_from = 0
 foreach index 9 10
   let start = first + $index * period - 0.2e-9
   meas tran cmpclk_fall when v(cmpclk)=$&mid fall=1 from=$&start
   meas tran cmpclk_rise when v(cmpclk)=$&mid rise=1 from=$&cmpclk_fall
   let gap = cmpclk_rise - cmpclk_fall
   let cmpclk_low = (cmpclk_low + gap - abs(cmpclk_low - gap)) / 2
-  let from_edge = cmpclk_rise - start - 0.2e-9
-  let decide_from = (decide_from + from_edge + abs(decide_from - from_edge)) / 2
 end
 
 * fixed power, all stages parked while the comparator asks to pump
@@ -260,7 +264,6 @@ let pfixed_uw = fixed_power * 1e6
 let enable_split_v = enable_split
 let gclk_delay_ns = gclk_delay * 1e9
 let cmpclk_low_ns = cmpclk_low * 1e9
-let decide_left_ns = (period - decide_from) * 1e9
 echo "edge_ns = $&edge_ns"
 echo "nonoverlap_ns = $&nonoverlap_ns"
 echo "gap_r_b_ns = $&gap_r_b_ns"
@@ -277,7 +280,6 @@ end
 echo "enable_split_v = $&enable_split_v"
 echo "gclk_delay_ns = $&gclk_delay_ns"
 echo "cmpclk_low_ns = $&cmpclk_low_ns"
-echo "decide_left_ns = $&decide_left_ns"
 quit
 .endc
 

@@ -52,7 +52,7 @@ Rramp vramp vout 100
 Cout vout 0 520p
 
 * clock generator, comparator and divider as in the macro
-Xclockgen clk pump clken1 clken2 clken3 clken4 gate_en cmpclk gclk
+Xclockgen clk pumpd clken1 clken2 clken3 clken4 gate_en cmpclk gclk
 + ca1 cb1 ba1 bb1 ra1 rb1 ca2 cb2 ba2 bb2 ra2 rb2
 + ca3 cb3 ba3 bb3 ra3 rb3 ca4 cb4 ba4 bb4 ra4 rb4 vdd 0 clockgen
 Xcomparator tap vt cmpclk pumpd skipd pump vdd 0 comparator

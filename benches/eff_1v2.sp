@@ -16,10 +16,6 @@ Renvra efficiency at -1.2 V, one stage, 200 uA
 .include states/pick.inc
 set wr_singlescale
 set wr_vecnames
-* Hold the truncation tolerance at 1. The d_cosim logic would allow 7, at
-* which a step of a few ns rings on the comparator's reset nodes and the ringing,
-* not TAP and VT, decides.
-set xtrtol=1
 run
 let vout = v(VOUT)
 let vl2 = v(xdut.vl2)

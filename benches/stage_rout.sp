@@ -1,21 +1,21 @@
 Renvra pump stage output resistance at 20 MHz
 
-* One stage from VSS to VOUT, every half period a transfer. PUMP is held
-* high through a kit buffer, so the clock generator fires in every half.
+* One stage from VSS to VOUT, every half period a transfer. PUMPD follows
+* CMPCLK through a kit buffer, so the clock generator fires in every half.
 Vsupply vdd_source 0 {vdd}
 Rsupply vdd_source VDD 0.2
 Vclock clock_source 0 pulse(0 {vdd} 0 0.3n 0.3n 24.7n 50n)
 Rclock clock_source clock_in 100
 XCLOCK1 clock_in 0 0 VDD VDD clock_mid sky130_fd_sc_hd__inv_2
 XCLOCK2 clock_mid 0 0 VDD VDD CLK sky130_fd_sc_hd__inv_4
-XPUMP VDD 0 0 VDD VDD PUMP sky130_fd_sc_hd__buf_2
+XPUMP CMPCLK 0 0 VDD VDD PUMPD sky130_fd_sc_hd__buf_2
 Ren1 VDD CLKEN1 1k
 Ren2 CLKEN2 0 1k
 Ren3 CLKEN3 0 1k
 Ren4 CLKEN4 0 1k
 Rgate GATE_EN 0 1k
 
-XCLOCKGEN CLK PUMP CLKEN1 CLKEN2 CLKEN3 CLKEN4 GATE_EN CMPCLK GCLK
+XCLOCKGEN CLK PUMPD CLKEN1 CLKEN2 CLKEN3 CLKEN4 GATE_EN CMPCLK GCLK
 + CA1 CB1 BA1 BB1 RA1 RB1 CA2 CB2 BA2 BB2 RA2 RB2
 + CA3 CB3 BA3 BB3 RA3 RB3 CA4 CB4 BA4 BB4 RA4 RB4 VDD 0 clockgen
 XSTAGE 0 VOUT CA1 CB1 BA1 BB1 RA1 RB1 PWELL 0 VDD 0 stage

@@ -1,6 +1,6 @@
 * clock generator
 
-.subckt clockgen CLK PUMP CLKEN1 CLKEN2 CLKEN3 CLKEN4 GATE_EN CMPCLK GCLK
+.subckt clockgen CLK PUMPD CLKEN1 CLKEN2 CLKEN3 CLKEN4 GATE_EN CMPCLK GCLK
 + CA1 CB1 BA1 BB1 RA1 RB1 CA2 CB2 BA2 BB2 RA2 RB2
 + CA3 CB3 BA3 BB3 RA3 RB3 CA4 CB4 BA4 BB4 RA4 RB4 VDD VSS
 
@@ -11,47 +11,28 @@ Xclockbuf clock_n clock VDD VSS clockgen_inv wn=0.65 wp=1.3 $ clock gate, XOR an
 * gate the logic clock
 Xclockgate clock GATE_EN VSS VSS VDD VDD GCLK sky130_fd_sc_hd__dlclkp_1
 
-* mark each clock edge
-* compare_n is high while the clock and its delayed copy differ, about 2 ns
-* after each edge, and slot is high for the rest of the half period.
+* make the comparator clock
+* CMPCLK is low while the clock and its delayed copy differ, about 2 ns after
+* each edge. Its complement also clocks the enable registers.
 Xclockdelay clock late_n late VDD VSS clockgen_delay length=62
 Xcompare clock late clock_n late_n compare_n VDD VSS clockgen_xor
-Xslotinv compare_n slot VDD VSS clockgen_inv wn=0.42 wp=0.84
+Xcomparebuf compare_n CMPCLK VDD VSS clockgen_inv wn=0.84 wp=2 $ as the kit clkbuf_2 output
 
-* make the comparator clock
-* The comparator resets for about 2 ns, starting about 15 ns after each clock
-* edge, and then decides, so its decision sees the charge of the transfer
-* that started at that edge. The short reset keeps the duty of the clock that
-* the kickback balance of TAP and VT is sized for. Both delays start when slot
-* rises and clear as it falls, so both clock edges give the same timing.
-Xresetstart slot compare_n reset_start_n VDD VSS clockgen_delay_long
-Xresetstartinv reset_start_n reset_start VDD VSS clockgen_inv wn=0.42 wp=0.84
-Xresetend reset_start reset_start_n reset_end_n reset_end VDD VSS clockgen_delay_rise length=62 $ about 2 ns of reset
-Xcomparegate reset_start reset_end_n CMPCLK VDD VSS clockgen_nand2 wn=1.68 wp=2 $ as the kit clkbuf_2 output
-
-* register the decision at the clock edge
-* PUMP holds the comparator's last decision, made about 8 ns before the edge,
-* and keeps it through the next reset. The register takes it as slot_late
-* falls, after the last transfer has ended, so a new decision never lengthens
-* the old transfer by a glitch.
-Xslotdelay slot compare_n slot_late_n slot_late VDD VSS clockgen_delay_rise length=12
-Xdecision PUMP slot_late_n slot_late go VDD VSS clockgen_register
-
-* start a transfer on a registered decision
-* A transfer starts about 0.6 ns after slot rises, once the stage enables
-* taken on that rise have settled, and ends at the next clock edge.
-Xfire go slot_late enabled1 enabled2 enabled3 enabled4 fire_n VDD VSS clockgen_fire
+* start a transfer on a pump decision
+* A transfer starts when the decision arrives and always ends at the next clock
+* edge.
+Xfire PUMPD CMPCLK enabled1 enabled2 enabled3 enabled4 fire_n VDD VSS clockgen_fire
 Xfireinv fire_n fire VDD VSS clockgen_inv wn=0.42 wp=0.84
 
 * time the toggle
 * Every enabled stage toggles its branches on a transfer. The boosts of the
-* toggling stages are held low from the transfer start until the new high node has
+* toggling stages are held low from the decision until the new high node has
 * settled, and the toggle itself waits about 0.6 ns so that the old boost is
 * gone before its flying node moves. The reset window of the rising branch
 * ends about 1.5 ns before the boost returns.
 Xtoggledelay fire fire_n toggle_n toggle VDD VSS clockgen_delay_rise length=12 $ about 0.6 ns
-Xresetdelay fire fire_n reset_late_n reset_late VDD VSS clockgen_delay_rise length=150 $ window end about 4.5 ns after the transfer start
-Xboostdelay fire fire_n boost_late_n boost_late VDD VSS clockgen_delay_rise length=210 $ boost about 6 ns after the transfer start
+Xresetdelay fire fire_n reset_late_n reset_late VDD VSS clockgen_delay_rise length=150 $ window end about 4.5 ns after the decision
+Xboostdelay fire fire_n boost_late_n boost_late VDD VSS clockgen_delay_rise length=210 $ boost about 6 ns after the decision
 Xwindowfirst toggle_n window_start VDD VSS clockgen_inv wn=0.42 wp=0.42 $ the window opens after the state has turned over
 Xwindowsecond window_start window_start_n VDD VSS clockgen_inv wn=0.42 wp=0.42
 Xresetwindow window_start_n reset_late window VDD VSS clockgen_nor2 wn=0.84 wp=1.68
@@ -64,26 +45,26 @@ Cwirewindow window VSS 20f
 Cwireblank blank VSS 20f
 
 * drive the four stages
-Xstage1 CLKEN1 slot compare_n toggle window blank
+Xstage1 CLKEN1 CMPCLK compare_n toggle window blank
 + enabled1 CA1 CB1 BA1 BB1 RA1 RB1 VDD VSS clockgen_stage
-Xstage2 CLKEN2 slot compare_n toggle window blank
+Xstage2 CLKEN2 CMPCLK compare_n toggle window blank
 + enabled2 CA2 CB2 BA2 BB2 RA2 RB2 VDD VSS clockgen_stage
-Xstage3 CLKEN3 slot compare_n toggle window blank
+Xstage3 CLKEN3 CMPCLK compare_n toggle window blank
 + enabled3 CA3 CB3 BA3 BB3 RA3 RB3 VDD VSS clockgen_stage
-Xstage4 CLKEN4 slot compare_n toggle window blank
+Xstage4 CLKEN4 CMPCLK compare_n toggle window blank
 + enabled4 CA4 CB4 BA4 BB4 RA4 RB4 VDD VSS clockgen_stage
 .ends clockgen
 
 * one stage's drivers
 * A skipped transfer, or a stage whose enable is low, leaves every phase
 * where it was.
-.subckt clockgen_stage CLKEN slot edge toggle window blank
+.subckt clockgen_stage CLKEN CMPCLK CMPCLK_N toggle window blank
 + enabled CA CB BA BB RA RB VDD VSS
 
 * register the enable
-* CLKEN is taken on the rise of slot, about 2 ns after the clock edge, when
-* the logic's new enables have arrived and before the transfer starts.
-Xregister CLKEN slot edge enabled VDD VSS clockgen_register
+* CLKEN is taken on the rise of CMPCLK, before any decision of that half
+* period can arrive.
+Xregister CLKEN CMPCLK CMPCLK_N enabled VDD VSS clockgen_register
 
 * gate the shared timing at the stage
 Xtogglegate toggle enabled step_n VDD VSS clockgen_nand2 wn=0.84 wp=0.84
@@ -152,18 +133,6 @@ Xfirst slow out_n VDD VSS clockgen_inv wn={wn1} wp={wp1}
 Xsecond out_n out VDD VSS clockgen_inv wn={wn2} wp={wp2}
 .ends clockgen_delay
 
-* long RC delay of the rising edge, inverted
-* The falling edge clears the delay at once. The first inverter has a long
-* channel, because its input crosses the supply in several ns and a minimum
-* device would carry crowbar current.
-.subckt clockgen_delay_long in in_n out_n VDD VSS
-XR in slow VSS sky130_fd_pr__res_high_po w=0.35 l=400 $ about 13 ns with the capacitor
-XC slow VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XM slow in_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP out_n slow VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN out_n slow VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-.ends clockgen_delay_long
-
 * register, taken on the rise of clock
 * Both latches hold their state through a weak long-channel keeper that the
 * transmission gate overrides. The gate PMOS is 1 um, because at 0.42 um a
@@ -197,18 +166,18 @@ XN3 out a_n neither VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 XN4 neither b_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends clockgen_xor
 
-* transfer start, low when the decision, the slot and any enable are high
+* transfer start, low when pumpd, cmpclk and any enable are high
 * The series pull-up of the four enables only holds fire_n while every stage is
 * parked, so it stays at minimum size.
-.subckt clockgen_fire decision slot enabled1 enabled2 enabled3 enabled4 fire_n VDD VSS
-XPpump fire_n decision VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPclock fire_n slot VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.subckt clockgen_fire pumpd cmpclk enabled1 enabled2 enabled3 enabled4 fire_n VDD VSS
+XPpump fire_n pumpd VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPclock fire_n cmpclk VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPenable1 fire_n enabled1 parked1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPenable2 parked1 enabled2 parked2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPenable3 parked2 enabled3 parked3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPenable4 parked3 enabled4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNpump fire_n decision pumped VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-XNclock pumped slot clocked VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XNpump fire_n pumpd pumped VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XNclock pumped cmpclk clocked VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 XNenable1 clocked enabled1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 XNenable2 clocked enabled2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 XNenable3 clocked enabled3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18

@@ -9,7 +9,7 @@ XLOGIC GCLK CLK RST_N EN SET0 SET1 SET2 SET3 SET4 SET5 ALL_STAGES PUMP
 + CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 STAGES0 STAGES1 STAGES2 READY GATE_EN VDD VSS logic
 
 * phases and skip gating
-XCLOCKGEN CLK PUMP CLKEN1 CLKEN2 CLKEN3 CLKEN4 GATE_EN CMPCLK GCLK
+XCLOCKGEN CLK PUMPD CLKEN1 CLKEN2 CLKEN3 CLKEN4 GATE_EN CMPCLK GCLK
 + CA1 CB1 BA1 BB1 RA1 RB1 CA2 CB2 BA2 BB2 RA2 RB2
 + CA3 CB3 BA3 BB3 RA3 RB3 CA4 CB4 BA4 BB4 RA4 RB4 VDD VSS clockgen
 

@@ -49,7 +49,7 @@ CASES = {
                 "about": "SET 12, 200 uA, one stage"},
     "shallow_all": {"setcode": 12, "load": 200e-6, "all_stages": 1, "stop": 12e-6, "corners": ("tt",),
                     "about": "SET 12, 200 uA, ALL_STAGES high"},
-    "idle": {"setcode": 50, "load": 0.0, "all_stages": 0, "stop": 30e-6, "corners": ("tt",), "start": "deep",
+    "idle": {"setcode": 50, "load": 0.0, "all_stages": 0, "stop": 20e-6, "corners": ("tt",), "start": "deep",
              "about": "SET 50, no load, four stages"},
 }
 
