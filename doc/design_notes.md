@@ -570,7 +570,7 @@ The rows for transfers, glitches and the comparator multiply the signoff run's c
 At ff_cold the largest loss after the inherent drop is the comparator. In 44 % of its decisions it stays balanced through the whole evaluation of about 22 ns, drawing about 150 uA, and the hung decisions that tip towards PUMP as CMPCLK falls are the short PUMPD pulses of finding 26 (25 of the 28 start 0.28 ns to 0.49 ns before CMPCLK crosses half supply). At tt no decision hangs, and 90 % resolve within 1.6 ns. A designer would first make the StrongARM regenerate, or cut its current, when its inputs are balanced at ff_cold. By this table's arithmetic, with the counts unchanged, that alone would raise ff_cold from 36.5 % to about 43.5 %. Reaching 45 % also needs about 2.4 pJ less per transfer, whose 12.2 pJ (8.6 pJ at tt) is the main loss at tt and is mostly the pull-up charge that the plate and node parasitics take beyond the delivered charge. The fixed part, 36 uW for the clock generator and the comparator far from threshold at ff_cold, is within its 40 uW budget.
 ## Decisions registered at the clock edge
 
-The comparator now decides late in each half period and the clock generator registers its held decision (PUMP) at the next clock edge, so every decision starts a whole transfer or none. The comparator resets for about 2 ns starting about 15 ns after each edge, and its decision must arrive in the 8.45 ns that remain at tt (decide_left_ns, `signoff sim signoff/renvra.toml clockgen --corner tt`). A transfer starts about 0.6 ns after slot rises, 2.6 ns after the edge, and ends at the next edge. At tt a transfer has delivered its charge to VOUT about 12 ns after it starts, before the comparator decides (read from the waves of `eff_5v0`). The sequencer reads PUMP at both clock edges, and PUMP at an edge is the decision that the edge registers. The `comparator_loop` bench runs the comparator with the real clock generator, divider and loads, ramps VOUT through 100 Ohm over 1.2 us up and 1.2 us down at SET 12, 32 and 50, and reads the trip points against the divider's static balance.
+A clock generator was built in which the comparator decides late in each half period and its held decision (PUMP) is registered at the next clock edge, so that every decision starts a whole transfer or none. It was not kept (The decision timing that was kept, below), and this section records how it was run. The comparator resets for about 2 ns starting about 15 ns after each edge, and its decision must arrive in the 8.45 ns that remain at tt (decide_left_ns, `signoff sim signoff/renvra.toml clockgen --corner tt`). A transfer starts about 0.6 ns after slot rises, 2.6 ns after the edge, and ends at the next edge. At tt a transfer has delivered its charge to VOUT about 12 ns after it starts, before the comparator decides (read from the waves of `eff_5v0`). The sequencer reads PUMP at both clock edges, and PUMP at an edge is the decision that the edge registers. The `comparator_loop` bench runs the comparator with the real clock generator, divider and loads, ramps VOUT through 100 Ohm over 1.2 us up and 1.2 us down at SET 12, 32 and 50, and reads the trip points against the divider's static balance.
 
 ### Decisions at a coarse time step followed numerical error
 
@@ -619,3 +619,31 @@ With the 2 ns reset starting about 15 ns after the edge, the register taking PUM
 The settled states in `benches/states` were taken with the previous clock generator, so the new nodes of the clock generator start at 0 V, and `tests/test_states.py` fails until `make states` is run again.
 
 Three failures remain. The short transfers start 12 ns to 13 ns after a clock edge at tt and 14 ns to 16 ns after it at ff_cold, which is where the comparator's reset starts and its decision follows, so the registered decision or the transfer start changes in the middle of the half period; the cause is not traced. At ff_cold the comparator on `comparator_loop` at SET 12 trips at +8.86 mV up and -8.80 mV down, with 25 decisions in which both outputs crossed half supply; the previous timing read 1.07 mV there. The fixed power at ff_cold is 51.8 uW against 40 uW. The cut with an 11 ns reset, which drove CMPCLK from the long delay through one inverter, read 39.49 uW there, so the 2 ns reset-end delay, the NAND and the minimum inverter behind the long delay's slow output are the suspects; this is not traced.
+
+## The decision timing that was kept
+
+The clock generator with the registered decision regulated at tt but hung its comparator at ff_cold, missed the fixed-power row there and still made short transfers, and its runs needed xtrtol 1, which cost 158 CPU seconds per simulated microsecond on the 3 us `eff_5v0` deck at tt, against 68 at xtrtol 7. The clock generator that starts a transfer when the decision arrives, 2 ns to 4 ns after each clock edge, is therefore kept. Its decisions were then checked at tolerances between those two, on scratch copies of the `eff_5v0` deck at tt (3 us, from the settled state at TRIM 16, `signoff sim` on a scratch configuration).
+
+| Clock generator and setting | vout_mean | Efficiency | Whole cycles | Short transfers | CPU s per us |
+|---|---|---|---|---|---|
+| registered, xtrtol 1 | -5.005 V | 51.8 % | 30 | 2 | 158 |
+| registered, xtrtol 7 | runs deep to -5.43 V | none | 0 | | 68 |
+| registered, xtrtol 7, xmu 0.4 | runs deep to -5.41 V | none | 0 | | 71 |
+| registered, xtrtol 7, 1 ns step cap | runs deep to -5.37 V | none | 1 | | 70 |
+| registered, xtrtol 7, Gear | -5.022 V | 52.0 % | 14 | 23 | 86 |
+| registered, xtrtol 3 | -5.009 V | 50.7 % | 10 | 11 | 84 |
+| decision starts the transfer, xtrtol 3 | -5.006 V | 52.1 % | 32 | 0 (shortest 18.4 ns) | 51, with fewer runs sharing the machine |
+
+The earlier clock generator at xtrtol 3 regulates 0.12 % deep at mid-code, where the same cell at xtrtol 7 read 1.75 % deep in the clean-clone run of revision 35556fd. The in-loop offset of about -16 mV (design review, finding 26) was therefore the time-step ringing of the comparator's latch nodes at trtol 7, not a property of the circuit, and the slow-ramp bench at trtol 1 reads no offset beyond about 2 mV for this timing (Decisions registered at the clock edge, The previous timing showed no offset on a slow ramp). Every whole-macro run now uses xtrtol 3 from the configuration's init lines, and `comparator_loop` sets trtol 1 itself. A transfer still starts when the decision arrives and ends at the next clock edge, so a late decision would give a short transfer. The efficiency and ripple posts count transfer starts shorter than 15 ns, and their rows allow none.
+
+## Cost of a sign-off run
+
+The clean-clone run of revision c6d0a65 took 436 CPU minutes. Four changes cut it.
+
+- The extracted stage is simulated with its parallel devices merged. `layout/merge_devices.py` turns Magic's 76 fingers and 141 MIM units into 45 instances with m, the same devices that LVS compares, and keeps every wiring capacitor. The 4.5 us `eff_1v2` deck at tt went from 212 s to 158 s of one thread, and its efficiency from 48.96 % to 48.69 % (`signoff sim signoff/renvra.toml eff_1v2 --corner tt`, before and after).
+- The efficiency and stage-selection runs last 3 us and average from 0.5 us, and the trim runs last 2.5 us and average from 1 us. Each still needs three whole cycles and no drift. The trim reuses a run where two would simulate the same thing (the mid-code run at the test condition is the untrimmed run at tt, and a computed code of 16 makes the trimmed run the untrimmed one).
+- The mode step runs until READY returns, with CODE at 12 and one stage, and 2 us beyond, in place of a fixed 23 us. At tt READY returned 17.7 us into the run, at ff_cold 18.2 us, because the 200 uA load lifts about 0.8 nF of output and node capacitance by only 0.25 V/us. Its post now takes both settled means over whole cycles and fails when READY never returns.
+- The stage bench runs once, in `signoff/stage.toml`, which now holds the stage's own budget rows as well.
+
+xtrtol 3 costs about a quarter more time than 7 (table above). The bench table in the README gives the cost of the clean-clone run.
+
