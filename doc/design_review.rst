@@ -149,7 +149,7 @@ The first cut of the whole macro was read against its clean-clone sign-off run, 
      - The clean-clone run took 83 minutes and 487 CPU minutes, and the sweep alone 43 to 65 minutes of one thread.
      - Serious
      - Partly fixed. The whole-macro decks solve with KLU and cap the time step at 5 ns, and the logic's output buffers are hand-drawn. On 1 us of the ``eff_1v2`` deck this took the cost from 80 s to 46 s. Device bypass was tried and dropped because it moved the stage figures by 15 % (design notes). The sweep runs as two halves from the settled states at -1.2 V and -5.0 V, each an ngspice run of one thread, side by side in one command bench.
-     - The README records the CI time, its CPU minutes and the cost per simulated microsecond (62.4 minutes and 400 CPU minutes in the clean-clone run of revision 154ead3, and about 60 CPU seconds per simulated microsecond with the extracted stage). Still open: the mode step, the sweep halves, start-up at the slow corners and idle each take more than 15 minutes of one thread, and CI is over 200 CPU minutes.
+     - The README records the CI time, its CPU minutes and the cost per simulated microsecond (62.4 minutes and 400 CPU minutes in the clean-clone run of revision 154ead3, and about 60 CPU seconds per simulated microsecond with the extracted stage). Continued under finding 31.
    * - 20
      - The series MIM midpoints have no DC path, so in silicon leakage sets the split.
      - Minor
@@ -168,8 +168,8 @@ The first cut of the whole macro was read against its clean-clone sign-off run, 
    * - 23
      - The clock generator says that a late decision shortens a transfer, while the plan says a transfer is never cut short.
      - Minor
-     - The clock generator keeps its rule and states it once: a transfer starts when the decision arrives and always ends at the next clock edge, so a late decision gives a shorter transfer. This differs from the plan's wording, which is kept here as the exception.
-     - ``clockgen`` bench.
+     - The clock generator keeps its rule and states it once: a transfer starts when the decision arrives and always ends at the next clock edge, so a late decision gives a shorter transfer. This differs from the plan's wording, which is kept here as the exception. A registered decision was built and dropped (finding 26), and the short-transfer rows now fail any transfer start under 15 ns in the efficiency and ripple windows.
+     - ``clockgen`` bench; ``short_transfers_5v0``, ``short_transfers_1v2`` and ``short_transfers_ripple``.
    * - 24
      - At SET 12 the start-up reaches only -0.94 V 3.8 us after EN and is still falling, while the peak row passes.
      - Serious
@@ -180,3 +180,73 @@ The first cut of the whole macro was read against its clean-clone sign-off run, 
      - Serious
      - Partly fixed. Each DAC branch carries its own capacitor to a far plate held at VREF, pulled low before an opening switch lets go, so the capacitive ratio at TAP follows the resistive one at every code, and VT takes a matching switched load for the kickback. TAP now stays within 10 % of a VOUT step after 0.96 ns to 1.56 ns at every code and corner, with at most 17 % overshoot, and a single code step lands within about 1 mV. With a larger switched load and a smaller fixed load on VT, the kickback offset reads -0.94 mV to +0.94 mV at every code at tt, ss_hot, ss_cold and ff_cold. In the first mode step with this divider, TAP sat 32 mV (tt) and 37 mV (ff_cold) above its resistive value on average while CODE walked down, because after each carry the off branches' resistor lines, resting at VREF, drained into TAP. Bits 0 to 3 now hold their line end and both capacitor plates at VSS while off, which brought that average to -4.1 mV at tt and +3.4 mV at ff_cold (``modestep``). The carries also took TAP to -0.46 V for about 2 ns (ff_cold), because the far plate of the opening large branch was pulled faster than the closing ones brought their charge. Longer pull devices in bits 4 and 5 cut this to -0.14 V, which still exceeds the -0.1 V of stress_tap where bit 3 opens. At codes 20 to 38 the comparator still decides to pump with TAP 17 mV to 19 mV (tt) and 37 mV to 38 mV (ff_cold) below VT just before the clock edge, while at SET 12 it does so 0.5 mV (tt) and 4.6 mV (ff_cold) above VT, so part of the in-loop offset remains and is not explained yet (design notes).
      - ``divider`` (error, settle and band at SET 12, 25, 32, 38, 50) at tt, ss_hot, ss_cold and ff_cold, and ``comparator`` (kick at the same codes) benches; ``modestep`` writing TAP, VT, CODE and PUMP, run at tt and ff_cold with this divider (``signoff sim``).
+
+Review of the drawn stage
+-------------------------
+
+The macro with its drawn stage was read against its clean-clone sign-off run, with four probe decks on the whole macro. Findings 27, 29, 30 and 36 concern the pump wells, the input switch, the rings and the tile of the drawn stage, and they are worked when the stage is drawn again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - The loop regulates with TAP about 16 mV below VT at tt, SET 50, in bursts of up to six transfers, and at ff_cold, SET 12, most PUMPD pulses are glitches that start no transfer.
+     - Serious
+     - Traced to the simulation. At the usual truncation tolerance (xtrtol 7) steps of a few ns ring on the comparator's latch nodes, and the ringing decides. At xtrtol 3 the same cells regulate 0.12 % deep at tt with no short transfer (design notes, The decision timing that was kept), and every whole-macro run now uses it. A clock generator that registers the decision at the clock edge was built and dropped, because it hung its comparator at ff_cold and missed the fixed-power row. A transfer still starts when the decision arrives, so the short-transfer rows stand for the plan's whole-transfer rule.
+     - ``comparator_loop`` (in-loop offset and hysteresis at SET 12, 32 and 50, trtol 1, every corner); ``short_transfers_5v0``, ``short_transfers_1v2`` and ``short_transfers_ripple``; the ``ripple`` and ``trim`` rows.
+   * - 27
+     - The pump's p-well forward-biases by 0.72 V to 0.75 V at every transfer of a newly enabled stage, and by 0.39 V to 0.54 V in regulation.
+     - Serious
+     - Open. Worked with the rework of the pump wells and the drawn stage.
+     - ``stress`` (pwell_forward_v).
+   * - 28
+     - The sequencer clocked a stage for four cycles while its BYP was high, eight transfers into each closed bypass.
+     - Serious
+     - Fixed. BYP and CLKEN of a stage change on the same clock edge, and the next step waits four cycles (rtl/sequencer.sv). An Icarus stimulus, not committed, found 19 cycles with both high on the old RTL and none on the new one.
+     - ``stress_bypassed_transfers`` (0 at tt against 32 before, ``signoff sim signoff/renvra.toml stress --corner tt``). The sequencer's self-checking bench is not built yet.
+   * - 29
+     - The deep n-well and substrate rings of the drawn stage are strapped in local interconnect only.
+     - Serious
+     - Open. Worked with the rework of the drawn stage.
+     - A ring check of the drawn stage, not built yet.
+   * - 30
+     - The input switch has almost no overdrive at the slow corners, so the stage reads 1204 Ohm and 11.1 % at ss_cold and the start-up at ss_cold misses.
+     - Serious
+     - Open. Worked with the rework of the pump wells and the input switch.
+     - ``stage_rout`` in ``signoff/stage.toml``; ``startup`` at ss_cold.
+   * - 31
+     - CI took 436 CPU minutes on a clean clone, which a two-core machine cannot run within 120 minutes.
+     - Serious
+     - Partly fixed. The extracted stage is simulated with its parallel devices merged, the settled windows are shorter, the trim reuses identical runs, the mode step stops once READY returns, and the stage bench runs once (design notes, Cost of a sign-off run). The tolerance that finding 26 needs costs about a quarter of the time back.
+     - The bench table in the README, from the clean-clone run.
+   * - 32
+     - The settled benches ran at TRIM 16 while a production part runs at its trimmed code.
+     - Minor
+     - Fixed. ``make states`` first takes the production trim measurement on each corner's process and writes the codes to ``benches/states/ship.inc``. The states, and the efficiency, ripple, idle, stage-selection and start-up benches, run at their corner's code.
+     - ``startup`` and ``ripple`` rows; ``tests/test_states.py`` fails when the codes are older than the cells.
+   * - 33
+     - Regulation cycles were found around the whole window's mean, so a drifting output gave none.
+     - Minor
+     - Fixed. Each cycle edge is the first fall through VOUT's mean over two cycles after a confirmed top, and the drift check is unchanged.
+     - ``tests/test_cycles.py`` (drifting, settling and bursting outputs); ``output_after_trim_mismatch``.
+   * - 34
+     - The stage bench's initial conditions name hierarchical nodes that the extracted netlist does not hold.
+     - Minor
+     - No change to the bench. The sign-off command renames hierarchical nodes for an extracted cell and voids a run when ngspice reports an initial condition on a node that does not exist, which a scratch copy with a made-up node confirmed (design notes).
+     - ``stage_rout`` in both configurations.
+   * - 35
+     - The documents disagreed on figures and runs, and the pump cell's comments read as a history.
+     - Minor
+     - The README's figures come from one clean-clone run, named once, and the pending list cites the same run. The pump cell is not changed here and is rewritten with the stage.
+     - Read at the next review.
+   * - 36
+     - The two flying-capacitor arrays fill about 30 % of the drawn stage's box.
+     - Minor
+     - Open. Worked when the stage is drawn again.
+     - The README's area and the layout picture.
