@@ -144,4 +144,4 @@ To run what CI runs (the Python tests, then `signoff run` on every configuration
 
 `.ci/run` installs the packages and calls `make test`. While you work, run one bench at one corner with `signoff sim signoff/renvra.toml BENCH --corner tt`.
 
-The efficiency, ripple, idle, trim and stage-selection benches start from settled states, one for each corner, setpoint and load, which `make states` takes from one long run each (12 us, or 30 us at no load from the loaded state) and writes to `benches/states/`. A deck picks its corner's state from its supply and temperature, and stops with an error where the state file has none. Each of these benches fails unless its window holds at least three whole regulation cycles and no node between stages moves its cycle mean by more than 25 mV from the first half of the window to the last. After any change to a cell, run `make states` again (about 40 minutes on 8 cores) and commit the new files with the change.
+The efficiency, ripple, idle, trim and stage-selection benches start from settled states, one for each corner, setpoint and load, which `make states` takes from one long run each (12 us, or 20 us at no load from the loaded state) and writes to `benches/states/`. Before those runs it takes the production trim measurement on each corner's process and records the code in `benches/states/ship.inc`, so the states and the efficiency, ripple, idle, stage-selection and start-up benches run at the code that the part ships with. The mode step, the sweep and the stress bench keep their own codes (mid-code, and TRIM 0 for stress). A deck picks its corner's state from its supply and temperature, and stops with an error where the state file has none. Each settled bench fails unless its window holds at least three whole regulation cycles and no node between stages moves its cycle mean by more than 25 mV from the first half of the window to the last. After any change to a cell, run `make states` again (about 30 minutes on 8 cores) and commit the new files with the change.
