@@ -11,8 +11,9 @@ table of each bench's runs, CPU minutes and simulated microseconds.
 """
 
 import argparse
-import sys
 from pathlib import Path
+
+from . import runner
 
 WAVES = ("waves.txt",)
 
@@ -82,8 +83,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (ValueError, OSError) as error:
-        print(f"renvra.cost: {error}", file=sys.stderr)
-        sys.exit(1)
+    runner.command(main, "renvra.cost")
