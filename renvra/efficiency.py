@@ -1,7 +1,7 @@
 """Efficiency and supply current over whole regulation cycles.
 
-    python3 -m renvra.efficiency FILE [--from SECONDS] [--least N] [--fire COLUMN]
-    python3 -m renvra.efficiency FILE --idle [--from SECONDS] [--least N]
+    python3 -m renvra.efficiency FILE [--from SECONDS] [--least N] [--fire COLUMN] [--target VOLTS]
+    python3 -m renvra.efficiency FILE --idle [--from SECONDS] [--least N] [--target VOLTS]
 
 FILE is an ngspice wrdata file with the columns time, vout, iload, idd,
 iref, vdd and vref. The deck writes the currents as delivered: idd and
@@ -26,6 +26,22 @@ NODES = ("vout", "vl2", "vl3", "vl4")
 # delivers in a 2.5 us window, and it still catches the 0.2 V offsets of an
 # unsettled start.
 DRIFT = 0.025
+
+
+# A settled bench measures the part where it regulates: the output's mean
+# over the whole cycles must lie within the specification's 2 % band.
+BAND_PCT = 2.0
+
+
+def on_target(vout_mean, target, band_pct=BAND_PCT):
+    """Raise CycleError unless the mean output lies within band_pct of the target."""
+    if target >= 0 or band_pct <= 0:
+        raise ValueError("the target must be negative and the band positive")
+    error = 100 * abs(vout_mean - target) / abs(target)
+    if error > band_pct:
+        raise cycles.CycleError(f"not regulating: VOUT averages {vout_mean:.4f} V over the whole cycles, "
+                                f"{error:.2f} % from {target:g} V, outside the {band_pct:g} % band")
+    return error
 
 
 def window(time, columns, start):
@@ -54,6 +70,7 @@ def efficiency(time, columns, least=3):
     if power_in <= 0:
         raise ValueError(f"input power {power_in:.4g} W is not positive: check the sign of idd and iref")
     return {"efficiency_pct": 100 * power_out / power_in, "cycles": len(edges) - 1,
+            "vout_mean_v": cycles.cycle_average(time, columns["vout"], edges),
             "pin_uw": 1e6 * power_in, "pout_uw": 1e6 * power_out,
             "drift_mv": 1e3 * max(moved.values(), key=abs)}
 
@@ -65,7 +82,9 @@ def idle_current(time, columns, least=3):
     current = cycles.cycle_average(time, columns["idd"], edges)
     if current <= 0:
         raise ValueError(f"supply current {current:.4g} A is not positive: check the sign of idd")
-    return {"idd_ua": 1e6 * current, "cycles": len(edges) - 1, "drift_mv": 1e3 * max(moved.values(), key=abs)}
+    return {"idd_ua": 1e6 * current, "cycles": len(edges) - 1,
+            "vout_mean_v": cycles.cycle_average(time, columns["vout"], edges),
+            "drift_mv": 1e3 * max(moved.values(), key=abs)}
 
 
 def main(argv=None):
@@ -75,6 +94,7 @@ def main(argv=None):
     parser.add_argument("--from", dest="start", type=float, default=0.0, help="start of the window, s")
     parser.add_argument("--least", type=int, help="fewest whole cycles accepted")
     parser.add_argument("--fire", help="column of the transfer start, to count short pulses")
+    parser.add_argument("--target", type=float, help="regulation target, V; the mean must lie in its 2 % band")
     options = parser.parse_args(argv)
 
     print(f"reading {options.file}", file=sys.stderr)
@@ -85,6 +105,8 @@ def main(argv=None):
         result = idle_current(time, columns, options.least or 3)
     else:
         result = efficiency(time, columns, options.least or 3)
+    if options.target is not None:
+        on_target(result["vout_mean_v"], options.target)
     if options.fire:
         result.update(pulses.figures(time, columns[options.fire], columns["vdd"]))
     for name, value in result.items():

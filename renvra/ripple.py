@@ -35,6 +35,7 @@ def main(argv=None):
     parser.add_argument("--from", dest="start", type=float, default=0.0, help="start of the window, s")
     parser.add_argument("--least", type=int, default=3, help="fewest whole cycles accepted")
     parser.add_argument("--fire", help="column of the transfer start, to count short pulses")
+    parser.add_argument("--target", type=float, help="regulation target, V; the mean must lie in its 2 % band")
     options = parser.parse_args(argv)
 
     print(f"reading {options.file}", file=sys.stderr)
@@ -42,6 +43,8 @@ def main(argv=None):
     time, columns = waveform.read(options.file, efficiency.NODES + extra)
     time, columns = efficiency.window(time, columns, options.start)
     result = ripple(time, columns, options.least)
+    if options.target is not None:
+        efficiency.on_target(result["vout_mean_v"], options.target)
     if options.fire:
         result.update(pulses.figures(time, columns[options.fire], columns["vdd"]))
     for name, value in result.items():

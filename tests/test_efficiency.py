@@ -167,3 +167,19 @@ def test_ripple_with_a_drifting_inner_node_fails():
     columns["vl2"] = columns["vl2"] + 0.08 * time / time[-1]
     with pytest.raises(cycles.CycleError, match="not settled"):
         ripple.ripple(time, columns)
+
+
+def test_on_target_band():
+    assert efficiency.on_target(-5.05, -5.0) == pytest.approx(1.0)
+    assert efficiency.on_target(-4.95, -5.0) == pytest.approx(1.0)
+    with pytest.raises(cycles.CycleError, match="not regulating"):
+        efficiency.on_target(-4.705, -5.0)
+    with pytest.raises(cycles.CycleError, match="not regulating"):
+        efficiency.on_target(-1.25, -1.2)
+    with pytest.raises(ValueError):
+        efficiency.on_target(-5.0, 5.0)
+
+
+def test_efficiency_prints_the_mean_output():
+    time, columns = limit_cycle(6)
+    assert efficiency.efficiency(time, columns)["vout_mean_v"] == pytest.approx(-5.0, abs=2e-3)
