@@ -24,13 +24,24 @@ Vset5 set_source5 0 pwl(0 {vdd} 1.5u {vdd} 1.501u 0)
 set wr_singlescale
 set wr_vecnames
 
-* run past the step, then on until READY returns with CODE 12 and one stage
-* The run then goes on 2 us for the settled window, and a READY that never
-* returns leaves the run at 23 us, where the post finds no settled output.
+* run past the step, then on until READY returns with CODE 12 and one stage,
+* and from 0.5 us after READY on until the comparator skips a transfer,
+* because the last stage change kicks the output shallower and it may still
+* be on its way back to -1.2 V with every decision pumping (about 1.7 us at
+* ss_hot)
+* The run then goes on 2 us for the settled window. A READY or a skip that
+* never comes leaves the run at 23 us, where the post finds no settled output.
 stop when time > 2.5e-6
 run
 delete all
 stop when v(READY) > 0.8
+resume
+let skip_search = time[length(time) - 1] + 0.5e-6
+delete all
+stop when time > $&skip_search
+resume
+delete all
+stop when v(xdut.pump) < 0.8
 resume
 let window_end = time[length(time) - 1] + 2e-6
 delete all

@@ -3,10 +3,11 @@
     python3 -m renvra.modestep FILE --step SECONDS --deep VOLTS --shallow VOLTS
 
 FILE is the wrdata file of benches/modestep.sp, with the columns time,
-vout, vl2, vl3, vl4 and ready. The deep mean is taken over the whole cycles
-before the step, and the shallow mean over the whole cycles from 0.5 us
-after READY returns to the end of the run. Each fails unless its window
-holds three whole cycles and no node between stages drifts.
+vout, vl2, vl3, vl4, ready and pump. The deep mean is taken over the whole
+cycles before the step, and the shallow mean over the whole cycles from
+0.5 us after the loop's first skip that comes 0.5 us or more after READY
+returns, to the end of the run. Each fails unless its window holds three whole cycles and no
+node between stages drifts.
 """
 
 import argparse
@@ -46,15 +47,32 @@ def ready_return(time, ready, step, level):
     return float(time[rising[0]])
 
 
+def first_skip(time, pump, after):
+    """The first time after the given one at which the comparator skips a transfer.
+
+    While the output is still on its way to the new setpoint every decision
+    pumps; the loop regulates from its first skip on. The search starts a
+    little after READY, because the last stage change kicks the output
+    shallower and may come just after a skip.
+    """
+    level = float(np.max(pump))
+    skips = np.flatnonzero((time >= after) & (pump < 0.5 * level))
+    if skips.size == 0:
+        raise ValueError("the loop never skipped a transfer after READY returned: the output did not reach its new setpoint")
+    return float(time[skips[0]])
+
+
 def step_errors(time, columns, step, deep, shallow):
     """Percent errors of the settled means before and after the step."""
     level = float(np.max(columns["ready"]))
     deep_mean, deep_cycles = settled_mean(time, columns, 0.0, step)
     arrived = ready_return(time, columns["ready"], step, level)
-    shallow_mean, shallow_cycles = settled_mean(time, columns, arrived + RESETTLE, float(time[-1]))
+    regulating = first_skip(time, columns["pump"], arrived + RESETTLE)
+    shallow_mean, shallow_cycles = settled_mean(time, columns, regulating + RESETTLE, float(time[-1]))
     error_deep = 100 * abs(deep_mean - deep) / abs(deep)
     error_shallow = 100 * abs(shallow_mean - shallow) / abs(shallow)
     return {"mean_deep_v": deep_mean, "cycles_deep": deep_cycles, "ready_us": 1e6 * arrived,
+            "regulating_us": 1e6 * regulating,
             "mean_shallow_v": shallow_mean, "cycles_shallow": shallow_cycles,
             "error_deep_pct": error_deep, "error_shallow_pct": error_shallow,
             "worst_error_pct": max(error_deep, error_shallow)}
@@ -68,7 +86,7 @@ def main(argv=None):
     parser.add_argument("--shallow", type=float, required=True, help="target after the step, V")
     options = parser.parse_args(argv)
     print(f"reading {options.file}", file=sys.stderr)
-    time, columns = waveform.read(options.file, efficiency.NODES + ("ready",))
+    time, columns = waveform.read(options.file, efficiency.NODES + ("ready", "pump"))
     for name, value in step_errors(time, columns, options.step, options.deep, options.shallow).items():
         print(f"{name} = {value:.6g}")
 
