@@ -5,9 +5,12 @@
 Runs as a signoff command bench. It simulates the macro from its settled
 state (benches/states/deep.inc) once at mid-code, 27 C and 1.8 V on the
 corner's process and mismatch sample, computes the trim code from that one
-measurement, then simulates the corner with the computed code and with
-mid-code, where those runs differ from one already made, and prints
-error_pct, untrimmed_error_pct and code.
+measurement, then simulates the corner with the computed code, where that
+run differs from the measurement, and prints error_pct and code. Where the
+corner is the test condition itself (tt and its mismatch samples), the
+measurement is the untrimmed output and it also prints untrimmed_error_pct.
+At the other corners the untrimmed output is not simulated here: the mode
+step's settled -5.0 V part at mid-code gives it (error_deep_pct).
 """
 
 import sys
@@ -80,15 +83,11 @@ def main():
     folder, netlist, corner_header = runner.bench_inputs()
     test_header, measured, code = measure(folder, netlist, corner_header)
 
-    # Reuse a run where two would simulate the same thing
     # At the test condition itself the mid-code run is the untrimmed one, and
-    # a computed code of 16 makes the trimmed run the untrimmed one.
-    if test_header == corner_header:
-        untrimmed = measured
-    else:
-        untrimmed = output("untrimmed", folder, netlist, corner_header, MID_CODE)
-    if code == MID_CODE:
-        trimmed = untrimmed
+    # a computed code of 16 there makes it the trimmed one as well.
+    at_test = test_header == corner_header
+    if at_test and code == MID_CODE:
+        trimmed = measured
     else:
         trimmed = output("trimmed", folder, netlist, corner_header, code)
 
@@ -96,7 +95,8 @@ def main():
     print(f"code = {code}")
     print(f"vout_trimmed_v = {trimmed:.6g}")
     print(f"error_pct = {error_pct(trimmed):.6g}")
-    print(f"untrimmed_error_pct = {error_pct(untrimmed):.6g}")
+    if at_test:
+        print(f"untrimmed_error_pct = {error_pct(measured):.6g}")
 
 
 if __name__ == "__main__":
