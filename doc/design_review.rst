@@ -198,7 +198,7 @@ The macro with its drawn stage was read against its clean-clone sign-off run, wi
    * - 26
      - The loop regulates with TAP about 16 mV below VT at tt, SET 50, in bursts of up to six transfers, and at ff_cold, SET 12, most PUMPD pulses are glitches that start no transfer.
      - Serious
-     - Traced to the simulation. At the usual truncation tolerance (xtrtol 7) steps of a few ns ring on the comparator's latch nodes, and the ringing decides. At xtrtol 3 the same cells regulate 0.12 % deep at tt with no short transfer (design notes, The decision timing that was kept), and every whole-macro run now uses it. A clock generator that registers the decision at the clock edge was built and dropped, because it hung its comparator at ff_cold and missed the fixed-power row. A transfer still starts when the decision arrives, so the short-transfer rows stand for the plan's whole-transfer rule.
+     - Traced to the simulation. At the usual truncation tolerance (xtrtol 7) steps of a few ns ring on the comparator's latch nodes, and the ringing decides. At xtrtol 3 the same cells regulate 0.12 % deep at tt (design notes, The decision timing that was kept), and every whole-macro run now uses it. A clock generator that registers the decision at the clock edge was built and dropped, because it hung its comparator at ff_cold and missed the fixed-power row. In the clean-clone run of revision 11b6115 the in-loop offset reads -1.39 mV to +1.51 mV and the hysteresis at most 1.68 mV at every corner, and the ripple 43.4 mV to 72.6 mV where the stages reach -5.0 V. A transfer still starts when the decision arrives, and that run still shows a few transfers of 7 ns to 14 ns that start 12 ns to 19 ns after a clock edge, and glitches under 1 ns at an edge at ss_hot, so the short-transfer rows stay open (``signoff/pending``).
      - ``comparator_loop`` (in-loop offset and hysteresis at SET 12, 32 and 50, trtol 1, every corner); ``short_transfers_5v0``, ``short_transfers_1v2`` and ``short_transfers_ripple``; the ``ripple`` and ``trim`` rows.
    * - 27
      - The pump's p-well forward-biases by 0.72 V to 0.75 V at every transfer of a newly enabled stage, and by 0.39 V to 0.54 V in regulation.
@@ -218,12 +218,12 @@ The macro with its drawn stage was read against its clean-clone sign-off run, wi
    * - 30
      - The input switch has almost no overdrive at the slow corners, so the stage reads 1204 Ohm and 11.1 % at ss_cold and the start-up at ss_cold misses.
      - Serious
-     - Open. Worked with the rework of the pump wells and the input switch.
+     - Open. Worked with the rework of the pump wells and the input switch. In the clean-clone run of revision 11b6115 the stage reads 1193 Ohm and 11.7 % at ss_cold, four stages reach only about -4.70 V at 200 uA and one stage -1.162 V, so the trim, efficiency, start-up, ripple and mode-step rows miss or have no figure at ss_cold.
      - ``stage_rout`` in ``signoff/stage.toml``; ``startup`` at ss_cold.
    * - 31
      - CI took 436 CPU minutes on a clean clone, which a two-core machine cannot run within 120 minutes.
      - Serious
-     - Partly fixed. The extracted stage is simulated with its parallel devices merged, the settled windows are shorter, the trim reuses identical runs, the mode step stops once READY returns, and the stage bench runs once (design notes, Cost of a sign-off run). The tolerance that finding 26 needs costs about a quarter of the time back.
+     - Not met. The extracted stage is simulated with its parallel devices merged, the settled windows are shorter, the trim reuses identical runs, the mode step stops once READY returns, and the stage bench runs once (design notes, Cost of a sign-off run). The tolerance that finding 26 needs and the runs at the production codes cost more than that saved: the clean-clone run of revision 11b6115 took 667 CPU minutes and 105 minutes on 8 cores. Where that time goes is in the design notes (Where the whole macro's time goes).
      - The bench table in the README, from the clean-clone run.
    * - 32
      - The settled benches ran at TRIM 16 while a production part runs at its trimmed code.

@@ -647,3 +647,37 @@ The clean-clone run of revision c6d0a65 took 436 CPU minutes. Four changes cut i
 
 xtrtol 3 costs about a quarter more time than 7 (table above). The bench table in the README gives the cost of the clean-clone run.
 
+
+## The mode step at ss_hot
+
+In the clean-clone CI run of revision 11b6115 the mode step at ss_hot printed no figure: its post found no whole cycle after READY. The waves of that run show why. The last stage change bypasses stage 2 at 15.6 us, so the input of stage 1 (VL2) steps from -0.92 V to 0 V, and READY returns at 15.75 us with VOUT at -1.19 V. From then on every decision pumps, yet VOUT rises to -0.93 V at 16.7 us and is back only at -1.13 V when the run stopped, 2 us after READY. At tt the same change lifts VOUT from -1.26 V to -1.17 V for about 0.4 us. So for about a microsecond at ss_hot the one running stage delivers less than the 200 uA load just after its input steps up by 0.9 V. This reading comes from the waves of VOUT, VL2, PUMP, CODE and the stage count. The stage's inner nodes were not saved, and the cause inside the stage is not traced.
+
+The mode step now runs from 0.5 us after READY until the comparator first skips a transfer, and then 2 us more. Its post starts the settled window 0.5 us after that skip and prints the skip's time as `regulating_us`. A skip that never comes leaves the run at 23 us and the post without a figure. The post, run on the waves of that CI run, reads 0.42 % at tt and 1.11 % at ff_cold, and it finds no skip at ss_hot, because that run ended before one. The changed bench at ss_hot (`signoff sim signoff/renvra.toml modestep --corner ss_hot`) finds the first skip at 18.18 us, 2.43 us after READY, and a worst settled error of 0.151 % over 29 whole cycles. No row judges the dip itself, to -0.93 V (22 % shallow) at ss_hot. It is recorded here for the rework of the input switch.
+
+## Attempts on the open rows
+
+The rows below were open after the clean-clone run of revision 35556fd. Each line is a run that was recorded at the time: the change, the command or run, and the figure.
+
+| Row | Attempt | Change | Run | Figure |
+|---|---|---|---|---|
+| ripple | 1 | clock generator that starts a transfer when the decision arrives, decks at xtrtol 7, TRIM 16 | clean-clone run of 35556fd | 97.4 mV at tt, 120 mV at ff_cold |
+| ripple | 2 | clock generator that registers the decision at the next edge, deck at xtrtol 1 | `signoff sim signoff/renvra.toml ripple --corner tt` | 48.6 mV at tt (ff_cold not run) |
+| ripple | 3 | the first clock generator again, every whole-macro deck at xtrtol 3, each corner at its production trim code | clean-clone run of 11b6115 | 56.5 mV at tt, 43.4 mV at ss_hot and 72.6 mV at ff_cold, met; no figure at ss_cold |
+| startup_time at tt | 1 | TRIM 16, xtrtol 7 | clean-clone run of 35556fd | reaches the band, then regulates 1.75 % deep and leaves it |
+| startup_time at tt | 2 | xtrtol 3, which takes the in-loop offset away (The decision timing that was kept) | trim bench in the clean-clone run of 11b6115 | the untrimmed output at tt is 0.139 % deep, so the production code is 16 |
+| startup_time at tt | 3 | start-up at the corner's production trim code | clean-clone run of 11b6115 | 3.83 us, met (8.46 us at ss_hot, 2.73 us at ff_cold; at ss_cold -4.620 V at the end of the run) |
+| efficiency_1v2 at ff_cold | 1 | clock generator that starts a transfer when the decision arrives, xtrtol 7 | clean-clone run of 35556fd | 36.5 %, with 52 of 118 comparator decisions hanging (Where the power goes at -1.2 V) |
+| efficiency_1v2 at ff_cold | 2 | decision registered at the next clock edge, xtrtol 1 | `signoff sim signoff/renvra.toml eff_1v2 --corner ff_cold` | 43.18 % |
+| efficiency_1v2 at ff_cold | 3 | the first clock generator at xtrtol 3, production trim code 17 | clean-clone run of 11b6115 | 44.77 %, against 45 % |
+| output_after_trim_mismatch | 1 | cycles found from crossings of the window's mean | clean-clone run of 35556fd | 4 of 8 samples without a figure |
+| output_after_trim_mismatch | 2 | cycles found from crossings of a running mean, with the drift check kept (Cycles lost to a drifting output) | clean-clone run of 11b6115 | all 8 samples, 0.012 % to 0.346 %, met |
+
+Of these, only efficiency_1v2 at ff_cold misses a figure at a corner where the stages reach their setpoint. Its 0.23 points are mostly the energy per transfer, 12.0 pJ at ff_cold on the extracted stage against the 5 pJ budget, which is the main loss after the inherent drop from VDD to VOUT (Where the power goes at -1.2 V). That energy belongs to the input switch, its boost capacitor and the bottom-plate drivers, which are sized again with the input switch. At ss_cold the four stages reach only about -4.70 V at 200 uA, and one stage holds only -1.162 V at -1.2 V, so the trim, efficiency, start-up, ripple and mode-step rows have no figure or miss there. The stage's 1193 Ohm and 11.7 % loss at ss_cold (design review finding 30) set that reach, and the reach is worked with the input switch.
+
+### Where the whole macro's time goes
+
+The clean-clone run of revision 11b6115 took 667 CPU minutes (user time of `.ci/run`) and 105 minutes on 8 cores, against 436 CPU minutes for the review's run of c6d0a65: xtrtol 3 and the runs at the production codes cost more than the merged stage and the shorter windows saved. Its whole-macro benches ran 274 simulated microseconds at about 120 to 160 CPU seconds per microsecond while eight ran at once. The same `eff_5v0` deck at tt costs about 51 CPU seconds per microsecond when it runs alone (The decision timing that was kept), so a run slows down by about 2.5 times when the machine is full. The eight processors of this machine may be four cores with two threads each; this was not checked.
+
+A 0.4 us copy of that run's `eff_5v0` deck at tt, with `rusage all` in place of its output, shows where one run spends its time. It ran beside the end of the CI run and three copies of itself, so its seconds are high, but its counts are not affected. The circuit has 5,350 equations and 879 MOSFETs: 511 in the clock generator (72 in each of the eight bottom-plate drivers' chains, 48 in each stage's state latches and register), 129 in the divider, 128 in the four extracted stages, 76 in the logic's output buffers and 31 in the comparator. The divider adds 328 resistors and 350 capacitors and the extracted stages 808 capacitors. In 3,554 time points, 1,052 (30 %) were rejected, and 15,290 iterations took 30.6 s of matrix load against 6.9 s of factoring and 2.1 s of solving in 47 s. Each MOSFET of the kit's continuous models carries its own set of binned model cards, and `rbodymod=1` gives each one its body resistor network, so the device load dominates. Raising itl4 to 25 changed nothing (the rejections come from the time-step control, not from failed iterations), and abstol 1e-10 or vntol 1e-5 changed the counts by under 2 %.
+
+So the CPU budget needs fewer simulated microseconds or a cheaper circuit, not solver settings. The levers that remain are the clock generator's device count (the eight bottom-plate driver chains), the number of runs that share the machine at once, and the simulated time of the long benches (the four start-ups, the four mode steps, the sweep and the trim's mismatch samples). None of them is taken yet. A run that passes 120 minutes does not land, and this one took 105.
