@@ -23,37 +23,63 @@ The design follows the stage-selective negative voltage generator of Lin and Ker
 
 ## Results
 
-The figures below come from the clean-clone CI run of revision 154ead3 (`.ci/run` in a fresh clone with an empty HOME, 8 cores), with the drawn stage extracted in all four places of the chain, at the corners of the locked limits: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, 0 C) and ff_cold (1.98 V, 0 C). That run passed: `make test` exited 0, with SIGNOFF OPEN for both `stage` and `renvra`, every miss listed in `signoff/pending`, and both planted faults caught. It is not signed off: only SIGNOFF PASS is. Every figure is a transistor-level simulation with the extracted stage and the schematic of the other blocks; none comes from the model, which is not built yet. The run before it (revision 35556fd) gave the same figures and ended in SIGNOFF FAIL, because two rows that it missed were not in `signoff/pending` (startup_time and output_after_trim_mismatch) while three rows listed there were met (output_after_trim, efficiency_5v0 and regulation_corners); the list was corrected from that run.
+The figures below come from the clean-clone CI run of revision 64788b6 (`.ci/run` in a fresh clone with an empty HOME, 8 cores), with the drawn stage extracted in all four places of the chain, at the corners of the locked limits: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, 0 C) and ff_cold (1.98 V, 0 C). In that run `make test` exited 0 with SIGNOFF OPEN for both `stage` and `renvra`: every miss is listed in `signoff/pending`, and both planted faults (`stage_cross_gate`, `comparator_buffer_load`) were caught. It is not signed off: only SIGNOFF PASS is. Every figure is a transistor-level simulation with the extracted stage and the schematic of the other blocks; none comes from the model, which is not built yet. The settled benches and the start-up run each corner at its production trim code (16 at tt, ss_hot and ss_cold, 17 at ff_cold, `benches/states/ship.inc`); the mode step and the sweep run at mid-code, as their rows ask.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| output_after_trim | max 2 % | 0.613 | 0.342 | 0.412 | 0.672 | met |
-| output_after_trim_mismatch | max 2 % | 0.117 to 0.688 in samples 1, 3, 6 and 7; samples 2, 4, 5 and 8 no whole cycle | | | | open |
-| efficiency_5v0 | min 40 % | 51.8 | 48.6 | 47.1 | 45.9 | met |
-| efficiency_1v2 | min 45 % | 49.0 | 47.9 | 49.3 | 36.5 | open |
-| stage_selection_gain | min 2 | 3.20 | | | | met |
-| startup_time | max 10 us | reaches the band, then 2.6 % deep at TRIM 16 | 8.36 | -4.9 V not reached: -4.826 V 10.3 us after EN | 2.96 | open |
-| ripple | max 80 mV | 97.4 | 44.9 | 38.8 | 120 | open |
-| idle_supply_current | max 100 uA | 44.0 (5 whole cycles) | | | | met |
-| regulation_typical | max 3 % | 2.14 | | | | met |
-| regulation_corners | max 3 % | 1.76 | 0.324 | 0.315 | 1.90 | met |
-| stage_output_resistance (whole-macro configuration) | max 1200 Ohm | 765 | 1030 | 1180 | 667 | met |
-| stage_output_resistance (stage configuration) | max 1200 Ohm | 765 | 1033 | 1204 | 666 | open |
-| stage_parasitic_ratio | max 3 % | 3.21 | 7.01 | 11.1 | 2.60 | open |
-| stage_transfer_energy | max 5 pJ | | | | 11.9 | open |
+| output_after_trim | max 2 % | 0.139 | 0.149 | 5.89 | 0.0589 | open |
+| output_after_trim_mismatch | max 2 % | 0.346 (worst of 8) | | | | met |
+| efficiency_5v0 | min 40 % | 52.1 | 48.6 | no figure | 49.5 | open |
+| efficiency_1v2 | min 45 % | 49.2 | 49.8 | no figure | 44.8 | open |
+| stage_selection_gain | min 2 | 3.33 | | | | met |
+| startup_time | max 10 us | 3.83 | 8.46 | no figure | 2.73 | open |
+| ripple | max 80 mV | 56.5 | 43.4 | no figure | 72.6 | open |
+| idle_supply_current | max 100 uA | 41.8 | | | | met |
+| regulation_typical | max 3 % | 0.629 | | | | met |
+| regulation_corners | max 3 % | 0.385 | 0.151 | no figure | 1.08 | open |
+| untrimmed_error_mismatch (stretch) | max 3 % | 0.639 (worst of 8) | | | | met |
 | stress_pwell_forward | max 0.3 V | 0.747 | | | | open |
-| stress_gate | max 5.5 V | 5.37 | | | | met |
-| startup_shallow_time | max 10 us | 2.29 | | | | met |
+| stress_gate | max 5.5 V | 5.36 | | | | met |
+| stress_bypassed_transfers | max 0 | 0 | | | | met |
+| startup_shallow_time | max 10 us | 2.34 | | | | met |
+| short_transfers_5v0 | max 0 | 0 | 4 | no figure | 0 | open |
+| short_transfers_1v2 | max 0 | 1 | 0 | no figure | 0 | open |
+| short_transfers_ripple | max 0 | 1 | 2 | no figure | 0 | open |
 
-Every block-bench row (bypass, clock generator, comparator and divider) is met at all four corners in the same run; `python3 -m renvra.results build/signoff/renvra/spec/values.csv` prints the whole table from a run. The planted faults `comparator_buffer_load` and `stage_cross_gate` were both caught. With the 32 um gate-tracking switch (design notes, The slow-corner loss traced to the gate-tracking switch) the macro now reaches and holds -5.0 V at ss_hot and ss_cold at 200 uA, where the earlier cell stopped near -3.6 V. The crossings are in `doc/crossings.md` (run on the schematic of the earlier cell).
-
-### CI time
-
-The clean-clone CI run of revision 154ead3 took 62.4 minutes (62.3 minutes of it in `make test`) and 400 CPU minutes (user time of `.ci/run` under `time`) on 8 cores, with nothing else running. It is over the 30-minute aim and over 200 CPU minutes. Single-thread runs of the whole macro cost about 60 CPU seconds per simulated microsecond with the extracted stage (eff_5v0 at ss_hot: 4.5 us in 278 s), against about 33 on the schematic. Read from the run folders' file times in the run of revision 35556fd (one ngspice thread a bench, with the machine shared), the mode step took 20 to 24 minutes at each corner, each sweep half 23, start-up 20 at ss_hot and 30 at ss_cold (two runs, before the bench stopped when VOUT never crossed), idle 16 and trim at ss_cold 15: these exceed the 15 minutes of one thread that a bench may take, and are not yet cut. The plots below are from the run of revision 35556fd, whose start-up and sweep waves the later run repeats (`python3 -m renvra.plots build/signoff/renvra/spec doc`).
+At ss_cold the four stages reach only about -4.70 V at 200 uA, and one stage only -1.162 V, because the input switch has almost no overdrive there (the stage reads 1193 Ohm and 11.7 % loss at ss_cold, design review finding 30). So at ss_cold the trimmed output misses, and the efficiency, ripple and start-up runs give no figure, because their output never regulates at its target. The mode step at ss_cold did not finish within its 30-minute limit: READY returned, but one stage never brought VOUT to -1.2 V, so the run waited for a skip that never came. efficiency_1v2 misses at ff_cold by 0.2 points (three recorded attempts in `doc/design_notes.md`, Attempts on the open rows). The short transfers are a few transfers of 7 ns to 14 ns that start 12 ns to 19 ns after a clock edge, and glitches under 1 ns at an edge at ss_hot; their cause is not traced. Every block-bench row (bypass, clock generator, comparator, comparator in the loop's timing, and divider) is met at all four corners in the same run, and so are the stress rows other than stress_pwell_forward. `python3 -m renvra.results build/signoff/renvra/spec/values.csv` prints the whole table from a run. The crossings in `doc/crossings.md` were run on the schematic of an earlier cell and are not rerun.
 
 ![Setpoint sweep at tt](doc/sweep.png)
 
 ![Start-up at tt](doc/startup.png)
+
+The two plots are drawn from the waves of the same run (`python3 -m renvra.plots build/signoff/renvra/spec doc`).
+
+### CI time
+
+The same run took 75.0 minutes (74.9 minutes of it in `make test`) and 495 CPU minutes (user and system time of `.ci/run` under `time`) on 8 cores, with nothing else running. That is over the budget of 200 CPU minutes and over the 30-minute aim, and a two-core machine could not run it within 120 minutes. The table below is read from the run folders' file times: each run is one ngspice thread, so its wall time is its CPU time when it has a core to itself, and with eight runs sharing the machine it is a little more than the CPU time that `time` counts (478 minutes against 495 for the whole run, which also holds the stage's 10 minutes, layout, extraction and the fault runs). The whole-macro runs cost 53 to 117 CPU seconds per simulated microsecond, 91 on average, against about 51 for one run alone on the machine (design notes, Where the whole macro's time goes). The start-up at ss_cold (25 minutes), the mode steps (22 minutes, and the ss_cold run stopped at its 30-minute limit), the sweep up (28 minutes) and idle (19 minutes) each take more than the 15 minutes of one thread that a bench may take.
+
+| Bench | Runs | CPU minutes | Longest run, minutes | Simulated us | CPU s per simulated us |
+|---|---|---|---|---|---|
+| trim | 21 | 100.9 | 6.8 | 52.5 | 115 |
+| modestep | 4 | 80.5 | 22.1 | 62.1 | 61 |
+| startup | 4 | 74.7 | 25.2 | 38.6 | 116 |
+| sweep | 2 | 49.1 | 28.4 | 36.0 | 82 |
+| comparator_loop | 4 | 27.5 | 7.2 | | |
+| eff_5v0 | 4 | 23.5 | 7.7 | 12.0 | 117 |
+| ripple | 4 | 22.7 | 7.5 | 12.0 | 113 |
+| eff_1v2 | 4 | 21.8 | 7.4 | 12.0 | 109 |
+| comparator | 4 | 21.3 | 5.9 | | |
+| idle | 1 | 18.6 | 18.6 | 21.0 | 53 |
+| stress | 1 | 14.1 | 14.1 | | |
+| eff_ratio | 2 | 9.4 | 5.2 | 6.0 | 94 |
+| startup_12 | 1 | 5.9 | 5.9 | 6.0 | 59 |
+| clockgen | 4 | 5.3 | 1.3 | | |
+| divider | 4 | 2.7 | 0.9 | | |
+| bypass | 4 | 0.5 | 0.1 | | |
+| stage_rout (`signoff/stage.toml`) | 4 | 10.4 | 2.8 | | |
+| all renvra benches | 68 | 478.4 | | 258.2 | 91 |
+
+The modestep line counts the ss_cold run up to its limit, and the stress and block benches write no waves, so their simulated time is blank. `python3 -m renvra.cost build/signoff/renvra/spec` prints the table from a run.
 
 ## Layout
 
@@ -71,7 +97,7 @@ The pump transistors sit in one isolated p-well at PWELL, and the bypass switch 
 | CA, CB | metal 3 | bar under each flying-capacitor array |
 | BA, BB, RA, RB | metal 3 | bottom plate of each boost and reset capacitor |
 
-The figures below come from `signoff run signoff/stage.toml` on the drawn stage with its 32 um gate-tracking switches and 0.36 pF reset capacitors (run in a work tree of the same files before the merge; the clean-clone CI run repeats it). The output resistance misses its limit at ss_cold, by 4 Ohm, and the row is open in `signoff/pending`. Every other check passes.
+The figures below come from `signoff run signoff/stage.toml` in the same clean-clone run. The parasitic ratio misses its 3 % at tt, ss_hot and ss_cold, and the energy per transfer its 5 pJ design budget at ff_cold; both rows are open in `signoff/pending`. Every other check passes. The LVS device count, the wiring capacitance and the PWELL capacitance were read from the LVS report and the extracted netlist of the same drawing in an earlier run; the layout has not changed since.
 
 | Check | Result |
 |---|---|
@@ -84,12 +110,12 @@ The figures below come from `signoff run signoff/stage.toml` on the drawn stage 
 
 | Corner | rout_ohm | loss of VDD at no load (alpha) | energy per transfer |
 |---|---|---|---|
-| tt | 765 | 3.23 % | 8.95 pJ |
-| ss_hot | 1033 | 7.07 % | 6.76 pJ |
-| ss_cold | 1204 | 11.5 % | 6.56 pJ |
+| tt | 766 | 3.23 % | 8.95 pJ |
+| ss_hot | 1035 | 7.14 % | 6.76 pJ |
+| ss_cold | 1193 | 11.7 % | 6.55 pJ |
 | ff_cold | 666 | 2.60 % | 12.0 pJ |
 
-Before the gate-tracking switch grew from 8 um to 32 um, the same run gave 1421 Ohm and 26.8 % at ss_hot: the gate of each input switch lagged its falling flying node, so the switch conducted backwards from VIN into the delivering node (design notes, The slow-corner loss traced to the gate-tracking switch). The extracted stage carries the junction capacitance of both p-wells, so the whole macro adds only the forward paths of the well junctions (`stage_wells`). The picture is made by `make doc/stage_layout.png` (`layout/render.py`, KLayout with the kit's layer colours, from the GDS).
+Before the gate-tracking switch grew from 8 um to 32 um, the stage bench read 1421 Ohm and 26.8 % at ss_hot: the gate of each input switch lagged its falling flying node, so the switch conducted backwards from VIN into the delivering node (design notes, The slow-corner loss traced to the gate-tracking switch). The extracted stage carries the junction capacitance of both p-wells, so the whole macro adds only the forward paths of the well junctions (`stage_wells`). The picture is made by `make doc/stage_layout.png` (`layout/render.py`, KLayout with the kit's layer colours, from the GDS).
 
 ## Using the macro
 
@@ -144,4 +170,4 @@ To run what CI runs (the Python tests, then `signoff run` on every configuration
 
 `.ci/run` installs the packages and calls `make test`. While you work, run one bench at one corner with `signoff sim signoff/renvra.toml BENCH --corner tt`.
 
-The efficiency, ripple, idle, trim and stage-selection benches start from settled states, one for each corner, setpoint and load, which `make states` takes from one long run each (12 us, or 20 us at no load from the loaded state) and writes to `benches/states/`. Before those runs it takes the production trim measurement on each corner's process and records the code in `benches/states/ship.inc`, so the states and the efficiency, ripple, idle, stage-selection and start-up benches run at the code that the part ships with. The mode step, the sweep and the stress bench keep their own codes (mid-code, and TRIM 0 for stress). A deck picks its corner's state from its supply and temperature, and stops with an error where the state file has none. Each settled bench fails unless its window holds at least three whole regulation cycles and no node between stages moves its cycle mean by more than 25 mV from the first half of the window to the last. After any change to a cell, run `make states` again (about 30 minutes on 8 cores) and commit the new files with the change.
+The efficiency, ripple, idle, trim and stage-selection benches start from settled states, one for each corner, setpoint and load, which `make states` takes from one long run each (12 us, or 20 us at no load from the loaded state) and writes to `benches/states/`. Before those runs it takes the production trim measurement on each corner's process and records the code in `benches/states/ship.inc`, so the states and the efficiency, ripple, idle, stage-selection and start-up benches run at the code that the part ships with. The mode step, the sweep and the stress bench keep their own codes (mid-code, and TRIM 0 for stress). A deck picks its corner's state from its supply and temperature, and stops with an error where the state file has none. Each settled bench fails unless its window holds at least three whole regulation cycles and no node between stages moves its cycle mean by more than 25 mV from the first half of the window to the last, and unless the output's mean over those cycles lies within 2 % of its target. After any change to a cell, run `make states` again (about 30 minutes on 8 cores) and commit the new files with the change.

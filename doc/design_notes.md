@@ -681,3 +681,5 @@ The clean-clone run of revision 11b6115 took 667 CPU minutes (user time of `.ci/
 A 0.4 us copy of that run's `eff_5v0` deck at tt, with `rusage all` in place of its output, shows where one run spends its time. It ran beside the end of the CI run and three copies of itself, so its seconds are high, but its counts are not affected. The circuit has 5,350 equations and 879 MOSFETs: 511 in the clock generator (72 in each of the eight bottom-plate drivers' chains, 48 in each stage's state latches and register), 129 in the divider, 128 in the four extracted stages, 76 in the logic's output buffers and 31 in the comparator. The divider adds 328 resistors and 350 capacitors and the extracted stages 808 capacitors. In 3,554 time points, 1,052 (30 %) were rejected, and 15,290 iterations took 30.6 s of matrix load against 6.9 s of factoring and 2.1 s of solving in 47 s. Each MOSFET of the kit's continuous models carries its own set of binned model cards, and `rbodymod=1` gives each one its body resistor network, so the device load dominates. Raising itl4 to 25 changed nothing (the rejections come from the time-step control, not from failed iterations), and abstol 1e-10 or vntol 1e-5 changed the counts by under 2 %.
 
 So the CPU budget needs fewer simulated microseconds or a cheaper circuit, not solver settings. The levers that remain are the clock generator's device count (the eight bottom-plate driver chains), the number of runs that share the machine at once, and the simulated time of the long benches (the four start-ups, the four mode steps, the sweep and the trim's mismatch samples). None of them is taken yet. A run that passes 120 minutes does not land, and this one took 105.
+
+The clean-clone run of revision 64788b6, with the mode step waiting for its first skip and the trim's untrimmed runs dropped at the corners that are not the test condition, took 495 CPU minutes and 75 minutes on 8 cores (README, CI time, with its bench table). Its per-run costs are lower than in the run of 11b6115 for the same decks (for example 117 against 140 CPU seconds per simulated microsecond for `eff_5v0`), so part of the difference between the two runs is the load on the machine, which in the run of 11b6115 included the profile copies above for a few minutes. The mode step at ss_cold, whose one stage never reaches -1.2 V, now waits for a skip until its 30-minute limit.
