@@ -6,8 +6,8 @@ FILE is the wrdata file of benches/modestep.sp, with the columns time,
 vout, vl2, vl3, vl4, ready and pump. The deep mean is taken over the whole
 cycles before the step, and the shallow mean over the whole cycles from
 0.5 us after the loop's first skip that comes 0.5 us or more after READY
-returns, to the end of the run. Each fails unless its window holds three whole cycles and no
-node between stages drifts.
+returns, to the end of the run. Each fails unless its window holds three
+whole cycles and no node between stages drifts.
 """
 
 import argparse
