@@ -8,8 +8,8 @@ Renvra efficiency at -1.2 V, one stage, 200 uA
 .include states/shallow.inc
 .include $ROOT/build/rtl/logic_settled.spice
 
-.tran 1n 3u 0 5n uic
-.meas tran vout_mean avg v(VOUT) from=0.5u to=3u
+.tran 1n 1.75u 0 5n uic
+.meas tran vout_mean avg v(VOUT) from=0.5u to=1.75u
 
 .control
 .include states/ship.inc

@@ -8,7 +8,7 @@ Renvra supply current at -5.0 V, no load
 .include states/idle.inc
 .include $ROOT/build/rtl/logic_settled.spice
 
-.tran 1n 21u 0 5n uic
+.tran 1n 15u 0 5n uic
 
 .control
 .include states/ship.inc

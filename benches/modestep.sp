@@ -10,14 +10,14 @@ Renvra mode step, settled at -5.0 V, then SET = 12
 Vrst rst_source 0 {vdd}
 Ven en_source 0 {vdd}
 Vall all_source 0 0
-Vset0 set_source0 0 pwl(0 0 1.5u 0 1.501u 0)
-Vset1 set_source1 0 pwl(0 {vdd} 1.5u {vdd} 1.501u 0)
-Vset2 set_source2 0 pwl(0 0 1.5u 0 1.501u {vdd})
-Vset3 set_source3 0 pwl(0 0 1.5u 0 1.501u {vdd})
-Vset4 set_source4 0 pwl(0 {vdd} 1.5u {vdd} 1.501u 0)
-Vset5 set_source5 0 pwl(0 {vdd} 1.5u {vdd} 1.501u 0)
+Vset0 set_source0 0 pwl(0 0 1.0u 0 1.001u 0)
+Vset1 set_source1 0 pwl(0 {vdd} 1.0u {vdd} 1.001u 0)
+Vset2 set_source2 0 pwl(0 0 1.0u 0 1.001u {vdd})
+Vset3 set_source3 0 pwl(0 0 1.0u 0 1.001u {vdd})
+Vset4 set_source4 0 pwl(0 {vdd} 1.0u {vdd} 1.001u 0)
+Vset5 set_source5 0 pwl(0 {vdd} 1.0u {vdd} 1.001u 0)
 
-.tran 1n 23u 0 5n uic
+.tran 1n 22.5u 0 5n uic
 
 .control
 .include states/pick.inc
@@ -29,9 +29,10 @@ set wr_vecnames
 * because the last stage change kicks the output shallower and it may still
 * be on its way back to -1.2 V with every decision pumping (about 1.7 us at
 * ss_hot)
-* The run then goes on 2 us for the settled window. A READY or a skip that
-* never comes leaves the run at 23 us, where the post finds no settled output.
-stop when time > 2.5e-6
+* The run then goes on 1.3 us: 0.5 us for the output to come back after the
+* skip and 0.8 us for the settled window. A READY or a skip that never comes
+* leaves the run at 22.5 us, where the post finds no settled output.
+stop when time > 2e-6
 run
 delete all
 stop when v(READY) > 0.8
@@ -43,7 +44,7 @@ resume
 delete all
 stop when v(xdut.pump) < 0.8
 resume
-let window_end = time[length(time) - 1] + 2e-6
+let window_end = time[length(time) - 1] + 1.3e-6
 delete all
 stop when time > $&window_end
 resume

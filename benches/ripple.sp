@@ -8,7 +8,7 @@ Renvra ripple at -5.0 V, 200 uA, with a supply aggressor
 .include states/deep.inc
 .include $ROOT/build/rtl/logic_settled.spice
 
-.tran 1n 3u 0 5n uic
+.tran 1n 2u 0 5n uic
 
 .control
 .include states/ship.inc

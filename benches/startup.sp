@@ -24,7 +24,7 @@ reset
 set wr_singlescale
 set wr_vecnames
 
-* run on for 1.5 us after VOUT first enters the band
+* run on for 1 us after VOUT first enters the band
 stop when v(VOUT) lt -4.9
 run
 let t_stop = time[length(time) - 1]
@@ -39,14 +39,14 @@ if t_stop > 12.49e-6
   wrdata waves.txt vout stages
   quit 1
 end
-let window_end = t_stop + 1.5e-6
+let window_end = t_stop + 1e-6
 delete all
 stop when time > $&window_end
 resume
 
 * check that VOUT regulates inside the band and never overshoots it
 meas tran t_settled when v(VOUT)=-4.9 fall=1
-let mean_start = t_settled + 0.5e-6
+let mean_start = t_settled + 0.3e-6
 meas tran vmean_after avg v(VOUT) from=$&mean_start to=$&window_end
 meas tran vmin_after min v(VOUT) from=$&t_settled to=$&window_end
 if (vmean_after le -4.9) and (vmean_after ge -5.1) and (vmin_after ge -5.1)

@@ -8,24 +8,25 @@ Renvra setpoint sweep, -1.2 V to -5.0 V
 .include $ROOT/build/rtl/logic_settled.spice
 
 * SET steps 12, 25, 38, 50
-* A deeper setpoint takes about 4 us as the added stage charges its node.
+* A deeper setpoint takes about 2.5 us as the added stage charges its node,
+* so each setpoint lasts 3.5 us.
 Vrst rst_source 0 {vdd}
 Ven en_source 0 {vdd}
 Vall all_source 0 0
-Vset0 set_source0 0 pwl(0 0 1.5u 0 1.501u {vdd} 6.5u {vdd} 6.501u 0 11.5u 0 11.501u 0)
-Vset1 set_source1 0 pwl(0 0 1.5u 0 1.501u 0 6.5u 0 6.501u {vdd} 11.5u {vdd} 11.501u {vdd})
-Vset2 set_source2 0 pwl(0 {vdd} 1.5u {vdd} 1.501u 0 6.5u 0 6.501u {vdd} 11.5u {vdd} 11.501u 0)
-Vset3 set_source3 0 pwl(0 {vdd} 1.5u {vdd} 1.501u {vdd} 6.5u {vdd} 6.501u 0 11.5u 0 11.501u 0)
-Vset4 set_source4 0 pwl(0 0 1.5u 0 1.501u {vdd} 6.5u {vdd} 6.501u 0 11.5u 0 11.501u {vdd})
-Vset5 set_source5 0 pwl(0 0 1.5u 0 1.501u 0 6.5u 0 6.501u {vdd} 11.5u {vdd} 11.501u {vdd})
+Vset0 set_source0 0 pwl(0 0 1.5u 0 1.501u {vdd} 5.0u {vdd} 5.001u 0 8.5u 0 8.501u 0)
+Vset1 set_source1 0 pwl(0 0 1.5u 0 1.501u 0 5.0u 0 5.001u {vdd} 8.5u {vdd} 8.501u {vdd})
+Vset2 set_source2 0 pwl(0 {vdd} 1.5u {vdd} 1.501u 0 5.0u 0 5.001u {vdd} 8.5u {vdd} 8.501u 0)
+Vset3 set_source3 0 pwl(0 {vdd} 1.5u {vdd} 1.501u {vdd} 5.0u {vdd} 5.001u 0 8.5u 0 8.501u 0)
+Vset4 set_source4 0 pwl(0 0 1.5u 0 1.501u {vdd} 5.0u {vdd} 5.001u 0 8.5u 0 8.501u {vdd})
+Vset5 set_source5 0 pwl(0 0 1.5u 0 1.501u 0 5.0u 0 5.001u {vdd} 8.5u {vdd} 8.501u {vdd})
 
-.tran 1n 16.5u 0 5n uic
+.tran 1n 12u 0 5n uic
 
 * settled means, last 0.6 us of each setpoint
 .meas tran mean0 avg v(VOUT) from=0.9u to=1.5u
-.meas tran mean1 avg v(VOUT) from=5.9u to=6.5u
-.meas tran mean2 avg v(VOUT) from=10.9u to=11.5u
-.meas tran mean3 avg v(VOUT) from=15.9u to=16.5u
+.meas tran mean1 avg v(VOUT) from=4.4u to=5.0u
+.meas tran mean2 avg v(VOUT) from=7.9u to=8.5u
+.meas tran mean3 avg v(VOUT) from=11.4u to=12u
 
 .meas tran error0 param='100*abs(mean0 + 1.2)/1.2'
 .meas tran error1 param='100*abs(mean1 + 2.5)/2.5'

@@ -15,7 +15,7 @@ SETTLE = 0.5e-6
 
 def measure(name, folder, header_text, netlist, all_stages):
     state = "shallow_all" if all_stages else "shallow"
-    waves = runner.settled(name, folder, header_text, netlist, setcode=12, all_stages=all_stages, stop=3e-6,
+    waves = runner.settled(name, folder, header_text, netlist, setcode=12, all_stages=all_stages, stop=1.75e-6,
                            trimcode=states.ship_code(header_text),
                            state=state)
     time, columns = waveform.read(waves, efficiency.COLUMNS + efficiency.NODES[1:])

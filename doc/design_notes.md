@@ -683,3 +683,24 @@ A 0.4 us copy of that run's `eff_5v0` deck at tt, with `rusage all` in place of 
 So the CPU budget needs fewer simulated microseconds or a cheaper circuit, not solver settings. The levers that remain are the clock generator's device count (the eight bottom-plate driver chains), the number of runs that share the machine at once, and the simulated time of the long benches (the four start-ups, the four mode steps, the sweep and the trim's mismatch samples). None of them is taken yet. A run that passes 120 minutes does not land, and this one took 105.
 
 The clean-clone run of revision 64788b6, with the mode step waiting for its first skip and the trim's untrimmed runs dropped at the corners that are not the test condition, took 495 CPU minutes and 75 minutes on 8 cores (README, CI time, with its bench table). Its per-run costs are lower than in the run of 11b6115 for the same decks (for example 117 against 140 CPU seconds per simulated microsecond for `eff_5v0`), so part of the difference between the two runs is the load on the machine, which in the run of 11b6115 included the profile copies above for a few minutes. The mode step at ss_cold, whose one stage never reaches -1.2 V, now waits for a skip until its 30-minute limit.
+
+#### The machine's load does not slow a run
+
+The 2.5 times above does not hold for the current netlist. The 3 us `eff_5v0` deck at tt, run alone on the quiet machine (`signoff sim signoff/renvra.toml eff_5v0 --corner tt` at revision d817de9), took 358 s of one thread, 119 CPU seconds per simulated microsecond, against 117 in the clean-clone run of 64788b6 with eight runs at once. The 51 in the table of The decision timing that was kept came from an earlier netlist. So running fewer benches at once saves no CPU time. `lscpu` reports 8 cores of one thread each.
+
+#### What a microsecond of the whole macro costs
+
+A 0.8 us copy of that deck with `rusage all`, run alone: 4,129 time points, of which 1,147 (28 %) were rejected, and 21,288 iterations (5.2 for each point), with 79 s of matrix load in 105 s of analysis. The half periods in which no transfer starts take 55 time points each, and those with a transfer take 103. Nearly all of them fall in the first 12 ns after each clock edge, where the comparator decides and resets, the clock generator's delay lines run and the divider recovers from the kick. So about half the cost is the clocking that runs whether the pump transfers or not. This is why the mode step and the idle run, which are mostly without transfers, cost 53 to 61 CPU seconds per microsecond, and the settled benches cost about 115. An earlier measurement (The whole macro cost 93 CPU seconds per simulated microsecond) found that the load time follows the device count almost linearly.
+
+The same 0.8 us copy was run with one solver setting changed at a time, all six runs side by side:
+
+| Setting | Analysis time | Time points | Transfers | VOUT range after 0.2 us |
+|---|---|---|---|---|
+| as the configuration has it (xtrtol 3) | 105 s | 4,129 | 11 | -5.026 V to -4.986 V |
+| chgtol 1e-13 | 36 s | 1,145 | 1: the clock generator stops firing | -4.931 V to -4.746 V |
+| reltol 2e-3 | 73 s | 2,629 | 11 | -5.043 V to -4.993 V |
+| vntol 1e-5, abstol 1e-10 | 97 s | 3,955 | 10 | -5.026 V to -4.991 V |
+| Gear integration | 150 s | 6,663 | 11 | -5.021 V to -4.994 V |
+| trtol 7 in `.options` | 106 s | 4,129 | 11 | the same as the first row: the XSPICE logic sets trtol from xtrtol |
+
+None of them is taken. The two that save time change what the benches measure: chgtol 1e-13 stops the pump, and reltol 2e-3 moves the lowest output by 17 mV, which the ripple row reads.
