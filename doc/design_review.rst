@@ -223,8 +223,8 @@ The macro with its drawn stage was read against its clean-clone sign-off run, wi
    * - 31
      - CI took 436 CPU minutes on a clean clone, which a two-core machine cannot run within 120 minutes.
      - Serious
-     - Not met. The extracted stage is simulated with its parallel devices merged, the settled windows are shorter, the trim reuses identical runs, the mode step stops once READY returns, and the stage bench runs once (design notes, Cost of a sign-off run). The tolerance that finding 26 needs and the runs at the production codes cost more than that saved: the clean-clone run of revision 11b6115 took 667 CPU minutes and 105 minutes on 8 cores. Where that time goes is in the design notes (Where the whole macro's time goes).
-     - The bench table in the README, from the clean-clone run.
+     - Not met. The extracted stage is simulated with its parallel devices merged, the settled windows are shorter, the trim reuses identical runs, the mode step stops once READY returns, and the stage bench runs once (design notes, Cost of a sign-off run). The tolerance that finding 26 needs and the runs at the production codes cost more than that saved: the clean-clone run of revision 11b6115 took 667 CPU minutes and 105 minutes on 8 cores. Where that time goes is in the design notes (Where the whole macro's time goes). The settled windows were then shortened further and the sweep's rising setpoints moved closer: the clean-clone run of revision 581aacd simulated 206 us against 258 us and took 460 CPU minutes and 75.2 minutes on 8 cores, against 495 for revision 64788b6. The budget is out of reach with the current cells: the four mode steps alone take about 16 us each and 65 to 100 CPU minutes, and solver settings that save time change the figures (design notes, Why the budget is out of reach with these cells). The levers left are the clock generator's device count and a faster mode step, both cell changes.
+     - The bench table in the README, from the clean-clone run of revision 581aacd.
    * - 32
      - The settled benches ran at TRIM 16 while a production part runs at its trimmed code.
      - Minor

@@ -23,30 +23,30 @@ The design follows the stage-selective negative voltage generator of Lin and Ker
 
 ## Results
 
-The figures below come from the clean-clone CI run of revision 64788b6 (`.ci/run` in a fresh clone with an empty HOME, 8 cores), with the drawn stage extracted in all four places of the chain, at the corners of the locked limits: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, 0 C) and ff_cold (1.98 V, 0 C). In that run `make test` exited 0 with SIGNOFF OPEN for both `stage` and `renvra`: every miss is listed in `signoff/pending`, and both planted faults (`stage_cross_gate`, `comparator_buffer_load`) were caught. It is not signed off: only SIGNOFF PASS is. Every figure is a transistor-level simulation with the extracted stage and the schematic of the other blocks; none comes from the model, which is not built yet. The settled benches and the start-up run each corner at its production trim code (16 at tt, ss_hot and ss_cold, 17 at ff_cold, `benches/states/ship.inc`); the mode step and the sweep run at mid-code, as their rows ask.
+The figures below come from the clean-clone CI run of revision 581aacd (`.ci/run` in a fresh clone with an empty HOME, 8 cores), with the drawn stage extracted in all four places of the chain, at the corners of the locked limits: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, 0 C) and ff_cold (1.98 V, 0 C). In that run `make test` exited 0 with SIGNOFF OPEN for both `stage` and `renvra`: every miss is listed in `signoff/pending`, and both planted faults (`stage_cross_gate`, `comparator_buffer_load`) were caught. It is not signed off: only SIGNOFF PASS is. Every figure is a transistor-level simulation with the extracted stage and the schematic of the other blocks; none comes from the model, which is not built yet. The settled benches and the start-up run each corner at its production trim code (16 at tt, ss_hot and ss_cold, 17 at ff_cold, `benches/states/ship.inc`); the mode step and the sweep run at mid-code, as their rows ask.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| output_after_trim | max 2 % | 0.139 | 0.149 | 5.89 | 0.0589 | open |
-| output_after_trim_mismatch | max 2 % | 0.346 (worst of 8) | | | | met |
-| efficiency_5v0 | min 40 % | 52.1 | 48.6 | no figure | 49.5 | open |
-| efficiency_1v2 | min 45 % | 49.2 | 49.8 | no figure | 44.8 | open |
-| stage_selection_gain | min 2 | 3.33 | | | | met |
+| output_after_trim | max 2 % | 0.132 | 0.159 | 5.90 | 0.00315 | open |
+| output_after_trim_mismatch | max 2 % | 0.343 (worst of 8) | | | | met |
+| efficiency_5v0 | min 40 % | 51.1 | 47.9 | no figure | 49.0 | open |
+| efficiency_1v2 | min 45 % | 49.1 | 49.8 | no figure | 45.2 | open |
+| stage_selection_gain | min 2 | 3.32 | | | | met |
 | startup_time | max 10 us | 3.83 | 8.46 | no figure | 2.73 | open |
-| ripple | max 80 mV | 56.5 | 43.4 | no figure | 72.6 | open |
-| idle_supply_current | max 100 uA | 41.8 | | | | met |
+| ripple | max 80 mV | 56.0 | 43.4 | no figure | 71.9 | open |
+| idle_supply_current | max 100 uA | 41.5 | | | | met |
 | regulation_typical | max 3 % | 0.629 | | | | met |
-| regulation_corners | max 3 % | 0.385 | 0.151 | no figure | 1.08 | open |
-| untrimmed_error_mismatch (stretch) | max 3 % | 0.639 (worst of 8) | | | | met |
+| regulation_corners | max 3 % | 0.344 | 0.145 | no figure | 0.861 | open |
+| untrimmed_error_mismatch (stretch) | max 3 % | 0.641 (worst of 8) | | | | met |
 | stress_pwell_forward | max 0.3 V | 0.747 | | | | open |
 | stress_gate | max 5.5 V | 5.36 | | | | met |
 | stress_bypassed_transfers | max 0 | 0 | | | | met |
 | startup_shallow_time | max 10 us | 2.34 | | | | met |
-| short_transfers_5v0 | max 0 | 0 | 4 | no figure | 0 | open |
+| short_transfers_5v0 | max 0 | 0 | 2 | no figure | 0 | open |
 | short_transfers_1v2 | max 0 | 1 | 0 | no figure | 0 | open |
-| short_transfers_ripple | max 0 | 1 | 2 | no figure | 0 | open |
+| short_transfers_ripple | max 0 | 1 | 0 | no figure | 0 | open |
 
-At ss_cold the four stages reach only about -4.70 V at 200 uA, and one stage only -1.162 V, because the input switch has almost no overdrive there (the stage reads 1193 Ohm and 11.7 % loss at ss_cold, design review finding 30). So at ss_cold the trimmed output misses, and the efficiency, ripple and start-up runs give no figure, because their output never regulates at its target. The mode step at ss_cold did not finish within its 30-minute limit: READY returned, but one stage never brought VOUT to -1.2 V, so the run waited for a skip that never came. efficiency_1v2 misses at ff_cold by 0.2 points (three recorded attempts in `doc/design_notes.md`, Attempts on the open rows). The short transfers are a few transfers of 7 ns to 14 ns that start 12 ns to 19 ns after a clock edge, and glitches under 1 ns at an edge at ss_hot; their cause is not traced. Every block-bench row (bypass, clock generator, comparator, comparator in the loop's timing, and divider) is met at all four corners in the same run, and so are the stress rows other than stress_pwell_forward. `python3 -m renvra.results build/signoff/renvra/spec/values.csv` prints the whole table from a run. The crossings in `doc/crossings.md` were run on the schematic of an earlier cell and are not rerun.
+At ss_cold the four stages reach only about -4.70 V at 200 uA, and one stage only -1.162 V, because the input switch has almost no overdrive there (the stage reads 1193 Ohm and 11.7 % loss at ss_cold, design review finding 30). So at ss_cold the trimmed output misses, and the efficiency, ripple and start-up runs give no figure, because their output never regulates at its target. The mode step at ss_cold did not finish within its 30-minute limit: one stage never brought VOUT to -1.2 V, so the run waited for a skip that never came. efficiency_1v2 reads 45.2 % at ff_cold over this run's 1.25 us window, 0.2 points above its limit; the same trajectory over the 2.5 us window of the previous run read 44.8 %, so the margin is no larger than the window's effect (`signoff/pending`). The short transfers are a few transfers of 7 ns to 14 ns that start 12 ns to 19 ns after a clock edge, and a glitch of 0.55 ns at an edge at ss_hot: a comparator latch that resolves late in the half period near balance, while the clock generator starts a transfer whenever the decision arrives (`doc/design_notes.md`, The short transfers are slow decisions). They are not mended yet. Every block-bench row (bypass, clock generator, comparator, comparator in the loop's timing, and divider) is met at all four corners in the same run, and so are the stress rows other than stress_pwell_forward. `python3 -m renvra.results build/signoff/renvra/spec/values.csv` prints the whole table from a run. The crossings in `doc/crossings.md` were run on the schematic of an earlier cell and are not rerun.
 
 ![Setpoint sweep at tt](doc/sweep.png)
 
@@ -56,30 +56,33 @@ The two plots are drawn from the waves of the same run (`python3 -m renvra.plots
 
 ### CI time
 
-The same run took 75.0 minutes (74.9 minutes of it in `make test`) and 495 CPU minutes (user and system time of `.ci/run` under `time`) on 8 cores, with nothing else running. That is over the budget of 200 CPU minutes and over the 30-minute aim, and a two-core machine could not run it within 120 minutes. The table below is read from the run folders' file times: each run is one ngspice thread, so its wall time is its CPU time when it has a core to itself, and with eight runs sharing the machine it is a little more than the CPU time that `time` counts (478 minutes against 495 for the whole run, which also holds the stage's 10 minutes, layout, extraction and the fault runs). The whole-macro runs cost 53 to 117 CPU seconds per simulated microsecond, 91 on average, against about 51 for one run alone on the machine (design notes, Where the whole macro's time goes). The start-up at ss_cold (25 minutes), the mode steps (22 minutes, and the ss_cold run stopped at its 30-minute limit), the sweep up (28 minutes) and idle (19 minutes) each take more than the 15 minutes of one thread that a bench may take.
+The same run took 75.2 minutes (75.1 minutes of it in `make test`) and 460 CPU minutes (27,477 s of user and 119 s of system time of `.ci/run` under `time`) on 8 cores, with nothing else running but two single-thread diagnostic copies of `eff_1v2` (design notes, The short transfers are slow decisions), which `time` does not count. That is over the budget of 200 CPU minutes and far over the 30-minute aim, and a two-core machine could not run it within 120 minutes. The run of 64788b6 before it took 495 CPU minutes. This one simulates 206 us of the whole macro against 258 us, because the settled windows are shorter (design notes, Where the whole macro's time goes), but the same decks cost up to a third more per run than in that run (the comparator bench, which did not change, 29.5 against 21.3 minutes), so the saving in CPU time is smaller than the saving in simulated time.
+
+The table below is read from the run folders' file times: each run is one ngspice thread, so its wall time is its CPU time when it has a core to itself. The start-up at ss_cold (28.5 minutes), the mode steps (26.8 minutes at ss_cold, which stopped at its 30-minute limit, and about 22 minutes at the other corners), the sweep halves (27.3 minutes), the stress run (16.5 minutes) and idle (14.5 minutes) are the longest runs; all but idle take more than the 15 minutes of one thread that a bench may take.
 
 | Bench | Runs | CPU minutes | Longest run, minutes | Simulated us | CPU s per simulated us |
 |---|---|---|---|---|---|
-| trim | 21 | 100.9 | 6.8 | 52.5 | 115 |
-| modestep | 4 | 80.5 | 22.1 | 62.1 | 61 |
-| startup | 4 | 74.7 | 25.2 | 38.6 | 116 |
-| sweep | 2 | 49.1 | 28.4 | 36.0 | 82 |
-| comparator_loop | 4 | 27.5 | 7.2 | | |
-| eff_5v0 | 4 | 23.5 | 7.7 | 12.0 | 117 |
-| ripple | 4 | 22.7 | 7.5 | 12.0 | 113 |
-| eff_1v2 | 4 | 21.8 | 7.4 | 12.0 | 109 |
-| comparator | 4 | 21.3 | 5.9 | | |
-| idle | 1 | 18.6 | 18.6 | 21.0 | 53 |
-| stress | 1 | 14.1 | 14.1 | | |
-| eff_ratio | 2 | 9.4 | 5.2 | 6.0 | 94 |
-| startup_12 | 1 | 5.9 | 5.9 | 6.0 | 59 |
-| clockgen | 4 | 5.3 | 1.3 | | |
-| divider | 4 | 2.7 | 0.9 | | |
-| bypass | 4 | 0.5 | 0.1 | | |
-| stage_rout (`signoff/stage.toml`) | 4 | 10.4 | 2.8 | | |
-| all renvra benches | 68 | 478.4 | | 258.2 | 91 |
+| modestep | 4 | 98.7 | 26.8 | 58.1 | 80 |
+| startup | 4 | 75.9 | 28.5 | 37.1 | 123 |
+| trim | 22 | 62.3 | 3.7 | 33.0 | 113 |
+| sweep | 2 | 51.5 | 27.3 | 31.5 | 98 |
+| comparator_loop | 4 | 34.3 | 9.3 | | |
+| comparator | 4 | 29.5 | 7.6 | | |
+| stress | 1 | 16.5 | 16.5 | | |
+| idle | 1 | 14.5 | 14.5 | 15.0 | 58 |
+| ripple | 4 | 14.3 | 4.7 | 8.0 | 107 |
+| eff_5v0 | 4 | 11.2 | 3.5 | 7.0 | 96 |
+| eff_1v2 | 4 | 10.3 | 3.6 | 7.0 | 88 |
+| clockgen | 4 | 9.0 | 2.3 | | |
+| startup_12 | 1 | 7.3 | 7.3 | 6.0 | 73 |
+| eff_ratio | 2 | 5.0 | 2.6 | 3.5 | 85 |
+| divider | 4 | 2.9 | 0.8 | | |
+| bypass | 4 | 0.6 | 0.2 | | |
+| all renvra benches | 69 | 443.8 | | 206.2 | 96 |
 
-The modestep line counts the ss_cold run up to its limit, and the stress and block benches write no waves, so their simulated time is blank. `python3 -m renvra.cost build/signoff/renvra/spec` prints the table from a run.
+The stage's own configuration (`signoff/stage.toml`, with its stage_rout runs) took 297 s of wall time, and the planted comparator fault reran the comparator bench at four corners in 294 s. The stress and block benches write no waves, so their simulated time is blank. `python3 -m renvra.cost build/signoff/renvra/spec` prints the table from a run.
+
+What keeps the run above its budget: the mode step moves VOUT from -5.0 V to -1.2 V with only the 200 uA load lifting about 0.8 nF of output and node capacitance, which takes about 16 us at every corner, so its four runs alone cost about 80 to 100 CPU minutes; each microsecond of the whole macro costs 60 to 120 CPU seconds, half of it in clocking that runs whether or not the pump transfers; and solver settings that save time change the figures (design notes, Where the whole macro's time goes). The remaining levers are a cheaper circuit (the clock generator holds 511 of the macro's 891 MOSFETs, and the load time follows the device count) and a faster mode step (the p-well junctions of parked stages that slow the output's rise, design notes, A shallower setpoint waits for the load). Both change the cells and so the settled states.
 
 ## Layout
 

@@ -641,8 +641,8 @@ The earlier clock generator at xtrtol 3 regulates 0.12 % deep at mid-code, where
 The clean-clone run of revision c6d0a65 took 436 CPU minutes. Four changes cut it.
 
 - The extracted stage is simulated with its parallel devices merged. `layout/merge_devices.py` turns Magic's 76 fingers and 141 MIM units into 45 instances with m, the same devices that LVS compares, and keeps every wiring capacitor. The 4.5 us `eff_1v2` deck at tt went from 212 s to 158 s of one thread, and its efficiency from 48.96 % to 48.69 % (`signoff sim signoff/renvra.toml eff_1v2 --corner tt`, before and after).
-- The efficiency and stage-selection runs last 3 us and average from 0.5 us, and the trim runs last 2.5 us and average from 1 us. Each still needs three whole cycles and no drift. The trim reuses a run where two would simulate the same thing (the mid-code run at the test condition is the untrimmed run at tt, and a computed code of 16 makes the trimmed run the untrimmed one).
-- The mode step runs until READY returns, with CODE at 12 and one stage, and 2 us beyond, in place of a fixed 23 us. At tt READY returned 17.7 us into the run, at ff_cold 18.2 us, because the 200 uA load lifts about 0.8 nF of output and node capacitance by only 0.25 V/us. Its post now takes both settled means over whole cycles and fails when READY never returns.
+- The efficiency and stage-selection runs were cut to 3 us, averaging from 0.5 us, and the trim runs to 2.5 us, averaging from 1 us (shorter since, Shorter settled windows). Each still needs three whole cycles and no drift. The trim reuses a run where two would simulate the same thing (the mid-code run at the test condition is the untrimmed run at tt, and a computed code of 16 makes the trimmed run the untrimmed one).
+- The mode step ran until READY returned, with CODE at 12 and one stage, and 2 us beyond, in place of a fixed 23 us (it now waits for the first skip, The mode step at ss_hot, and its window is shorter, Shorter settled windows). At tt READY returned 17.7 us into the run, at ff_cold 18.2 us, because the 200 uA load lifts about 0.8 nF of output and node capacitance by only 0.25 V/us. Its post now takes both settled means over whole cycles and fails when READY never returns.
 - The stage bench runs once, in `signoff/stage.toml`, which now holds the stage's own budget rows as well.
 
 xtrtol 3 costs about a quarter more time than 7 (table above). The bench table in the README gives the cost of the clean-clone run.
@@ -652,7 +652,13 @@ xtrtol 3 costs about a quarter more time than 7 (table above). The bench table i
 
 In the clean-clone CI run of revision 11b6115 the mode step at ss_hot printed no figure: its post found no whole cycle after READY. The waves of that run show why. The last stage change bypasses stage 2 at 15.6 us, so the input of stage 1 (VL2) steps from -0.92 V to 0 V, and READY returns at 15.75 us with VOUT at -1.19 V. From then on every decision pumps, yet VOUT rises to -0.93 V at 16.7 us and is back only at -1.13 V when the run stopped, 2 us after READY. At tt the same change lifts VOUT from -1.26 V to -1.17 V for about 0.4 us. So for about a microsecond at ss_hot the one running stage delivers less than the 200 uA load just after its input steps up by 0.9 V. This reading comes from the waves of VOUT, VL2, PUMP, CODE and the stage count. The stage's inner nodes were not saved, and the cause inside the stage is not traced.
 
-The mode step now runs from 0.5 us after READY until the comparator first skips a transfer, and then 2 us more. Its post starts the settled window 0.5 us after that skip and prints the skip's time as `regulating_us`. A skip that never comes leaves the run at 23 us and the post without a figure. The post, run on the waves of that CI run, reads 0.42 % at tt and 1.11 % at ff_cold, and it finds no skip at ss_hot, because that run ended before one. The changed bench at ss_hot (`signoff sim signoff/renvra.toml modestep --corner ss_hot`) finds the first skip at 18.18 us, 2.43 us after READY, and a worst settled error of 0.151 % over 29 whole cycles. No row judges the dip itself, to -0.93 V (22 % shallow) at ss_hot. It is recorded here for the rework of the input switch.
+The mode step now runs from 0.5 us after READY until the comparator first skips a transfer, and then 2 us more (1.3 us since, Shorter settled windows). Its post starts the settled window 0.5 us after that skip and prints the skip's time as `regulating_us`. A skip that never comes leaves the run at its end (22.5 us now) and the post without a figure. The post, run on the waves of that CI run, reads 0.42 % at tt and 1.11 % at ff_cold, and it finds no skip at ss_hot, because that run ended before one. The changed bench at ss_hot (`signoff sim signoff/renvra.toml modestep --corner ss_hot`) finds the first skip at 18.18 us, 2.43 us after READY, and a worst settled error of 0.151 % over 29 whole cycles. No row judges the dip itself, to -0.93 V (22 % shallow) at ss_hot. It is recorded here for the rework of the input switch.
+
+## The short transfers are slow decisions
+
+The short_transfers rows count transfer starts under 15 ns. A copy of the `eff_1v2` deck at tt (1.75 us, revision 581aacd) that also wrote CLK, CMPCLK, PUMPD, SKIPD, TAP, VT and the comparator's latch nodes XA and XB shows where they come from. Of its 21 transfer starts, 19 begin 3.5 ns to 4.0 ns after a clock edge and last 21.4 ns to 22.1 ns; TAP minus VT, read 2.5 ns after the edge as the comparator leaves reset, lies between -0.9 mV and +4.9 mV for them. One begins 17.65 ns after its edge and lasts 7.88 ns: this is the short transfer that the bench counts at tt. In that half period XA and XB rise together to about 0.8 V and stay within 0.3 V of each other for 13 ns, their difference changing sign twice while TAP minus VT wanders between +0.2 mV and +2.3 mV, before XB wins 17 ns after the edge. In the 69 evaluate phases of the run the latch nodes part by 1 V within a median of 1.21 ns; in two phases they take 16.0 ns and 22.7 ns, both with about 1.2 mV of input 0.5 ns into the phase. The second one ends at the next edge as a 0.49 ns start, before the measured window.
+
+The same deck at xtrtol 1 in place of 3 (276 s of one thread, beside the CI run) read 48.97 % against 49.11 % and no short transfer. Its latch still hung for the whole 22.6 ns of one phase at 1152 ns, with 1.25 mV of input, and resolved only as the next reset began, so the slow decisions are not the time step's error. The cause of the short transfers is a latch that, near balance, follows the moving input through the half period instead of resolving within a few nanoseconds, together with a clock generator that starts a transfer whenever the decision arrives. The plan's rule that a decision starts a whole transfer or none asks the clock generator to drop a decision that arrives too late; the registered decision of the earlier attempt did that and failed for other reasons (Decisions registered at the clock edge). A gate that lets no transfer start later than a fixed time after the edge, or a latch that resolves faster near balance, changes the cells and so the settled states, and it goes in with the next cell rework. Neither is built.
 
 ## Attempts on the open rows
 
@@ -704,3 +710,13 @@ The same 0.8 us copy was run with one solver setting changed at a time, all six 
 | trtol 7 in `.options` | 106 s | 4,129 | 11 | the same as the first row: the XSPICE logic sets trtol from xtrtol |
 
 None of them is taken. The two that save time change what the benches measure: chgtol 1e-13 stops the pump, and reltol 2e-3 moves the lowest output by 17 mV, which the ripple row reads.
+
+#### Shorter settled windows
+
+The settled benches start from states that drifted by at most 3.2 mV over their windows in the run of 64788b6 (7.5 mV at idle), and they found 10 to 62 whole cycles where three are needed, so their windows were shortened: the efficiency and stage-selection runs to 1.75 us (averaging from 0.5 us), the ripple run to 2 us, idle to 15 us (from 1 us), the trim runs to 1.5 us (averaging from 0.7 us), the mode step to a step at 1 us and a settled window of 0.8 us from 0.5 us after the first skip, and the sweep's rising setpoints to 3.5 us apart, where each setpoint settles within about 2.5 us. Before the change, the posts were run on the waves of the run of 64788b6 cut to the new windows, and the changed benches were then run at tt (`signoff sim signoff/renvra.toml BENCH --corner tt`); both read the same figures, because a shorter run follows the same trajectory. Efficiency moved by up to 1.0 point (52.1 % to 51.1 % for `eff_5v0` at tt), the trimmed outputs by up to 6 mV, and in the clean-clone run below the windows that print their count held 4 whole cycles (idle), 5 to 15 (mode step) and 9 to 37 (efficiency and ripple); the trim's runs do not print theirs. The drift limit stays at 25 mV; in the 1.25 us window that is 3 pC against the 250 pC that 200 uA delivers, 1.2 %, and the largest drift seen is 11.1 mV (ripple at ff_cold). At ff_cold `eff_1v2` reads 45.23 % over the new window against 44.77 % over the old one on the same trajectory, so that corner now passes by less than the window moves it.
+
+The clean-clone run of revision 581aacd, with these windows, simulated 206 us of the whole macro against 258 us and took 460 CPU minutes and 75.2 minutes on 8 cores (README, CI time). The comparator bench, whose deck did not change, took 29.5 CPU minutes against 21.3 in the run of 64788b6, so the cost of the same run moves by up to a third between CI runs on this machine, and the 52 us saved show as only 35 CPU minutes.
+
+#### Why the budget is out of reach with these cells
+
+The locked mode step at 200 uA moves VOUT from -5.0 V to -1.2 V in about 16 us at every corner (0.25 V/us on about 0.8 nF), and no bench setting shortens that. At the 60 to 80 CPU seconds per microsecond that a run mostly without transfers costs, the four mode steps alone take 65 to 100 CPU minutes, and the four start-ups, which must run from reset to regulation, about 75. With the trim's 8 mismatch samples, the sweep, the settled benches and the block benches, the run cannot come near 200 CPU minutes without a cheaper circuit or a faster mode step. The clock generator holds 511 of the macro's 891 MOSFETs, and an earlier measurement found the load time proportional to the device count (The whole macro cost 93 CPU seconds per simulated microsecond); the p-well junctions of parked stages slow the output's rise in the mode step to about half of what C_OUT alone would give (A shallower setpoint waits for the load). Both are cell changes, which need the settled states made again.
