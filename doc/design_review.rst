@@ -143,7 +143,7 @@ The first cut of the whole macro was read against its clean-clone sign-off run, 
    * - 18
      - Settled starts come from one tt profile, the ripple and trim benches do not check regulation, the idle window holds no whole cycle, start-up stops at its first crossing, and the deep n-well under C_OUT is missing.
      - Serious
-     - Partly fixed. The start-up bench now runs 1.5 us past the crossing and prints no time unless VOUT regulates inside the band and never overshoots it. The settled benches start their pins at their levels, and the logic preset waits for them, because a preset taken at 1 ps read SET as 0 and started with one stage. The efficiency, ripple, idle, trim and stage-selection benches start from settled states for each corner, setpoint and load, made by ``make states`` from one long run each and committed in ``benches/states`` with a digest of the sources they simulated. Each of these benches fails unless its window holds three whole regulation cycles and no node between stages moves its cycle mean by more than 25 mV. The idle window runs 20 us, which holds three whole cycles only if they last under about 6.7 us. The trim runs last 3.5 us and average from 1.5 us, because a trimmed code moves the target by up to about 0.1 V, which the load carries in about 0.9 us (design notes, The trim window held too few cycles). The mode step and the sweep start from the same states, so the divider's inner nodes start where the loop holds them. The p-well to deep n-well junctions of the stages, C_OUT and the node capacitors are in the schematic (finding 14).
+     - Partly fixed. The start-up bench now runs 1 us past the crossing (1.5 us before revision 581aacd) and prints no time unless VOUT regulates inside the band and never overshoots it. The settled benches start their pins at their levels, and the logic preset waits for them, because a preset taken at 1 ps read SET as 0 and started with one stage. The efficiency, ripple, idle, trim and stage-selection benches start from settled states for each corner, setpoint and load, made by ``make states`` from one long run each and committed in ``benches/states`` with a digest of the sources they simulated. Each of these benches fails unless its window holds three whole regulation cycles and no node between stages moves its cycle mean by more than 25 mV. The idle window runs 20 us, which holds three whole cycles only if they last under about 6.7 us. The trim runs last 3.5 us and average from 1.5 us, because a trimmed code moves the target by up to about 0.1 V, which the load carries in about 0.9 us (design notes, The trim window held too few cycles). The mode step and the sweep start from the same states, so the divider's inner nodes start where the loop holds them. The p-well to deep n-well junctions of the stages, C_OUT and the node capacitors are in the schematic (finding 14).
      - The rows themselves, the posts' whole-cycle and drift checks (``renvra.efficiency``, ``renvra.ripple``, ``renvra.trim``), and the pytest test that fails when a state is older than its sources.
    * - 19
      - The clean-clone run took 83 minutes and 487 CPU minutes, and the sweep alone 43 to 65 minutes of one thread.

@@ -713,7 +713,7 @@ None of them is taken. The two that save time change what the benches measure: c
 
 #### Shorter settled windows
 
-The settled benches start from states that drifted by at most 3.2 mV over their windows in the run of 64788b6 (7.5 mV at idle), and they found 10 to 62 whole cycles where three are needed, so their windows were shortened: the efficiency and stage-selection runs to 1.75 us (averaging from 0.5 us), the ripple run to 2 us, idle to 15 us (from 1 us), the trim runs to 1.5 us (averaging from 0.7 us), the mode step to a step at 1 us and a settled window of 0.8 us from 0.5 us after the first skip, and the sweep's rising setpoints to 3.5 us apart, where each setpoint settles within about 2.5 us. Before the change, the posts were run on the waves of the run of 64788b6 cut to the new windows, and the changed benches were then run at tt (`signoff sim signoff/renvra.toml BENCH --corner tt`); both read the same figures, because a shorter run follows the same trajectory. Efficiency moved by up to 1.0 point (52.1 % to 51.1 % for `eff_5v0` at tt), the trimmed outputs by up to 6 mV, and in the clean-clone run below the windows that print their count held 4 whole cycles (idle), 5 to 15 (mode step) and 9 to 37 (efficiency and ripple); the trim's runs do not print theirs. The drift limit stays at 25 mV; in the 1.25 us window that is 3 pC against the 250 pC that 200 uA delivers, 1.2 %, and the largest drift seen is 11.1 mV (ripple at ff_cold). At ff_cold `eff_1v2` reads 45.23 % over the new window against 44.77 % over the old one on the same trajectory, so that corner now passes by less than the window moves it.
+The settled benches start from states that drifted by at most 3.2 mV over their windows in the run of 64788b6 (7.5 mV at idle), and they found 10 to 62 whole cycles where three are needed, so their windows were shortened: the efficiency and stage-selection runs to 1.75 us (averaging from 0.5 us), the ripple run to 2 us, idle to 15 us (from 1 us), the trim runs to 1.5 us (averaging from 0.7 us), the mode step to a step at 1 us and a settled window of 0.8 us from 0.5 us after the first skip, the sweep's rising setpoints to 3.5 us apart, where each setpoint settles within about 2.5 us, and the start-up's run past the crossing to 1 us, with its band check on the mean of the last 0.7 us. Before the change, the posts were run on the waves of the run of 64788b6 cut to the new windows, and the changed benches were then run at tt (`signoff sim signoff/renvra.toml BENCH --corner tt`); both read the same figures, because a shorter run follows the same trajectory. Efficiency moved by up to 1.0 point (52.1 % to 51.1 % for `eff_5v0` at tt), the trimmed outputs by up to 6 mV, and in the clean-clone run below the windows that print their count held 4 whole cycles (idle), 5 to 15 (mode step) and 9 to 37 (efficiency and ripple); the trim's runs do not print theirs. The drift limit stays at 25 mV; in the 1.25 us window that is 3 pC against the 250 pC that 200 uA delivers, 1.2 %, and the largest drift seen is 11.1 mV (ripple at ff_cold). At ff_cold `eff_1v2` reads 45.23 % over the new window against 44.77 % over the old one on the same trajectory, so that corner now passes by less than the window moves it.
 
 The clean-clone run of revision 581aacd, with these windows, simulated 206 us of the whole macro against 258 us and took 460 CPU minutes and 75.2 minutes on 8 cores (README, CI time). The comparator bench, whose deck did not change, took 29.5 CPU minutes against 21.3 in the run of 64788b6, so the cost of the same run moves by up to a third between CI runs on this machine, and the 52 us saved show as only 35 CPU minutes.
 
