@@ -29,8 +29,9 @@ TEST_VDD = 1.8
 # Each run starts from the corner's settled state at TRIM 16 and 200 uA. A
 # changed code or test condition moves the output by up to about 0.1 V, which
 # the pump or the 200 uA load carries on C_OUT within about 0.5 us, so the
-# average starts after 0.7 us and runs 0.8 us, six or more whole cycles at
-# every corner (a cycle lasts 60 ns to 130 ns at 200 uA).
+# average starts after 0.7 us and runs 0.8 us. That is about six or more
+# whole cycles wherever the stages regulate, estimated from the 60 ns to
+# 130 ns cycles of the efficiency runs at 200 uA; the post checks for three.
 SETTLE = 0.7e-6
 STOP = 1.5e-6
 
