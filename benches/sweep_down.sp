@@ -10,18 +10,21 @@ Renvra setpoint sweep, -5.0 V to -1.2 V
 * SET steps 50, 38, 25, 12
 * A shallower setpoint is reached only as the 200 uA load lifts VOUT, at
 * about 0.38 V/us on C_OUT and the load capacitor.
+* A stage is bypassed only as VOUT arrives, and the transfers then take
+* about 1 us to bring the inner nodes to their new shares, so SET 38 lasts
+* 7.5 us and SET 25 7 us.
 Vrst rst_source 0 {vdd}
 Ven en_source 0 {vdd}
 Vall all_source 0 0
-Vset0 set_source0 0 pwl(0 0 1.5u 0 1.501u 0 7.5u 0 7.501u {vdd} 13.5u {vdd} 13.501u 0)
-Vset1 set_source1 0 pwl(0 {vdd} 1.5u {vdd} 1.501u {vdd} 7.5u {vdd} 7.501u 0 13.5u 0 13.501u 0)
-Vset2 set_source2 0 pwl(0 0 1.5u 0 1.501u {vdd} 7.5u {vdd} 7.501u 0 13.5u 0 13.501u {vdd})
-Vset3 set_source3 0 pwl(0 0 1.5u 0 1.501u 0 7.5u 0 7.501u {vdd} 13.5u {vdd} 13.501u {vdd})
-Vset4 set_source4 0 pwl(0 {vdd} 1.5u {vdd} 1.501u 0 7.5u 0 7.501u {vdd} 13.5u {vdd} 13.501u 0)
-Vset5 set_source5 0 pwl(0 {vdd} 1.5u {vdd} 1.501u {vdd} 7.5u {vdd} 7.501u 0 13.5u 0 13.501u 0)
+Vset0 set_source0 0 pwl(0 0 1.5u 0 1.501u 0 9.0u 0 9.001u {vdd} 16.0u {vdd} 16.001u 0)
+Vset1 set_source1 0 pwl(0 {vdd} 1.5u {vdd} 1.501u {vdd} 9.0u {vdd} 9.001u 0 16.0u 0 16.001u 0)
+Vset2 set_source2 0 pwl(0 0 1.5u 0 1.501u {vdd} 9.0u {vdd} 9.001u 0 16.0u 0 16.001u {vdd})
+Vset3 set_source3 0 pwl(0 0 1.5u 0 1.501u 0 9.0u 0 9.001u {vdd} 16.0u {vdd} 16.001u {vdd})
+Vset4 set_source4 0 pwl(0 {vdd} 1.5u {vdd} 1.501u 0 9.0u 0 9.001u {vdd} 16.0u {vdd} 16.001u 0)
+Vset5 set_source5 0 pwl(0 {vdd} 1.5u {vdd} 1.501u {vdd} 9.0u {vdd} 9.001u 0 16.0u 0 16.001u 0)
 
 * run to the end of the last settled window (renvra/sweep.py)
-.tran 1n 19.5u 0 5n uic
+.tran 1n 22u 0 5n uic
 
 .control
 .include states/pick.inc
