@@ -9,7 +9,7 @@ Renvra setpoint sweep, -5.0 V to -1.2 V
 
 * SET steps 50, 38, 25, 12
 * A shallower setpoint is reached only as the 200 uA load lifts VOUT, at
-* about 0.38 V/us on C_OUT and the load capacitor.
+* about 0.25 V/us on C_OUT, the load capacitor and the stage nodes.
 * A stage is bypassed only as VOUT arrives, and the transfers then take
 * about 1 us to bring the inner nodes to their new shares, so SET 38 lasts
 * 7.5 us and SET 25 7 us.
