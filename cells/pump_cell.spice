@@ -5,29 +5,30 @@
 * output switches, cross-coupled
 * The low flying node waits on its output switch between transfers, so these
 * carry the delivery for the whole half period. 60 um keeps the stage near
-* 0.8 kOhm at tt and 20 MHz.
+* 750 Ohm at tt and 20 MHz.
 XMOA A B VOUT PWELL sky130_fd_pr__nfet_g5v0d10v5 w=60 l=0.5 ad=30 as=30 pd=72 ps=72
 XMOB B A VOUT PWELL sky130_fd_pr__nfet_g5v0d10v5 w=60 l=0.5 ad=30 as=30 pd=72 ps=72
 
 * input switches, boosted gates
-* 40 um gives the drawn stage 1.03 kOhm at ss_hot, where the body sits about
-* VDD below the source. A wider switch needs a larger boost capacitor, and
-* that charge is lost on every transfer.
-XMIA VIN GA A PWELL sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=20 as=20 pd=52 ps=52
-XMIB VIN GB B PWELL sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=20 as=20 pd=52 ps=52
+* Each sits in a p-well of its own at its source, the flying node, which
+* stays at or below VIN, so the switch has no body effect. 40 um gives the
+* drawn stage 885 Ohm at ss_hot and 858 Ohm at ss_cold. A wider switch needs
+* a larger boost capacitor, and that charge is lost on every transfer.
+XMIA VIN GA A A sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=20 as=20 pd=52 ps=52
+XMIB VIN GB B B sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=20 as=20 pd=52 ps=52
 
 * gate tracking
 * HA is pulsed above VIN while A rises, so GA follows A up to VIN before the
 * boost. With HA back at VIN the switch still pulls GA down with a falling A.
 * Its drive then is only VIN - A, and while GA lags, the input switch conducts
-* from VIN into the delivering node. On the drawn stage at ss_hot, 8 um lost
-* 27 % of VDD at no load and 32 um loses 7 %.
-XMXA GA HA A PWELL sky130_fd_pr__nfet_g5v0d10v5 w=32 l=0.5 ad=16 as=16 pd=65 ps=65
-XMXB GB HB B PWELL sky130_fd_pr__nfet_g5v0d10v5 w=32 l=0.5 ad=16 as=16 pd=65 ps=65
+* from VIN into the delivering node. It shares the input switch's p-well. On
+* the drawn stage at ss_hot, 32 um loses 3.2 % of VDD at no load.
+XMXA GA HA A A sky130_fd_pr__nfet_g5v0d10v5 w=32 l=0.5 ad=16 as=16 pd=65 ps=65
+XMXB GB HB B B sky130_fd_pr__nfet_g5v0d10v5 w=32 l=0.5 ad=16 as=16 pd=65 ps=65
 
-* reset-pulse nodes, cross-coupled to VIN
-XMHA VIN HB HA PWELL sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
-XMHB VIN HA HB PWELL sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+* reset-pulse nodes, cross-coupled to VIN, in one p-well at VIN
+XMHA VIN HB HA VIN sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
+XMHB VIN HA HB VIN sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2 ps=2
 
 * well selector
 * The p-well follows the low flying node, which is the lowest node of the

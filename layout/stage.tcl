@@ -6,9 +6,9 @@
 # GA and GB tracks stay short, because every femtofarad on HA takes a share of
 # the reset pulse.
 set pump_devices {
-    MHA nfet_g5v0d10v5 0.5  0.5 1 VIN   HB HA   PWELL
-    MXA nfet_g5v0d10v5 4    0.5 8 GA    HA A    PWELL
-    MIA nfet_g5v0d10v5 10   0.5 4 VIN   GA A    PWELL
+    MHA nfet_g5v0d10v5 0.5  0.5 1 VIN   HB HA   VIN
+    MXA nfet_g5v0d10v5 4    0.5 8 GA    HA A    A
+    MIA nfet_g5v0d10v5 10   0.5 4 VIN   GA A    A
     MOA nfet_g5v0d10v5 10   0.5 6 A     B  VOUT PWELL
     MWA nfet_g5v0d10v5 2    0.5 1 PWELL B  A    PWELL
 }
@@ -81,6 +81,11 @@ set dnw_margin 3
 set well_gap 4
 set guard_margin 2.2
 set channel_gap 12
+
+# ring ties along the top side: largest spacing, and the VSS tie's offset
+# from the VDD tie beside it
+set tie_spacing 45
+set tie_offset 1.6
 
 proc twin {name} {
     set pairs {A B B A GA GB GB GA HA HB HB HA FA FB FB FA CA CB CB CA
@@ -251,6 +256,26 @@ proc fet {kind w l nf drain gate source body x side} {
     lappend stubs [list $body $x_b $strap_b -0.2]
 }
 
+# strap a tap line in metal 1 from one end of its centreline to the other
+# The contact strip stops 0.3 um short of each end, as the tap's own contacts
+# do, so that the strips of two sides never meet at a corner.
+proc strap {x1 y1 x2 y2} {
+    if {$x1 == $x2} {
+        rect mcon [expr {$x1 - 0.085}] [expr {$y1 + 0.3}] [expr {$x1 + 0.085}] [expr {$y2 - 0.3}]
+        rect m1 [expr {$x1 - 0.145}] [expr {$y1 - 0.145}] [expr {$x1 + 0.145}] [expr {$y2 + 0.145}]
+    } else {
+        rect mcon [expr {$x1 + 0.3}] [expr {$y1 - 0.085}] [expr {$x2 - 0.3}] [expr {$y1 + 0.085}]
+        rect m1 [expr {$x1 - 0.145}] [expr {$y1 - 0.145}] [expr {$x2 + 0.145}] [expr {$y1 + 0.145}]
+    }
+}
+
+proc strap_ring {x1 y1 x2 y2} {
+    strap $x1 $y1 $x1 $y2
+    strap $x2 $y1 $x2 $y2
+    strap $x1 $y1 $x2 $y1
+    strap $x1 $y2 $x2 $y2
+}
+
 # a via stack from metal 5 down to a metal 2 track
 proc stack {x y} {
     via via4 $x $y 1.2 1.2
@@ -295,29 +320,67 @@ foreach {name top middle bottom w l units} [lrange $pump_caps 7 end] {
     lappend slots [list stack $top [expr {-$x - 2}] -1]
     set x [expr {$x + 4}]
 }
-foreach {name kind w l nf drain gate source body} $pump_devices {
-    set names [list [twin $drain] [twin $gate] [twin $source] [twin $body]]
-    lassign [fet_span $kind $w $l $nf [twin $drain] [twin $source]] left right
-    set centre [expr {$x + $left}]
-    lappend slots [list fet [twin $name] $kind $w $l $nf {*}$names $centre 1]
-    lappend slots [list fet $name $kind $w $l $nf $drain $gate $source $body [expr {-$centre}] -1]
-    set x [expr {$centre + $right}]
+set row_start $x
+set inner_body [lindex $pump_devices 8]
+if {$inner_body ne [twin $inner_body]} {
+    error "the innermost pump devices share one well, so their body must be its own twin"
 }
-lappend slots [list stack B [expr {$x + 2}] 1]
-lappend slots [list stack A [expr {-$x - 2}] -1]
-set pump_edge [expr {$x + 4}]
 
-# bypass switch and latch continue to the right, past the n-well between the p-wells
-set well_split [expr {$pump_edge + $well_gap}]
-set x [expr {$well_split + $well_gap}]
-foreach {name kind w l nf drain gate source body} $bypass_devices {
-    lassign [fet_span $kind $w $l $nf $drain $source] left right
-    set centre [expr {$x + $left}]
-    lappend slots [list fet $name $kind $w $l $nf $drain $gate $source $body $centre 1]
-    set x [expr {$centre + $right}]
+# each half outward from the axis, branch A mirrored on the left
+# An n-well bar splits the p-well wherever the body net changes, and a tie
+# slot is let in wherever the ring ties would lie more than tie_spacing apart.
+set bars {}
+set ties {}
+foreach side {1 -1} {
+    set entries {}
+    foreach {name kind w l nf drain gate source body} $pump_devices {
+        if {$side > 0} {
+            set nets [list [twin $name] $kind $w $l $nf [twin $drain] [twin $gate] [twin $source] [twin $body]]
+        } else {
+            set nets [list $name $kind $w $l $nf $drain $gate $source $body]
+        }
+        lappend entries [list fet {*}$nets]
+    }
+    lappend entries [list stack [expr {$side > 0 ? "B" : "A"}]]
+    if {$side > 0} {
+        foreach {name kind w l nf drain gate source body} $bypass_devices {
+            lappend entries [list fet $name $kind $w $l $nf $drain $gate $source $body]
+        }
+    }
+
+    set x $row_start
+    set well_body $inner_body
+    set last_tie [expr {-$tie_spacing / 2.0}]
+    foreach entry $entries {
+        if {[lindex $entry 0] eq "stack"} {
+            lappend slots [list stack [lindex $entry 1] [expr {$side * ($x + 2)}] $side]
+            set x [expr {$x + 4}]
+            continue
+        }
+        lassign $entry - name kind w l nf drain gate source body
+        lassign [fet_span $kind $w $l $nf $drain $source] left right
+        if {$body ne $well_body} {
+            set bar [expr {$x + $well_gap}]
+            lappend bars [expr {$side * $bar}]
+            lappend ties [list VDD [expr {$side * $bar}]] [list VSS [expr {$side * ($bar + $tie_offset)}]]
+            set last_tie $bar
+            set x [expr {$bar + $well_gap}]
+            set well_body $body
+        } elseif {$x + $left + $right - $last_tie > $tie_spacing} {
+            lappend ties [list VDD [expr {$side * ($x + 0.4)}]] [list VSS [expr {$side * ($x + 0.4 + $tie_offset)}]]
+            set last_tie [expr {$x + 0.4}]
+            set x [expr {$x + 0.8 + $tie_offset}]
+        }
+        set centre [expr {$x + $left}]
+        lappend slots [list fet $name $kind $w $l $nf $drain $gate $source $body [expr {$side * $centre}] $side]
+        set x [expr {$centre + $right}]
+    }
+    if {$side > 0} {
+        set pwell_right [expr {$x + $dnw_margin}]
+    } else {
+        set pwell_left [expr {-$x - $dnw_margin}]
+    }
 }
-set pwell_right [expr {$x + $dnw_margin}]
-set pwell_left [expr {-$pump_edge - $dnw_margin}]
 
 # level shifter front end to the left, outside the deep n-well
 set x [expr {$pwell_left - $guard_margin - $channel_gap}]
@@ -344,15 +407,14 @@ set ring_top 9
 box [grid $pwell_left]um -${ring_top}um [grid $pwell_right]um ${ring_top}um
 sky130::mvdeep_nwell_draw
 
-# split the p-well with an n-well bar, tapped like the ring sides
-rect nwell [expr {$well_split - 0.79}] [expr {-$ring_top - 0.55}] \
-    [expr {$well_split + 0.79}] [expr {$ring_top + 0.55}]
-rect li [expr {$well_split - 0.085}] [expr {-$ring_top - 0.03}] \
-    [expr {$well_split + 0.085}] [expr {$ring_top + 0.03}]
-rect mvnsd [expr {$well_split - 0.185}] [expr {-$ring_top - 0.03}] \
-    [expr {$well_split + 0.185}] [expr {$ring_top + 0.03}]
-rect mvnsc [expr {$well_split - 0.085}] [expr {-$ring_top + 0.3}] \
-    [expr {$well_split + 0.085}] [expr {$ring_top - 0.3}]
+# n-well bars between the p-wells, tapped like the ring sides
+foreach bar $bars {
+    rect nwell [expr {$bar - 0.79}] [expr {-$ring_top - 0.55}] [expr {$bar + 0.79}] [expr {$ring_top + 0.55}]
+    rect li [expr {$bar - 0.085}] [expr {-$ring_top - 0.03}] [expr {$bar + 0.085}] [expr {$ring_top + 0.03}]
+    rect mvnsd [expr {$bar - 0.185}] [expr {-$ring_top - 0.03}] [expr {$bar + 0.185}] [expr {$ring_top + 0.03}]
+    rect mvnsc [expr {$bar - 0.085}] [expr {-$ring_top + 0.3}] [expr {$bar + 0.085}] [expr {$ring_top - 0.3}]
+    strap $bar [expr {-$ring_top - 0.03}] $bar [expr {$ring_top + 0.03}]
+}
 set guard_left [expr {$pwell_left - $guard_margin}]
 set guard_right [expr {$pwell_right + $guard_margin}]
 set guard_top [expr {$ring_top + $guard_margin}]
@@ -370,16 +432,30 @@ foreach offset {-0.2 0.085} {
     }
 }
 
-# tie both rings up to their tracks at each end
-foreach {x_ring y_ring net} [list \
-        [expr {$pwell_left + 1}] [expr {$ring_top + 0.03}] VDD \
-        [expr {$pwell_right - 1}] [expr {$ring_top + 0.03}] VDD \
-        [expr {$guard_left + 1}] $guard_top VSS \
-        [expr {$guard_right - 1}] $guard_top VSS] {
-    rect mcon [expr {$x_ring - 0.3}] [expr {$y_ring - 0.085}] [expr {$x_ring + 0.3}] [expr {$y_ring + 0.085}]
-    via via1 $x_ring $y_ring 0.6 0.3
-    via via2 $x_ring $y_ring 0.6 0.3
-    lappend stubs [list $net $x_ring 0.8 [expr {$y_ring - 0.25}]]
+# rings strapped in metal 1 along every side
+set dnw_line [expr {$ring_top + 0.03}]
+strap_ring [expr {$pwell_left - 0.03}] -$dnw_line [expr {$pwell_right + 0.03}] $dnw_line
+strap_ring $guard_left -$guard_top $guard_right $guard_top
+
+# tie both rings up to their tracks at the ends and along the top side
+lappend ties [list VDD [expr {$pwell_left + 1}]] [list VDD [expr {$pwell_right - 1}]] \
+    [list VSS [expr {$guard_left + 1}]] [list VSS [expr {$guard_right - 1}]]
+foreach net {VDD VSS} y_ring [list $dnw_line $guard_top] {
+    set xs {}
+    foreach tie $ties {
+        if {[lindex $tie 0] eq $net} {lappend xs [lindex $tie 1]}
+    }
+    set xs [lsort -real $xs]
+    set widest 0
+    foreach x_ring $xs {
+        via via1 $x_ring $y_ring 0.6 0.3
+        via via2 $x_ring $y_ring 0.6 0.3
+        lappend stubs [list $net $x_ring 0.8 [expr {$y_ring - 0.25}]]
+        if {[info exists x_last]} {set widest [expr {max($widest, $x_ring - $x_last)}]}
+        set x_last $x_ring
+    }
+    unset x_last
+    puts "stage: [llength $xs] $net ties, at most [format %.1f $widest] um apart"
 }
 
 # channel tracks above the row
