@@ -74,7 +74,11 @@ set wide_nets {A B VIN VOUT VSS}
 set unit_pitch_x 36
 set unit_pitch_y 33
 set upper_shift -1.9
-set flying_columns 3
+
+# Seven columns of five units give the smallest box for the present row: the
+# arrays then span about the width of the row below them, and the short
+# column of each array sits outermost.
+set flying_columns 7
 
 # well margins around the isolated p-wells
 set dnw_margin 3
@@ -534,9 +538,11 @@ foreach branch {A B} {
     }
     lassign $nets net_top net_middle net_bottom
     set y0 [expr {$array_bottom + 6 + $foot_half}]
+    set y_top [expr {$y0 + ($rows - 1) * $unit_pitch_y + $l / 2.0 + $foot_half + 3}]
     set placed 0
     for {set column 0} {$column < $flying_columns} {incr column} {
-        set cx [expr {$x0 + $column * $unit_pitch_x}]
+        set slot_x [expr {$branch eq "A" ? $flying_columns - 1 - $column : $column}]
+        set cx [expr {$x0 + $slot_x * $unit_pitch_x}]
         set column_rows [expr {min($rows, $units - $placed)}]
         for {set row 0} {$row < $column_rows} {incr row} {
             mim_unit $w $l $cx [expr {$y0 + $row * $unit_pitch_y}]
@@ -550,9 +556,7 @@ foreach branch {A B} {
         lassign [mim_top_plate $w] plate_left plate_right
         set plate_mid [expr {$cx + ($plate_left + $plate_right) / 2.0}]
         rect m5 [expr {$plate_mid - 4}] $array_bottom [expr {$plate_mid + 4}] $y_last
-        rect m4 [expr {$cx - 4 + $upper_shift}] $y_first [expr {$cx + 4 + $upper_shift}] \
-            [expr {$y_last + $foot_half + 3}]
-        if {$column == 0} {set y_top [expr {$y_last + $foot_half + 3}]}
+        rect m4 [expr {$cx - 4 + $upper_shift}] $y_first [expr {$cx + 4 + $upper_shift}] $y_top
     }
 
     # bars under and over the array
