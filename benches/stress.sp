@@ -20,19 +20,24 @@ Vset5 set_source5 0 {vdd}
 .tran 1n 11u 0 5n uic
 
 * stress on every MIM half, gate oxide and p-well junction
-* Each pump p-well follows its stage's low flying node, so the junctions are
-* read against the well node itself.
+* Each pump p-well follows its stage's low flying node, and each input switch
+* sits in a p-well at its flying node, so the junctions are read against the
+* well node itself.
 .meas tran mim_fa1_top max par('abs(v(xdut.xstage1.xpump_a)-v(xdut.xstage1.xpump_fa))') from=0 to=11u
 .meas tran mim_fa1_bot max par('abs(v(xdut.xstage1.xpump_fa)-v(xdut.ca1))') from=0 to=11u
 .meas tran mim_ga1_top max par('abs(v(xdut.xstage1.xpump_ga)-v(xdut.xstage1.xpump_sa))') from=0 to=11u
 .meas tran mim_ga1_bot max par('abs(v(xdut.xstage1.xpump_sa)-v(xdut.ba1))') from=0 to=11u
-.meas tran gate_ia1 max par('v(xdut.xstage1.xpump_ga)-v(xdut.pw1)') from=0 to=11u
+.meas tran gate_ia1 max par('v(xdut.xstage1.xpump_ga)-v(xdut.xstage1.xpump_a)') from=0 to=11u
+.meas tran fwd_ia1 max par('v(xdut.xstage1.xpump_a)-v(xdut.vl2)') from=0 to=11u
+.meas tran fwd_ga1 max par('v(xdut.xstage1.xpump_a)-v(xdut.xstage1.xpump_ga)') from=0 to=11u
 .meas tran fwd_a1 max par('v(xdut.pw1)-v(xdut.xstage1.xpump_a)') from=0 to=11u
 .meas tran mim_fb1_top max par('abs(v(xdut.xstage1.xpump_b)-v(xdut.xstage1.xpump_fb))') from=0 to=11u
 .meas tran mim_fb1_bot max par('abs(v(xdut.xstage1.xpump_fb)-v(xdut.cb1))') from=0 to=11u
 .meas tran mim_gb1_top max par('abs(v(xdut.xstage1.xpump_gb)-v(xdut.xstage1.xpump_sb))') from=0 to=11u
 .meas tran mim_gb1_bot max par('abs(v(xdut.xstage1.xpump_sb)-v(xdut.bb1))') from=0 to=11u
-.meas tran gate_ib1 max par('v(xdut.xstage1.xpump_gb)-v(xdut.pw1)') from=0 to=11u
+.meas tran gate_ib1 max par('v(xdut.xstage1.xpump_gb)-v(xdut.xstage1.xpump_b)') from=0 to=11u
+.meas tran fwd_ib1 max par('v(xdut.xstage1.xpump_b)-v(xdut.vl2)') from=0 to=11u
+.meas tran fwd_gb1 max par('v(xdut.xstage1.xpump_b)-v(xdut.xstage1.xpump_gb)') from=0 to=11u
 .meas tran fwd_b1 max par('v(xdut.pw1)-v(xdut.xstage1.xpump_b)') from=0 to=11u
 .meas tran fwd_w1 max par('v(xdut.pw1)-v(VOUT)') from=0 to=11u
 .meas tran gate_byp1 max par('abs(v(xdut.xstage1.xbypass_x)-v(VOUT))') from=0 to=11u
@@ -43,13 +48,17 @@ Vset5 set_source5 0 {vdd}
 .meas tran mim_fa2_bot max par('abs(v(xdut.xstage2.xpump_fa)-v(xdut.ca2))') from=0 to=11u
 .meas tran mim_ga2_top max par('abs(v(xdut.xstage2.xpump_ga)-v(xdut.xstage2.xpump_sa))') from=0 to=11u
 .meas tran mim_ga2_bot max par('abs(v(xdut.xstage2.xpump_sa)-v(xdut.ba2))') from=0 to=11u
-.meas tran gate_ia2 max par('v(xdut.xstage2.xpump_ga)-v(xdut.pw2)') from=0 to=11u
+.meas tran gate_ia2 max par('v(xdut.xstage2.xpump_ga)-v(xdut.xstage2.xpump_a)') from=0 to=11u
+.meas tran fwd_ia2 max par('v(xdut.xstage2.xpump_a)-v(xdut.vl3)') from=0 to=11u
+.meas tran fwd_ga2 max par('v(xdut.xstage2.xpump_a)-v(xdut.xstage2.xpump_ga)') from=0 to=11u
 .meas tran fwd_a2 max par('v(xdut.pw2)-v(xdut.xstage2.xpump_a)') from=0 to=11u
 .meas tran mim_fb2_top max par('abs(v(xdut.xstage2.xpump_b)-v(xdut.xstage2.xpump_fb))') from=0 to=11u
 .meas tran mim_fb2_bot max par('abs(v(xdut.xstage2.xpump_fb)-v(xdut.cb2))') from=0 to=11u
 .meas tran mim_gb2_top max par('abs(v(xdut.xstage2.xpump_gb)-v(xdut.xstage2.xpump_sb))') from=0 to=11u
 .meas tran mim_gb2_bot max par('abs(v(xdut.xstage2.xpump_sb)-v(xdut.bb2))') from=0 to=11u
-.meas tran gate_ib2 max par('v(xdut.xstage2.xpump_gb)-v(xdut.pw2)') from=0 to=11u
+.meas tran gate_ib2 max par('v(xdut.xstage2.xpump_gb)-v(xdut.xstage2.xpump_b)') from=0 to=11u
+.meas tran fwd_ib2 max par('v(xdut.xstage2.xpump_b)-v(xdut.vl3)') from=0 to=11u
+.meas tran fwd_gb2 max par('v(xdut.xstage2.xpump_b)-v(xdut.xstage2.xpump_gb)') from=0 to=11u
 .meas tran fwd_b2 max par('v(xdut.pw2)-v(xdut.xstage2.xpump_b)') from=0 to=11u
 .meas tran fwd_w2 max par('v(xdut.pw2)-v(xdut.vl2)') from=0 to=11u
 .meas tran gate_byp2 max par('abs(v(xdut.xstage2.xbypass_x)-v(xdut.vl2))') from=0 to=11u
@@ -60,13 +69,17 @@ Vset5 set_source5 0 {vdd}
 .meas tran mim_fa3_bot max par('abs(v(xdut.xstage3.xpump_fa)-v(xdut.ca3))') from=0 to=11u
 .meas tran mim_ga3_top max par('abs(v(xdut.xstage3.xpump_ga)-v(xdut.xstage3.xpump_sa))') from=0 to=11u
 .meas tran mim_ga3_bot max par('abs(v(xdut.xstage3.xpump_sa)-v(xdut.ba3))') from=0 to=11u
-.meas tran gate_ia3 max par('v(xdut.xstage3.xpump_ga)-v(xdut.pw3)') from=0 to=11u
+.meas tran gate_ia3 max par('v(xdut.xstage3.xpump_ga)-v(xdut.xstage3.xpump_a)') from=0 to=11u
+.meas tran fwd_ia3 max par('v(xdut.xstage3.xpump_a)-v(xdut.vl4)') from=0 to=11u
+.meas tran fwd_ga3 max par('v(xdut.xstage3.xpump_a)-v(xdut.xstage3.xpump_ga)') from=0 to=11u
 .meas tran fwd_a3 max par('v(xdut.pw3)-v(xdut.xstage3.xpump_a)') from=0 to=11u
 .meas tran mim_fb3_top max par('abs(v(xdut.xstage3.xpump_b)-v(xdut.xstage3.xpump_fb))') from=0 to=11u
 .meas tran mim_fb3_bot max par('abs(v(xdut.xstage3.xpump_fb)-v(xdut.cb3))') from=0 to=11u
 .meas tran mim_gb3_top max par('abs(v(xdut.xstage3.xpump_gb)-v(xdut.xstage3.xpump_sb))') from=0 to=11u
 .meas tran mim_gb3_bot max par('abs(v(xdut.xstage3.xpump_sb)-v(xdut.bb3))') from=0 to=11u
-.meas tran gate_ib3 max par('v(xdut.xstage3.xpump_gb)-v(xdut.pw3)') from=0 to=11u
+.meas tran gate_ib3 max par('v(xdut.xstage3.xpump_gb)-v(xdut.xstage3.xpump_b)') from=0 to=11u
+.meas tran fwd_ib3 max par('v(xdut.xstage3.xpump_b)-v(xdut.vl4)') from=0 to=11u
+.meas tran fwd_gb3 max par('v(xdut.xstage3.xpump_b)-v(xdut.xstage3.xpump_gb)') from=0 to=11u
 .meas tran fwd_b3 max par('v(xdut.pw3)-v(xdut.xstage3.xpump_b)') from=0 to=11u
 .meas tran fwd_w3 max par('v(xdut.pw3)-v(xdut.vl3)') from=0 to=11u
 .meas tran gate_byp3 max par('abs(v(xdut.xstage3.xbypass_x)-v(xdut.vl3))') from=0 to=11u
@@ -77,13 +90,17 @@ Vset5 set_source5 0 {vdd}
 .meas tran mim_fa4_bot max par('abs(v(xdut.xstage4.xpump_fa)-v(xdut.ca4))') from=0 to=11u
 .meas tran mim_ga4_top max par('abs(v(xdut.xstage4.xpump_ga)-v(xdut.xstage4.xpump_sa))') from=0 to=11u
 .meas tran mim_ga4_bot max par('abs(v(xdut.xstage4.xpump_sa)-v(xdut.ba4))') from=0 to=11u
-.meas tran gate_ia4 max par('v(xdut.xstage4.xpump_ga)-v(xdut.pw4)') from=0 to=11u
+.meas tran gate_ia4 max par('v(xdut.xstage4.xpump_ga)-v(xdut.xstage4.xpump_a)') from=0 to=11u
+.meas tran fwd_ia4 max par('v(xdut.xstage4.xpump_a)-0') from=0 to=11u
+.meas tran fwd_ga4 max par('v(xdut.xstage4.xpump_a)-v(xdut.xstage4.xpump_ga)') from=0 to=11u
 .meas tran fwd_a4 max par('v(xdut.pw4)-v(xdut.xstage4.xpump_a)') from=0 to=11u
 .meas tran mim_fb4_top max par('abs(v(xdut.xstage4.xpump_b)-v(xdut.xstage4.xpump_fb))') from=0 to=11u
 .meas tran mim_fb4_bot max par('abs(v(xdut.xstage4.xpump_fb)-v(xdut.cb4))') from=0 to=11u
 .meas tran mim_gb4_top max par('abs(v(xdut.xstage4.xpump_gb)-v(xdut.xstage4.xpump_sb))') from=0 to=11u
 .meas tran mim_gb4_bot max par('abs(v(xdut.xstage4.xpump_sb)-v(xdut.bb4))') from=0 to=11u
-.meas tran gate_ib4 max par('v(xdut.xstage4.xpump_gb)-v(xdut.pw4)') from=0 to=11u
+.meas tran gate_ib4 max par('v(xdut.xstage4.xpump_gb)-v(xdut.xstage4.xpump_b)') from=0 to=11u
+.meas tran fwd_ib4 max par('v(xdut.xstage4.xpump_b)-0') from=0 to=11u
+.meas tran fwd_gb4 max par('v(xdut.xstage4.xpump_b)-v(xdut.xstage4.xpump_gb)') from=0 to=11u
 .meas tran fwd_b4 max par('v(xdut.pw4)-v(xdut.xstage4.xpump_b)') from=0 to=11u
 .meas tran fwd_w4 max par('v(xdut.pw4)-v(xdut.vl4)') from=0 to=11u
 .meas tran gate_byp4 max par('abs(v(xdut.xstage4.xbypass_x)-v(xdut.vl4))') from=0 to=11u
@@ -98,21 +115,37 @@ Vset5 set_source5 0 {vdd}
 .meas tran reg_a1 max par('v(xdut.pw1)-v(xdut.xstage1.xpump_a)') from=7u to=9u
 .meas tran reg_b1 max par('v(xdut.pw1)-v(xdut.xstage1.xpump_b)') from=7u to=9u
 .meas tran reg_w1 max par('v(xdut.pw1)-v(VOUT)') from=7u to=9u
+.meas tran reg_ia1 max par('v(xdut.xstage1.xpump_a)-v(xdut.vl2)') from=7u to=9u
+.meas tran reg_ga1 max par('v(xdut.xstage1.xpump_a)-v(xdut.xstage1.xpump_ga)') from=7u to=9u
+.meas tran reg_ib1 max par('v(xdut.xstage1.xpump_b)-v(xdut.vl2)') from=7u to=9u
+.meas tran reg_gb1 max par('v(xdut.xstage1.xpump_b)-v(xdut.xstage1.xpump_gb)') from=7u to=9u
 .meas tran reg_a2 max par('v(xdut.pw2)-v(xdut.xstage2.xpump_a)') from=7u to=9u
 .meas tran reg_b2 max par('v(xdut.pw2)-v(xdut.xstage2.xpump_b)') from=7u to=9u
 .meas tran reg_w2 max par('v(xdut.pw2)-v(xdut.vl2)') from=7u to=9u
+.meas tran reg_ia2 max par('v(xdut.xstage2.xpump_a)-v(xdut.vl3)') from=7u to=9u
+.meas tran reg_ga2 max par('v(xdut.xstage2.xpump_a)-v(xdut.xstage2.xpump_ga)') from=7u to=9u
+.meas tran reg_ib2 max par('v(xdut.xstage2.xpump_b)-v(xdut.vl3)') from=7u to=9u
+.meas tran reg_gb2 max par('v(xdut.xstage2.xpump_b)-v(xdut.xstage2.xpump_gb)') from=7u to=9u
 .meas tran reg_a3 max par('v(xdut.pw3)-v(xdut.xstage3.xpump_a)') from=7u to=9u
 .meas tran reg_b3 max par('v(xdut.pw3)-v(xdut.xstage3.xpump_b)') from=7u to=9u
 .meas tran reg_w3 max par('v(xdut.pw3)-v(xdut.vl3)') from=7u to=9u
+.meas tran reg_ia3 max par('v(xdut.xstage3.xpump_a)-v(xdut.vl4)') from=7u to=9u
+.meas tran reg_ga3 max par('v(xdut.xstage3.xpump_a)-v(xdut.xstage3.xpump_ga)') from=7u to=9u
+.meas tran reg_ib3 max par('v(xdut.xstage3.xpump_b)-v(xdut.vl4)') from=7u to=9u
+.meas tran reg_gb3 max par('v(xdut.xstage3.xpump_b)-v(xdut.xstage3.xpump_gb)') from=7u to=9u
 .meas tran reg_a4 max par('v(xdut.pw4)-v(xdut.xstage4.xpump_a)') from=7u to=9u
 .meas tran reg_b4 max par('v(xdut.pw4)-v(xdut.xstage4.xpump_b)') from=7u to=9u
 .meas tran reg_w4 max par('v(xdut.pw4)-v(xdut.vl4)') from=7u to=9u
-.meas tran pwell_regulation_v param='max(max(max(max(max(max(max(max(max(max(max(reg_a1, reg_b1), reg_w1), reg_a2), reg_b2), reg_w2), reg_a3), reg_b3), reg_w3), reg_a4), reg_b4), reg_w4)'
+.meas tran reg_ia4 max par('v(xdut.xstage4.xpump_a)-0') from=7u to=9u
+.meas tran reg_ga4 max par('v(xdut.xstage4.xpump_a)-v(xdut.xstage4.xpump_ga)') from=7u to=9u
+.meas tran reg_ib4 max par('v(xdut.xstage4.xpump_b)-0') from=7u to=9u
+.meas tran reg_gb4 max par('v(xdut.xstage4.xpump_b)-v(xdut.xstage4.xpump_gb)') from=7u to=9u
+.meas tran pwell_regulation_v param='max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(reg_a1, reg_b1), reg_w1), reg_ia1), reg_ga1), reg_ib1), reg_gb1), reg_a2), reg_b2), reg_w2), reg_ia2), reg_ga2), reg_ib2), reg_gb2), reg_a3), reg_b3), reg_w3), reg_ia3), reg_ga3), reg_ib3), reg_gb3), reg_a4), reg_b4), reg_w4), reg_ia4), reg_ga4), reg_ib4), reg_gb4)'
 
 .meas tran mim_max_v param='max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(mim_fa1_top, mim_fa1_bot), mim_ga1_top), mim_ga1_bot), mim_fb1_top), mim_fb1_bot), mim_gb1_top), mim_gb1_bot), mim_fa2_top), mim_fa2_bot), mim_ga2_top), mim_ga2_bot), mim_fb2_top), mim_fb2_bot), mim_gb2_top), mim_gb2_bot), mim_fa3_top), mim_fa3_bot), mim_ga3_top), mim_ga3_bot), mim_fb3_top), mim_fb3_bot), mim_gb3_top), mim_gb3_bot), mim_fa4_top), mim_fa4_bot), mim_ga4_top), mim_ga4_bot), mim_fb4_top), mim_fb4_bot), mim_gb4_top), mim_gb4_bot)'
 .meas tran gate_max_v param='max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(gate_ia1, gate_ib1), gate_byp1), gate_bypd1), gate_ia2), gate_ib2), gate_byp2), gate_bypd2), gate_ia3), gate_ib3), gate_byp3), gate_bypd3), gate_ia4), gate_ib4), gate_byp4), gate_bypd4), gate_cout)'
 .meas tran drain_max_v param='max(max(drain_byp1, drain_byp2), max(drain_byp3, drain_byp4))'
-.meas tran pwell_forward_v param='max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(fwd_a1, fwd_b1), fwd_w1), fwd_vl1), fwd_a2), fwd_b2), fwd_w2), fwd_vl2), fwd_a3), fwd_b3), fwd_w3), fwd_vl3), fwd_a4), fwd_b4), fwd_w4), fwd_vl4)'
+.meas tran pwell_forward_v param='max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(fwd_a1, fwd_b1), fwd_w1), fwd_vl1), fwd_ia1), fwd_ga1), fwd_ib1), fwd_gb1), fwd_a2), fwd_b2), fwd_w2), fwd_vl2), fwd_ia2), fwd_ga2), fwd_ib2), fwd_gb2), fwd_a3), fwd_b3), fwd_w3), fwd_vl3), fwd_ia3), fwd_ga3), fwd_ib3), fwd_gb3), fwd_a4), fwd_b4), fwd_w4), fwd_vl4), fwd_ia4), fwd_ga4), fwd_ib4), fwd_gb4)'
 
 .control
 run

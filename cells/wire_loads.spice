@@ -19,13 +19,13 @@
 + js=1.4693e-17 jsw=7.41e-18 n=1.0791 eg=1.17 xti=3 tref=30
 
 * stage wells
-* The two pump p-wells at PWELL together and the bypass p-well at the stage
-* output, with areas and edges read from the drawn stage (deep n-well less
-* n-well). The input switches' p-wells at A, B and VIN get no diode here,
-* because those nodes stay within a diode drop of VIN, far below VDD. Their
-* junction capacitance is in the extracted stage.
+* The three pump p-wells at PWELL together and the bypass p-well at the
+* stage output, with areas and edges read from the drawn stage (deep n-well
+* less n-well). The input switches' p-wells at A and B get no diode here,
+* because those nodes stay below VDD. Their junction capacitance is in the
+* extracted stage.
 .subckt stage_wells PWELL VOUT VDD
-DPUMP PWELL VDD renvra_pwell_forward area=1148 pj=208
+DPUMP PWELL VDD renvra_pwell_forward area=1835 pj=326
 DBYPASS VOUT VDD renvra_pwell_forward area=1852 pj=264
 .ends stage_wells
 

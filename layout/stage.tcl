@@ -6,9 +6,9 @@
 # GA and GB tracks stay short, because every femtofarad on HA takes a share of
 # the reset pulse.
 set pump_devices {
-    MHA nfet_g5v0d10v5 0.5  0.5 1 VIN   HB HA   VIN
+    MHA nfet_g5v0d10v5 0.5  0.5 1 VIN   HB HA   PWELL
     MXA nfet_g5v0d10v5 4    0.5 8 GA    HA A    A
-    MIA nfet_g5v0d10v5 10   0.5 4 VIN   GA A    A
+    MIA nfet_g5v0d10v5 7    0.5 4 VIN   GA A    A
     MOA nfet_g5v0d10v5 10   0.5 6 A     B  VOUT PWELL
     MWA nfet_g5v0d10v5 2    0.5 1 PWELL B  A    PWELL
 }
@@ -19,7 +19,7 @@ set pump_devices {
 # innermost first.
 set pump_caps {
     CFA A  FA CA 30 30 33
-    CBA GA SA BA 12 30 1
+    CBA GA SA BA 9  30 1
     CRA HA TA RA 12 30 1
 }
 

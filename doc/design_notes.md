@@ -660,6 +660,29 @@ The short_transfers rows count transfer starts under 15 ns. A copy of the `eff_1
 
 The same deck at xtrtol 1 in place of 3 (276 s of one thread, beside the CI run) read 48.97 % against 49.11 % and no short transfer. Its latch still hung for the whole 22.6 ns of one phase at 1152 ns, with 1.25 mV of input, and resolved only as the next reset began, so the slow decisions are not the time step's error. The cause of the short transfers is a latch that, near balance, follows the moving input through the half period instead of resolving within a few nanoseconds, together with a clock generator that starts a transfer whenever the decision arrives. The plan's rule that a decision starts a whole transfer or none asks the clock generator to drop a decision that arrives too late; the registered decision of the earlier attempt did that and failed for other reasons (Decisions registered at the clock edge). A gate that lets no transfer start later than a fixed time after the edge, or a latch that resolves faster near balance, changes the cells and so the settled states, and it goes in with the next cell rework. Neither is built.
 
+## The input switch in a well of its own
+
+At the slow corners the input switch had almost no overdrive (design review, finding 30), because its body sat at PWELL, about VDD below its source, while its gate rose only about 1.5 V above VIN. Each input switch and its gate-tracking switch now sit in an isolated p-well of their own, tied to their flying node. The reset-pulse pair and the output switches and well selector stay on PWELL. The runs below are copies of `benches/stage_rout.sp` on the schematic (`signoff sim signoff/stage.toml stage_rout --schematic`) that also measure the largest forward bias of PWELL over A, B and VOUT, and of A over VIN, which is the new well's junction to the input switch's drain. Each is the largest value between 0.3 us and 4 us. The start-up copy starts every node at 0 V, flying capacitors uncharged, and reads the same figures over its first 2 us.
+
+| Cell | Corner | rout | alpha | Energy | PWELL over a node | A over VIN | Start-up: PWELL, A over VIN |
+|---|---|---|---|---|---|---|---|
+| body at PWELL, 40 um, 0.36 pF boost | tt | 784 Ohm | 2.37 % | 6.26 pJ | 0.139 V | 0.321 V | 0.476 V, 1.708 V |
+| body at PWELL, 40 um, 0.36 pF boost | ss_cold | 891 Ohm | 6.70 % | 4.49 pJ | | | |
+| body at PWELL, 40 um, 0.36 pF boost | ff_cold | 686 Ohm | 2.01 % | 8.61 pJ | 0.118 V | 0.281 V | 0.513 V, 1.806 V |
+| body at the flying node, 40 um, 0.36 pF | ss_cold | 882 Ohm | 2.11 % | 4.39 pJ | | | |
+| body at the flying node, 40 um, 0.36 pF | ss_hot | 913 Ohm | 2.10 % | 4.58 pJ | | | |
+| body at the flying node, 28 um, 0.27 pF (kept) | tt | 788 Ohm | 1.67 % | 5.70 pJ | 0.130 V | 0.307 V | 0.400 V, 1.118 V |
+| body at the flying node, 28 um, 0.27 pF (kept) | ss_cold | 910 Ohm | 2.01 % | 4.18 pJ | 0.160 V | 0.294 V | |
+| body at the flying node, 28 um, 0.27 pF (kept) | ss_hot | 950 Ohm | 2.12 % | 4.34 pJ | 0.164 V | 0.347 V | |
+| body at the flying node, 28 um, 0.27 pF (kept) | ff_cold | 688 Ohm | 1.52 % | 8.02 pJ | 0.111 V | 0.257 V | 0.406 V, 1.202 V |
+| body at the flying node, 20 um, 0.19 pF | ss_hot | 1029 Ohm | 2.45 % | 4.16 pJ | | | |
+
+With the body at its flying node the switch loses its body effect, so the loss at ss_cold falls from 6.70 % to 2.01 % on the schematic. The narrower switch and boost capacitor then save 0.5 pJ per transfer at ff_cold. 20 um would leave too little margin on the 1200 Ohm limit once the drawn wiring adds its share (about 90 Ohm at ss_hot in the earlier drawing).
+
+The new well has a junction of its own that the old one did not. A flying node is not always at or below VIN. When its bottom plate rises, the node jumps above VIN by the charge that the flying capacitor gave up, and the input switch then conducts from the node back into VIN. In these runs at 300 uA that step is about 0.3 V, which is the charge per transfer (7.5 pC) over the 30 pF flying capacitor. It forward-biases the junction between the switch's well and its drain at VIN by the same amount. At 200 uA the same arithmetic gives about 0.17 V. At the first transfers after a start, with the flying capacitors uncharged, the step is far larger. On the old cell the node rose 1.7 V to 1.8 V above VIN, which no junction saw because the switch's body was at PWELL. On the new cell the junction and the forward-biased switch hold it at 1.1 V to 1.2 V in the simulation, an event that in silicon injects from the drain into the well and on into the deep n-well at VDD. A stage start that limits how much charge each transfer takes is needed to bring it under 0.3 V, and it is not built. The stress bench measures both junctions of every input switch's well (A over VIN, and A over GA, the gate-tracking switch's drain).
+
+Two well selectors were tried and dropped. Selectors gated by HA and HB, whose reset pulse lifts them above VIN, pulled PWELL up with the rising node: on the regulation copy PWELL stood 0.44 V over a node at tt and 0.47 V at ff_cold, and the loss rose to 7.3 % and 8.7 %. A well for each input switch driven by a cross-coupled pair towards the lower of its flying node and VIN floated while the node fell, so the node fell 0.38 V below that well at tt on the regulation copy and 0.67 V on the start-up copy.
+
 ## Attempts on the open rows
 
 The rows below were open after the clean-clone run of revision 35556fd. Each line is a run that was recorded at the time: the change, the command or run, and the figure.
@@ -716,6 +739,10 @@ None of them is taken. The two that save time change what the benches measure: c
 The settled benches start from states that drifted by at most 3.2 mV over their windows in the run of 64788b6 (7.5 mV at idle), and they found 10 to 62 whole cycles where three are needed, so their windows were shortened: the efficiency and stage-selection runs to 1.75 us (averaging from 0.5 us), the ripple run to 2 us, idle to 15 us (from 1 us), the trim runs to 1.5 us (averaging from 0.7 us), the mode step to a step at 1 us and a settled window of 0.8 us from 0.5 us after the first skip, the sweep's rising setpoints to 3.5 us apart, where each setpoint settles within about 2.5 us, and the start-up's run past the crossing to 1 us, with its band check on the mean of the last 0.7 us. Before the change, the posts were run on the waves of the run of 64788b6 cut to the new windows, and the changed benches were then run at tt (`signoff sim signoff/renvra.toml BENCH --corner tt`); both read the same figures, because a shorter run follows the same trajectory. Efficiency moved by up to 1.0 point (52.1 % to 51.1 % for `eff_5v0` at tt), the trimmed outputs by up to 6 mV, and in the clean-clone run below the windows that print their count held 4 whole cycles (idle), 5 to 15 (mode step) and 9 to 37 (efficiency and ripple); the trim's runs do not print theirs. The drift limit stays at 25 mV; in the 1.25 us window that is 3 pC against the 250 pC that 200 uA delivers, 1.2 %, and the largest drift seen is 11.1 mV (ripple at ff_cold). At ff_cold `eff_1v2` reads 45.23 % over the new window against 44.77 % over the old one on the same trajectory, so that corner now passes by less than the window moves it.
 
 The clean-clone run of revision 581aacd, with these windows, simulated 206 us of the whole macro against 258 us and took 460 CPU minutes and 75.2 minutes on 8 cores (README, CI time). The comparator bench, whose deck did not change, took 29.5 CPU minutes against 21.3 in the run of 64788b6, so the cost of the same run moves by up to a third between CI runs on this machine, and the 52 us saved show as only 35 CPU minutes.
+
+#### The falling sweep's inner nodes lagged its output
+
+The sweep now takes each settled mean over the whole regulation cycles of the last 0.6 us of each setpoint, with the mode step's helpers. A window fails if it holds fewer than three cycles, if the comparator never skips in it, or if a node between stages moves its cycle mean by more than 25 mV. With 6 us per falling step, the first run at tt (`signoff sim signoff/renvra.toml sweep --corner tt`, revision 2873d33 with the new post) failed at SET 38 and at SET 25: VL2 moved by 140.5 mV and 325.4 mV, and VL3 by 206.8 mV at SET 38, while VOUT already read within 0.3 % of its setpoint. Only the load lifts VOUT, at about 0.24 V/us, so the sequencer bypasses a stage only as VOUT arrives, and the transfers then take about 1 us to bring the inner nodes to their new shares. SET 38 now lasts 7.5 us and SET 25 7 us, which lengthens the falling half from 19.5 us to 22 us. The same bench at tt then reads a worst error of 0.622 %, with 4 to 7 whole cycles in each window and no node moving by more than 3.9 mV.
 
 #### Why the budget is out of reach with these cells
 
