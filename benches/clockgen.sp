@@ -119,7 +119,7 @@ XRB4 rb4 reset_return_b sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 .control
 save v(vdd) v(clk) v(gclk) v(cmpclk) i(vdd) i(vreturna) i(vreturnb) i(vreseta) i(vresetb)
-+ v(ca1) v(cb1) v(ba1) v(bb1) v(ra1) v(rb1) v(ca2) v(cb2)
++ v(ca1) v(cb1) v(ba1) v(bb1) v(ra1) v(rb1) v(ca2) v(cb2) v(xdut.admit)
 run
 echo "clockgen bench: transient done"
 
@@ -185,6 +185,20 @@ foreach index 9 10
   meas tran cmpclk_rise when v(cmpclk)=$&mid rise=1 from=$&cmpclk_fall
   let gap = cmpclk_rise - cmpclk_fall
   let cmpclk_low = (cmpclk_low + gap - abs(cmpclk_low - gap)) / 2
+end
+
+* transfer start cut-off, both clock edges
+* The cut-off is the fall of admit, timed from the clock edge at the
+* generator's input. The later edge is printed, because it sets the shortest
+* transfer.
+echo "clockgen bench: cut-off"
+let cutoff = 0
+foreach index 9 10
+  let start = first + $index * period - 0.5e-9
+  meas tran clock_edge when v(clk)=$&mid cross=1 from=$&start
+  meas tran admit_fall when v(xdut.admit)=$&mid fall=1 from=$&clock_edge
+  let delay = admit_fall - clock_edge
+  let cutoff = (cutoff + delay + abs(cutoff - delay)) / 2
 end
 
 * fixed power, all stages parked while the comparator asks to pump
@@ -280,6 +294,8 @@ end
 echo "enable_split_v = $&enable_split_v"
 echo "gclk_delay_ns = $&gclk_delay_ns"
 echo "cmpclk_low_ns = $&cmpclk_low_ns"
+let cutoff_ns = cutoff * 1e9
+echo "cutoff_ns = $&cutoff_ns"
 quit
 .endc
 

@@ -18,10 +18,15 @@ Xclockdelay clock late_n late VDD VSS clockgen_delay length=62
 Xcompare clock late clock_n late_n compare_n VDD VSS clockgen_xor
 Xcomparebuf compare_n CMPCLK VDD VSS clockgen_inv wn=0.84 wp=2 $ as the kit clkbuf_2 output
 
+* close the transfer start after the cut-off
+* A decision that arrives after the cut-off starts no transfer in that half
+* period, so every transfer that starts lasts at least about 17 ns.
+Xcutoff CMPCLK admit VDD VSS clockgen_cutoff $ cut-off about 7.5 ns after the edge
+
 * start a transfer on a pump decision
 * A transfer starts when the decision arrives and always ends at the next clock
-* edge.
-Xfire PUMPD CMPCLK enabled1 enabled2 enabled3 enabled4 fire_n VDD VSS clockgen_fire
+* edge. A transfer that has started holds its own start open past the cut-off.
+Xfire PUMPD CMPCLK enabled1 enabled2 enabled3 enabled4 admit fire fire_n VDD VSS clockgen_fire
 Xfireinv fire_n fire VDD VSS clockgen_inv wn=0.42 wp=0.84
 
 * time the toggle
@@ -125,6 +130,21 @@ Xfirst slow out_n VDD VSS clockgen_inv wn=0.42 wp=0.84
 Xsecond out_n out VDD VSS clockgen_inv wn=0.42 wp=0.84
 .ends clockgen_delay_rise
 
+* transfer start cut-off
+* admit is high from the rise of cmpclk until the slow node has fallen through
+* the resistor and the long NMOS in series. The poly's resistance is low at
+* the slow corners, where the NMOS is weak, so the two keep the cut-off within
+* about 0.5 ns across corners. The NMOS gate is tied high, so cmpclk does not
+* charge its large gate every half period.
+.subckt clockgen_cutoff cmpclk admit VDD VSS
+XM slow cmpclk VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ outpulls the discharge path during the comparator reset
+XR slow discharge VSS sky130_fd_pr__res_high_po w=0.35 l=170 $ cut-off about 4.5 ns after cmpclk rises
+XN discharge VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel, so its share of the delay grows at the slow corners
+XC slow VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ small, because it charges every half period
+Xfirst slow late VDD VSS clockgen_inv wn=0.42 wp=0.42 l=0.5 $ long channel limits the current while the slow node passes mid
+Xsecond late admit VDD VSS clockgen_inv wn=0.42 wp=0.84
+.ends clockgen_cutoff
+
 * RC delay with both polarities out
 .subckt clockgen_delay in out_n out VDD VSS length=50 wn1=0.42 wp1=0.84 wn2=0.42 wp2=0.84
 XR in slow VSS sky130_fd_pr__res_high_po w=0.35 l={length}
@@ -167,16 +187,23 @@ XN4 neither b_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 .ends clockgen_xor
 
 * transfer start, low when pumpd, cmpclk and any enable are high
-* The series pull-up of the four enables only holds fire_n while every stage is
-* parked, so it stays at minimum size.
-.subckt clockgen_fire pumpd cmpclk enabled1 enabled2 enabled3 enabled4 fire_n VDD VSS
+* and either admit or fire is high
+* The series pull-ups of the four enables and of admit with fire only hold
+* fire_n, so they stay at minimum size. The admit and fire pair sits next to
+* fire_n, so a late decision that finds them both off shares no charge with
+* the discharged stack below.
+.subckt clockgen_fire pumpd cmpclk enabled1 enabled2 enabled3 enabled4 admit fire fire_n VDD VSS
 XPpump fire_n pumpd VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPadmit fire_n admit closed VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPhold closed fire VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNadmit fire_n admit admitted VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XNhold fire_n fire admitted VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds a low fire_n
 XPclock fire_n cmpclk VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPenable1 fire_n enabled1 parked1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPenable2 parked1 enabled2 parked2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPenable3 parked2 enabled3 parked3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPenable4 parked3 enabled4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNpump fire_n pumpd pumped VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XNpump admitted pumpd pumped VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 XNclock pumped cmpclk clocked VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 XNenable1 clocked enabled1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 XNenable2 clocked enabled2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
@@ -185,9 +212,9 @@ XNenable4 clocked enabled4 VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377
 .ends clockgen_fire
 
 * inverter
-.subckt clockgen_inv in out VDD VSS wn=0.42 wp=0.84
-XP out in VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-XN out in VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+.subckt clockgen_inv in out VDD VSS wn=0.42 wp=0.84 l=0.15
+XP out in VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+XN out in VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
 .ends clockgen_inv
 
 * two-input nand
