@@ -14,8 +14,8 @@ Xclockinv clock_in 0 0 bench bench clk sky130_fd_sc_hd__inv_2
 * comparator decisions, one bit a half period, changed during reset
 * Half periods 2 to 5 ask to pump with every stage parked, 9 to 16 hold six
 * transfers for the energy, and 18 to 21 carry the CLKEN2 changes. From 22 on
-* the comparator answers no with every stage enabled, and the logic clock gate
-* opens in 28.
+* the comparator answers no with every stage enabled, the logic clock gate
+* opens in 28, and in 29 a decision to pump arrives 12 ns after the edge.
 Vpattern pattern_source 0 pwl(0 0 63.8n 0 64.1n {vdd} 213.8n {vdd} 214.1n 0
 + 238.8n 0 239.1n {vdd} 338.8n {vdd} 339.1n 0 363.8n 0 364.1n {vdd} 413.8n {vdd}
 + 414.1n 0 463.8n 0 464.1n {vdd} 563.8n {vdd} 564.1n 0)
@@ -30,7 +30,14 @@ XRdecide cmpclk decide 0 sky130_fd_pr__res_high_po w=0.35 l=60
 XCdecide decide 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XMclear decide cmpclk_n 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xdecidebuf decide 0 0 bench bench decided sky130_fd_sc_hd__buf_2
-Xoutp cmpclk decided pattern 0 0 bench bench pumpd sky130_fd_sc_hd__and3_1
+Xoutp cmpclk decided pattern 0 0 bench bench early sky130_fd_sc_hd__and3_1
+
+* late decision, past the cut-off at every corner
+Vlate late_source 0 pwl(0 0 749.8n 0 750.1n {vdd} 763.5n {vdd} 763.8n 0)
+XRlate late_source late_in 0 sky130_fd_pr__res_high_po w=0.35 l=10
+Xlatebuf late_in 0 0 bench bench late sky130_fd_sc_hd__buf_2
+Xlateoutp cmpclk late 0 0 bench bench late_pumpd sky130_fd_sc_hd__and2_1
+Xdecision early late_pumpd 0 0 bench bench pumpd sky130_fd_sc_hd__or2_1
 
 * comparator clock input load
 XCcmpclk cmpclk 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
@@ -119,7 +126,7 @@ XRB4 rb4 reset_return_b sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 .control
 save v(vdd) v(clk) v(gclk) v(cmpclk) i(vdd) i(vreturna) i(vreturnb) i(vreseta) i(vresetb)
-+ v(ca1) v(cb1) v(ba1) v(bb1) v(ra1) v(rb1) v(ca2) v(cb2) v(xdut.admit)
++ v(ca1) v(cb1) v(ba1) v(bb1) v(ra1) v(rb1) v(ca2) v(cb2) v(xdut.admit) v(xdut.fire)
 run
 echo "clockgen bench: transient done"
 
@@ -200,6 +207,14 @@ foreach index 9 10
   let delay = admit_fall - clock_edge
   let cutoff = (cutoff + delay + abs(cutoff - delay)) / 2
 end
+
+* late decision, which must start no transfer
+let start = first + 29 * period
+let stop = start + period - 0.5e-9
+meas tran late_fire max v(xdut.fire) from=$&start to=$&stop
+meas tran late_before find v(ca1) at=$&start
+meas tran late_after find v(ca1) at=$&stop
+let late_move = abs(late_after - late_before)
 
 * fixed power, all stages parked while the comparator asks to pump
 echo "clockgen bench: energy"
@@ -295,7 +310,17 @@ echo "enable_split_v = $&enable_split_v"
 echo "gclk_delay_ns = $&gclk_delay_ns"
 echo "cmpclk_low_ns = $&cmpclk_low_ns"
 let cutoff_ns = cutoff * 1e9
-echo "cutoff_ns = $&cutoff_ns"
+let late_ok = 0
+if late_fire lt low
+  if late_move lt low
+    let late_ok = 1
+  end
+end
+if late_ok gt 0
+  echo "cutoff_ns = $&cutoff_ns"
+else
+  echo "clockgen bench: the late decision started a transfer, no cutoff_ns"
+end
 quit
 .endc
 

@@ -21,7 +21,7 @@ Xcomparebuf compare_n CMPCLK VDD VSS clockgen_inv wn=0.84 wp=2 $ as the kit clkb
 * close the transfer start after the cut-off
 * A decision that arrives after the cut-off starts no transfer in that half
 * period, so every transfer that starts lasts at least about 17 ns.
-Xcutoff CMPCLK admit VDD VSS clockgen_cutoff $ cut-off about 7.5 ns after the edge
+Xcutoff CMPCLK admit VDD VSS clockgen_cutoff $ cut-off about 7 ns after the edge
 
 * start a transfer on a pump decision
 * A transfer starts when the decision arrives and always ends at the next clock
@@ -138,9 +138,9 @@ Xsecond out_n out VDD VSS clockgen_inv wn=0.42 wp=0.84
 * charge its large gate every half period.
 .subckt clockgen_cutoff cmpclk admit VDD VSS
 XM slow cmpclk VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ outpulls the discharge path during the comparator reset
-XR slow discharge VSS sky130_fd_pr__res_high_po w=0.35 l=170 $ cut-off about 4.5 ns after cmpclk rises
-XN discharge VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel, so its share of the delay grows at the slow corners
-XC slow VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ small, because it charges every half period
+XR slow discharge VSS sky130_fd_pr__res_high_po w=0.35 l=240 $ cut-off about 4.5 ns after cmpclk rises
+XN discharge VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel, so its share of the delay grows at the slow corners
+XC slow VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ the smallest unit, because it charges every half period
 Xfirst slow late VDD VSS clockgen_inv wn=0.42 wp=0.42 l=0.5 $ long channel limits the current while the slow node passes mid
 Xsecond late admit VDD VSS clockgen_inv wn=0.42 wp=0.84
 .ends clockgen_cutoff
