@@ -133,9 +133,9 @@ Xsecond out_n out VDD VSS clockgen_inv wn=0.42 wp=0.84
 * transfer start cut-off
 * admit is high from the rise of cmpclk until the slow node has fallen through
 * the resistor and the long NMOS in series. The poly's resistance is low at
-* the slow corners, where the NMOS is weak, so the two keep the cut-off within
-* about 0.5 ns across corners. The NMOS gate is tied high, so cmpclk does not
-* charge its large gate every half period.
+* the slow corners, where the NMOS is weak, so the two hold the cut-off between
+* about 6.7 ns and 7.5 ns after the edge at every corner. The NMOS gate is
+* tied high, so cmpclk does not charge its large gate every half period.
 .subckt clockgen_cutoff cmpclk admit VDD VSS
 XM slow cmpclk VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ outpulls the discharge path during the comparator reset
 XR slow discharge VSS sky130_fd_pr__res_high_po w=0.35 l=240 $ cut-off about 4.5 ns after cmpclk rises
