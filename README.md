@@ -90,9 +90,9 @@ The pump stage (`stage`: one pump cell with its bypass switch and negative level
 
 ![Stage layout](doc/stage_layout.png)
 
-The two flying capacitors fill the upper part. Each is 33 series MIM units of 30 um by 30 um (cap_mim_m3_1 with cap_mim_m3_2 stacked above it, as in the schematic) in three columns of eleven, and the columns are joined on all three plates. The upper cap of each pair sits 1.9 um to the left of the lower one, and the two contact arrays cover opposite sides of the unit, because the kit forbids a metal 4 to metal 5 cap contact over a metal 3 to metal 4 one (cap2m.8). Branch A is drawn left of the vertical axis and branch B is its mirror image: the pump transistors, their straps, and the boost and reset capacitors in the gap between the arrays. Each terminal rises on metal 3 to a channel of metal 2 tracks, one a net, below the arrays.
+The two flying capacitors fill the upper part. Each is 33 series MIM units of 30 um by 30 um (cap_mim_m3_1 with cap_mim_m3_2 stacked above it, as in the schematic) in seven columns, six of five units and an outer one of three, and the columns are joined on all three plates. The upper cap of each pair sits 1.9 um to the left of the lower one, and the two contact arrays cover opposite sides of the unit, because the kit forbids a metal 4 to metal 5 cap contact over a metal 3 to metal 4 one (cap2m.8). Branch A is drawn left of the vertical axis and branch B is its mirror image: the pump transistors, their straps, and the boost and reset capacitors in the gap between the arrays. Each terminal rises on metal 3 to a channel of metal 2 tracks, one a net, below the arrays.
 
-The pump transistors sit in one isolated p-well at PWELL, and the bypass switch and its latch in a second isolated p-well at VOUT. Both lie in one deep n-well, whose n+ ring is tied to VDD, and an n-well bar with its own n+ tap at VDD splits the two p-wells. Each transistor has its own p+ guard ring tied to its well (PWELL in the pump, VOUT in the bypass). A p+ substrate ring at VSS surrounds the deep n-well. The rings hold each well and the substrate at their own potentials close to every device, against the latch-up path of design review finding 14 (a flying n+ node, the p-well and the deep n-well at VDD). The pump's reset and gate-tracking switches sit next to the axis, and the HA, HB, GA and GB tracks run narrow at the foot of the channel, to keep the load on the small reset and boost capacitors low. The level shifter's 1.8 V transistors and HV PMOS sit to the left, outside the deep n-well, each in its own guard ring.
+The pump transistors sit in isolated p-wells inside one deep n-well, whose n+ ring is tied to VDD. Outward from the axis on each side lie a p-well at PWELL with the reset-pulse pair, a p-well at the flying node (A or B) with the input switch and its gate-tracking switch, and a p-well at PWELL with the output switch and the well selector. The bypass switch and its latch sit in a further p-well at VOUT. An n-well bar with its own n+ tap at VDD lies wherever the well changes. Each transistor has its own p+ guard ring tied to its well. A p+ substrate ring at VSS surrounds the deep n-well. The deep n-well ring, every bar and the substrate ring carry metal 1 over their taps with a contact about every 0.36 um, and each is tied to its VDD or VSS track at both ends and at most 48 um apart along the top side (`layout/ring_check.py` reads the longest stretch without a contact). The rings hold each well and the substrate at their own potentials close to every device, against the latch-up path of design review finding 14 (a flying n+ node, the p-well and the deep n-well at VDD). The pump's reset and gate-tracking switches sit next to the axis, and the HA, HB, GA and GB tracks run narrow at the foot of the channel, to keep the load on the small reset and boost capacitors low. The level shifter's 1.8 V transistors and HV PMOS sit to the left, outside the deep n-well, each in its own guard ring.
 
 | Port | Layer | Place |
 |---|---|---|

@@ -430,6 +430,10 @@ With the kept cell, the settled run of the whole macro at SET = 50 and 200 uA en
 
 The pump devices sit in their own isolated p-well at PWELL and the bypass devices in theirs at VOUT, inside one deep n-well. An n-well bar with its own n+ tap at VDD splits the two, and it joins the ring at both ends. Its n+ diffusion must run into the ring's diffusion, because a bar that stopped 0.3 um short broke the tap spacing (diff/tap.3) and the tap's contact overlap (licon.7). The drawn pump p-well is 153 um by 16 um (2,440 um2, 338 um of edge) and the bypass p-well 111 um by 16 um (1,776 um2, 255 um of edge). The forward-only diodes of `stage_wells` take these drawn areas.
 
+### Split p-wells and strapped rings
+
+Each input switch and its gate-tracking switch now sit in a p-well at their flying node (The input switch in a well of its own). The layout script draws an n-well bar tied to VDD wherever the body net changes along the row, so the row holds, outward from the axis on each side, the reset-pulse pair on PWELL, the A or B well, and the output switch with the well selector on PWELL, then the bypass well at VOUT. The three PWELL wells cover 1,835 um2 with 326 um of edge, read from the drawing (deep n-well less n-well), and `stage_wells` takes these values. The deep n-well ring, the bars and the substrate ring were tapped only in local interconnect and tied at two corners (design review, finding 29). Each now carries metal 1 with a contact about every 0.36 um and is tied to its track at both ends and at most 48 um apart along the top side. `layout/ring_check.py` reads the longest stretch of any ring without a contact, 0.705 um, against the 3 um of `stage_ring_contact_gap`. A copy of the drawing with 10 um of contacts removed from the bottom side read 10.63 um, and the drawing before the straps failed the check, because its bar had no contact. Folding each flying-capacitor array into seven columns (six of five units and one of three) shrank the box from 478 um by 466 um to about 582 um by 268 um. The longer plate straps cost about 0.1 point of alpha and 0.17 pJ per transfer on the extracted stage (`signoff run signoff/stage.toml`, three columns against seven, with the 40 um input switches).
+
 ### The mode step with the new divider
 
 `modestep` was run with the cell before the held branches at tt (`signoff sim signoff/renvra.toml modestep --corner tt`) and, with the larger VT load, at ff_cold (`--corner ff_cold`). Its waves were read against the resistive value of TAP, ((CODE + 0.62) VREF + 11.38 VOUT) / (CODE + 12), averaged over each 0.5 us.
@@ -660,6 +664,10 @@ The short_transfers rows count transfer starts under 15 ns. A copy of the `eff_1
 
 The same deck at xtrtol 1 in place of 3 (276 s of one thread, beside the CI run) read 48.97 % against 49.11 % and no short transfer. Its latch still hung for the whole 22.6 ns of one phase at 1152 ns, with 1.25 mV of input, and resolved only as the next reset began, so the slow decisions are not the time step's error. The cause of the short transfers is a latch that, near balance, follows the moving input through the half period instead of resolving within a few nanoseconds, together with a clock generator that starts a transfer whenever the decision arrives. The plan's rule that a decision starts a whole transfer or none asks the clock generator to drop a decision that arrives too late; the registered decision of the earlier attempt did that and failed for other reasons (Decisions registered at the clock edge). A gate that lets no transfer start later than a fixed time after the edge, or a latch that resolves faster near balance, changes the cells and so the settled states, and it goes in with the next cell rework. Neither is built.
 
+### Transfer starts after a cut-off
+
+The transfer-start gate now needs `admit` or its own `fire`, so a decision after the cut-off starts no transfer in that half period, and a started transfer still runs to the next edge. The first cut timed `admit` with a plain RC of res_high_po and a 4 um MIM. It read a cut-off of 6.1 ns at ss_hot and 9.9 ns at ff_cold, because the kit's resistor and capacitor corners are low at ss and high at ff, and it added 18 uW of clock power at ff_cold, most of it in the first inverter while the slow node passed mid. The kept cell discharges a 1 um MIM through 240 um of res_high_po in series with an NMOS of 8 um length whose gate is tied high. The NMOS is weak where the poly is low, so the cut-off lies between 6.7 ns and 7.5 ns after the edge at the four corners (`cutoff_ns`, `signoff sim signoff/renvra.toml clockgen --corner tt,ss_hot,ss_cold,ff_cold`). Every transfer therefore lasts at least about 17.8 ns, and the decisions of 4.5 ns to 5.0 ns seen at ss_hot all arrive before it. The clockgen bench also hands the clock generator a decision 12 ns after an edge and fails if it starts a transfer; a scratch copy with `admit` tied high failed there. On the previous stage, from the settled states of the previous clock generator, the efficiency runs at tt and ff_cold, the ripple run at tt and `eff_5v0` at ss_hot read no short transfer. The cell adds 3.2 uW at tt and 4.8 uW at ff_cold to the clock power, mostly the charge of the resistor's own body every half period. That took `eff_1v2` at ff_cold from 45.23 % to 44.88 % in those runs (`signoff sim signoff/renvra.toml eff_1v2 --corner ff_cold`, before and after). Stopping the discharge once the comparator has decided either way would save most of it, and it is not built. A decision dropped after the cut-off still reaches the sequencer as PUMP.
+
 ## The input switch in a well of its own
 
 At the slow corners the input switch had almost no overdrive (design review, finding 30), because its body sat at PWELL, about VDD below its source, while its gate rose only about 1.5 V above VIN. Each input switch and its gate-tracking switch now sit in an isolated p-well of their own, tied to their flying node. The reset-pulse pair and the output switches and well selector stay on PWELL. The runs below are copies of `benches/stage_rout.sp` on the schematic (`signoff sim signoff/stage.toml stage_rout --schematic`) that also measure the largest forward bias of PWELL over A, B and VOUT, and of A over VIN, which is the new well's junction to the input switch's drain. Each is the largest value between 0.3 us and 4 us. The start-up copy starts every node at 0 V, flying capacitors uncharged, and reads the same figures over its first 2 us.
@@ -680,6 +688,17 @@ At the slow corners the input switch had almost no overdrive (design review, fin
 With the body at its flying node the switch loses its body effect, so the loss at ss_cold falls from 6.70 % to 2.01 % on the schematic. The narrower switch and boost capacitor then save 0.5 pJ per transfer at ff_cold. 20 um would leave too little margin on the 1200 Ohm limit once the drawn wiring adds its share (about 90 Ohm at ss_hot in the earlier drawing).
 
 The new well has a junction of its own that the old one did not. A flying node is not always at or below VIN. When its bottom plate rises, the node jumps above VIN by the charge that the flying capacitor gave up, and the input switch then conducts from the node back into VIN. In these runs at 300 uA that step is about 0.3 V, which is the charge per transfer (7.5 pC) over the 30 pF flying capacitor. It forward-biases the junction between the switch's well and its drain at VIN by the same amount. At 200 uA the same arithmetic gives about 0.17 V. At the first transfers after a start, with the flying capacitors uncharged, the step is far larger. On the old cell the node rose 1.7 V to 1.8 V above VIN, which no junction saw because the switch's body was at PWELL. On the new cell the junction and the forward-biased switch hold it at 1.1 V to 1.2 V in the simulation, an event that in silicon injects from the drain into the well and on into the deep n-well at VDD. A stage start that limits how much charge each transfer takes is needed to bring it under 0.3 V, and it is not built. The stress bench measures both junctions of every input switch's well (A over VIN, and A over GA, the gate-tracking switch's drain).
+
+The drawn stage with these wells and sizes (`signoff run signoff/stage.toml`, drawing of revision 972faa7) reads as follows, against the previous drawing in the clean-clone run of revision 581aacd.
+
+| Corner | rout, previous | rout, now | alpha, previous | alpha, now | Energy, previous | Energy, now |
+|---|---|---|---|---|---|---|
+| tt | 766 Ohm | 770 Ohm | 3.23 % | 2.72 % | 8.95 pJ | 8.86 pJ |
+| ss_hot | 1035 Ohm | 935 Ohm | 7.14 % | 3.48 % | 6.76 pJ | 6.81 pJ |
+| ss_cold | 1193 Ohm | 890 Ohm | 11.7 % | 3.50 % | 6.55 pJ | 6.62 pJ |
+| ff_cold | 666 Ohm | 669 Ohm | 2.60 % | 2.45 % | 12.0 pJ | 11.8 pJ |
+
+The drawn wiring still adds about 1.4 points of alpha at the slow corners, so stage_parasitic_ratio misses its 3 % there by half a point. The three recorded attempts on it are the gate-tracking switch of 32 um (7.14 % and 11.7 %, design review finding 30), the input switch of 40 um in its own well (3.22 % and 3.29 % at ss_hot and ss_cold on the same wells with three columns of capacitors), and the cell above (3.48 % and 3.50 % in seven columns). The rest is the charge that each rising node gives its gate node through MXA and the plate straps, and a smaller MXA or shorter straps would be the next step.
 
 Two well selectors were tried and dropped. Selectors gated by HA and HB, whose reset pulse lifts them above VIN, pulled PWELL up with the rising node: on the regulation copy PWELL stood 0.44 V over a node at tt and 0.47 V at ff_cold, and the loss rose to 7.3 % and 8.7 %. A well for each input switch driven by a cross-coupled pair towards the lower of its flying node and VIN floated while the node fell, so the node fell 0.38 V below that well at tt on the regulation copy and 0.67 V on the start-up copy.
 
