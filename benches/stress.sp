@@ -114,31 +114,40 @@ foreach stage 1 2 3 4
   let input = in$stage
   foreach junction 1 2 3 4 5 6 7 8
     if $junction = 1
+      set junction_name = "PWELL over A"
       let bias = well - node_a
     end
     if $junction = 2
+      set junction_name = "PWELL over B"
       let bias = well - node_b
     end
     if $junction = 3
+      set junction_name = "PWELL over the output"
       let bias = well - output
     end
     if $junction = 4
+      set junction_name = "the bypass well over VSS"
       let bias = output
     end
     if $junction = 5
+      set junction_name = "A over VIN"
       let bias = node_a - input
     end
     if $junction = 6
+      set junction_name = "B over VIN"
       let bias = node_b - input
     end
     if $junction = 7
+      set junction_name = "A over GA"
       let bias = node_a - gate_a
     end
     if $junction = 8
+      set junction_name = "B over GB"
       let bias = node_b - gate_b
     end
     let largest = vecmax(bias * settled_drivers - 10 * (1 - settled_drivers))
     let settled = vecmax(bias * regulating - 10 * (1 - regulating))
+    echo "stage $stage, $junction_name: $&largest V, $&settled V in regulation"
     if largest > pwell_forward
       let pwell_forward = largest
     end
@@ -146,7 +155,6 @@ foreach stage 1 2 3 4
       let pwell_regulation = settled
     end
   end
-  echo "stage $stage: largest p-well forward bias $&pwell_forward V so far"
 end
 
 * count transfers into a closed bypass

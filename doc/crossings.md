@@ -19,10 +19,6 @@ The first four corners run the bypass, clock generator, comparator, divider and 
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| one stage at 20 MHz, input at 0 V, between 100 uA and 300 uA | at most 1000 | 967.69 | Ohm | ss_rc_high | 802 | 967.69 | met on the schematic |
-| one stage at 20 MHz, input at 0 V, between 100 uA and 300 uA | at most 1200 | 967.69 | Ohm | ss_rc_high | 802 | 967.69 | met on the schematic |
-| open-circuit loss of one stage as a share of VDD | at most 3 | 3.0951 | % | ss_rc_high | 1.8009 | 3.0951 | missed on the schematic |
-| supply energy per transfer beyond VDD times the delivered charge, at 1.98 V | at most 5 | 7.4192 | pJ | ff_rc_low | 4.8909 | 7.4192 | missed on the schematic |
 | bypass switch on-resistance, stage output held at -5.2 V through 1 kOhm | at most 50 | 38.406 | Ohm | ss_rc_high | 19.608 | 38.406 | met on the schematic |
 | BYP rise to the stage output within 10 % of 0 V, four clock cycles | at most 200 | 16.762 | ns | ss_rc_high | 8.0067 | 16.762 | met on the schematic |
 | BYP fall to the switch gate back at its stage output, four clock cycles | at most 200 | 87.282 | ns | ss_rc_high | 72.424 | 87.282 | met on the schematic |
@@ -30,9 +26,9 @@ The first four corners run the bypass, clock generator, comparator, divider and 
 | largest gate-to-VL voltage of the bypass switch, bypassed from -5.3 V through 1 kOhm and 300 pF, and with VL forced from 0 V to -5.4 V | at most 5.5 | 4.2688 | V | ss_cold_high | 3.4802 | 4.2688 | met on the schematic |
 | largest voltage across any gate oxide of the switch, latch, clamps and cascodes in the same two cases | at most 5.5 | 5.4 | V | ss_cold_high | 5.4 | 5.4 | met on the schematic |
 | highest stage output with BYP high from time zero, started at 0 V and from the operating point, 200 uA into 60 pF | at most 0.3 | 0.020013 | V | ss_rc_high | 0.010498 | 0.020013 | met on the schematic |
-| 10-90 % edge into a flying capacitor | at most 2 | 2.3075 | ns | ss_rc_high | 1.0785 | 2.3075 | missed on the schematic |
-| smallest gap between the two flying-capacitor phases | at least 1 | 1.1277 | ns | ff_rc_low | 1.1277 | 1.9428 | met on the schematic |
-| clock generator supply at 20 MHz with every stage enabled, no transfer (PUMPD low) and GCLK gated: clock buffer, comparator clock into the bench's comparator load, enable registers, clock gate and leakage | at most 40 | 54.269 | uW | ff_hot_low | 16.621 | 54.269 | missed on the schematic |
+| 10-90 % edge into a flying capacitor | at most 2 | 2.3073 | ns | ss_rc_high | 1.0782 | 2.3073 | missed on the schematic |
+| smallest gap between the two flying-capacitor phases | at least 1 | 1.1205 | ns | ff_rc_low | 1.1205 | 1.943 | met on the schematic |
+| clock generator supply at 20 MHz with every stage enabled, no transfer (PUMPD low) and GCLK gated: clock buffer, comparator clock into the bench's comparator load, enable registers, clock gate and leakage | at most 40 | 57.367 | uW | ff_hot_low | 19.441 | 57.367 | missed on the schematic |
 | decision at 1 mV overdrive | at most 5 | 2.1692 | ns | ss_rc_high | 1.1079 | 2.1692 | met on the schematic |
 | input-referred kickback offset with the real divider at SET 12 | at least -2, at most 2 | 1.0625 | mV | ss_cold_high | 0.0625 | 1.0625 | met on the schematic |
 | input-referred kickback offset with the real divider at SET 25 | at least -2, at most 2 | 0.6875 | mV | ss_rc_high | -0.1875 | 0.6875 | met on the schematic |
@@ -54,6 +50,9 @@ The first four corners run the bypass, clock generator, comparator, divider and 
 | TAP within 10 % of its final change after a 100 mV VOUT step at SET 32 | at most 10 | 1.56 | ns | ss_cold_high | 0.96668 | 1.56 | met on the schematic |
 | TAP within 10 % of its final change after a 100 mV VOUT step at SET 38 | at most 10 | 1.56 | ns | ss_cold_high | 0.94293 | 1.56 | met on the schematic |
 | TAP within 10 % of its final change after a 100 mV VOUT step at SET 50 | at most 10 | 1.56 | ns | ss_cold_high | 0.96679 | 1.56 | met on the schematic |
+| one stage at 20 MHz, input at 0 V, between 100 uA and 300 uA | at most 1000 | 864.7 | Ohm | ss_rc_high | 794.4 | 864.7 | met on the schematic |
+| open-circuit loss of one stage as a share of VDD | at most 3 | 2.035 | % | ss_rc_high | 1.6555 | 2.035 | met on the schematic |
+| supply energy per transfer beyond VDD times the delivered charge, at 1.98 V | at most 5 | 7.1754 | pJ | ff_rc_low | 4.8303 | 7.1754 | missed on the schematic |
 
 ## Skewed devices
 
