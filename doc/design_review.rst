@@ -198,13 +198,13 @@ The macro with its drawn stage was read against its clean-clone sign-off run, wi
    * - 26
      - The loop regulates with TAP about 16 mV below VT at tt, SET 50, in bursts of up to six transfers, and at ff_cold, SET 12, most PUMPD pulses are glitches that start no transfer.
      - Serious
-     - Traced to the simulation. At the usual truncation tolerance (xtrtol 7) steps of a few ns ring on the comparator's latch nodes, and the ringing decides. At xtrtol 3 the same cells regulate 0.12 % deep at tt (design notes, The decision timing that was kept), and every whole-macro run now uses it. A clock generator that registers the decision at the clock edge was built and dropped, because it hung its comparator at ff_cold and missed the fixed-power row. In the clean-clone run of revision 11b6115 the in-loop offset reads -1.39 mV to +1.51 mV and the hysteresis at most 1.68 mV at every corner, and the ripple 43.4 mV to 72.6 mV where the stages reach -5.0 V. A transfer still starts when the decision arrives, and that run still shows a few transfers of 7 ns to 14 ns that start 12 ns to 19 ns after a clock edge, and glitches under 1 ns at an edge at ss_hot, so the short-transfer rows stay open (``signoff/pending``).
-     - ``comparator_loop`` (in-loop offset and hysteresis at SET 12, 32 and 50, trtol 1, every corner); ``short_transfers_5v0``, ``short_transfers_1v2`` and ``short_transfers_ripple``; the ``ripple`` and ``trim`` rows.
+     - Traced to the simulation. At the usual truncation tolerance (xtrtol 7) steps of a few ns ring on the comparator's latch nodes, and the ringing decides. At xtrtol 3 the same cells regulate 0.12 % deep at tt (design notes, The decision timing that was kept), and every whole-macro run now uses it. A clock generator that registers the decision at the clock edge was built and dropped, because it hung its comparator at ff_cold and missed the fixed-power row. In the clean-clone run of revision 11b6115 the in-loop offset reads -1.39 mV to +1.51 mV and the hysteresis at most 1.68 mV at every corner, and the ripple 43.4 mV to 72.6 mV where the stages reach -5.0 V. A transfer still starts when the decision arrives, and that run still shows a few transfers of 7 ns to 14 ns that start 12 ns to 19 ns after a clock edge, and glitches under 1 ns at an edge at ss_hot, so the clock generator now lets no transfer start after a cut-off 6.7 ns to 7.5 ns after each edge, and a started transfer runs to the next edge (design notes, Transfer starts after a cut-off).
+     - ``comparator_loop`` (in-loop offset and hysteresis at SET 12, 32 and 50, trtol 1, every corner); ``short_transfers_5v0``, ``short_transfers_1v2`` and ``short_transfers_ripple``; the clockgen bench's late decision, which must start no transfer; the ``ripple`` and ``trim`` rows.
    * - 27
      - The pump's p-well forward-biases by 0.72 V to 0.75 V at every transfer of a newly enabled stage, and by 0.39 V to 0.54 V in regulation.
      - Serious
-     - Open. Worked with the rework of the pump wells and the drawn stage.
-     - ``stress`` (pwell_forward_v).
+     - Open. The input switches moved into p-wells of their own at their flying nodes (finding 30), so PWELL holds only the output switches, the well selector and the reset-pulse pair. The new wells add a junction of their own: each flying node jumps above VIN by the charge that its capacitor gave up when its bottom plate rises, and the input switch's drain at VIN then sits below its well. The stress bench now reads every junction of every isolated p-well from 1 us, after the drivers have settled from the all-zero start: 1.10 V at tt, a flying node over VIN at the first transfers of a stage, and 0.56 V in regulation at -5.3 V, while PWELL over the falling node still reads 0.76 V and 0.34 V (clean-clone CI run of revision 645d4d9). A stage start that limits each transfer's charge is needed and not built (design notes, The input switch in a well of its own). Two well selectors were tried and dropped there.
+     - ``stress`` (pwell_forward_v, and pwell_regulation_v printed beside it, with each junction's largest forward bias in its log). The stress cases of regulation at SET 12, the mode step and ff_cold are not built yet.
    * - 28
      - The sequencer clocked a stage for four cycles while its BYP was high, eight transfers into each closed bypass.
      - Serious
@@ -213,13 +213,13 @@ The macro with its drawn stage was read against its clean-clone sign-off run, wi
    * - 29
      - The deep n-well and substrate rings of the drawn stage are strapped in local interconnect only.
      - Serious
-     - Open. Worked with the rework of the drawn stage.
-     - A ring check of the drawn stage, not built yet.
+     - Fixed. The deep n-well ring, every n-well bar and the substrate ring carry metal 1 over their taps with a contact about every 0.36 um, and each is tied to its VDD or VSS track at both ends and at most 48 um apart along the top side (design notes, Split p-wells and strapped rings).
+     - ``stage_ring_contact_gap`` in ``signoff/stage.toml`` (``layout/ring_check.py``, the longest stretch of any ring without a contact, at most 3 um); the layout picture.
    * - 30
      - The input switch has almost no overdrive at the slow corners, so the stage reads 1204 Ohm and 11.1 % at ss_cold and the start-up at ss_cold misses.
      - Serious
-     - Open. Worked with the rework of the pump wells and the input switch. In the clean-clone run of revision 11b6115 the stage reads 1193 Ohm and 11.7 % at ss_cold, four stages reach only about -4.70 V at 200 uA and one stage -1.162 V, so the trim, efficiency, start-up, ripple and mode-step rows miss or have no figure at ss_cold.
-     - ``stage_rout`` in ``signoff/stage.toml``; ``startup`` at ss_cold.
+     - Fixed in part. Each input switch and its gate-tracking switch sit in a p-well at their flying node, so the switch has no body effect, and the switch is 28 um with a 0.27 pF boost. The extracted stage reads 936 Ohm and 3.47 % at ss_hot and 883 Ohm and 3.54 % at ss_cold, against 1193 Ohm and 11.7 % (clean-clone CI run of revision 645d4d9), and four stages reach -4.985 V at ss_cold in the settled-state run. The parasitic ratio still misses its 3 % at the slow corners (``signoff/pending``), and the new wells bring the junction of finding 27's row.
+     - ``stage_rout`` in ``signoff/stage.toml``; the ``startup``, ``trim``, efficiency, ripple and mode-step rows at ss_cold.
    * - 31
      - CI took 436 CPU minutes on a clean clone, which a two-core machine cannot run within 120 minutes.
      - Serious
@@ -243,10 +243,10 @@ The macro with its drawn stage was read against its clean-clone sign-off run, wi
    * - 35
      - The documents disagreed on figures and runs, and the pump cell's comments read as a history.
      - Minor
-     - The README's figures come from one clean-clone run, named once, and the pending list cites the same run. The pump cell is not changed here and is rewritten with the stage.
+     - The README's figures come from one clean-clone run, named once, and the pending list cites the same run. The pump cell's comments give the reason for each size as it is now, and the history of its sizes is in the design notes.
      - Read at the next review.
    * - 36
      - The two flying-capacitor arrays fill about 30 % of the drawn stage's box.
      - Minor
-     - Open. Worked when the stage is drawn again.
+     - Fixed. Each flying-capacitor array is seven columns (six of five units and one of three), so the stage is about 582 um by 268 um, 155,883 um2 against 222,663 um2 (design notes, Split p-wells and strapped rings).
      - The README's area and the layout picture.

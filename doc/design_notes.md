@@ -689,16 +689,16 @@ With the body at its flying node the switch loses its body effect, so the loss a
 
 The new well has a junction of its own that the old one did not. A flying node is not always at or below VIN. When its bottom plate rises, the node jumps above VIN by the charge that the flying capacitor gave up, and the input switch then conducts from the node back into VIN. In these runs at 300 uA that step is about 0.3 V, which is the charge per transfer (7.5 pC) over the 30 pF flying capacitor. It forward-biases the junction between the switch's well and its drain at VIN by the same amount. At 200 uA the same arithmetic gives about 0.17 V. At the first transfers after a start, with the flying capacitors uncharged, the step is far larger. On the old cell the node rose 1.7 V to 1.8 V above VIN, which no junction saw because the switch's body was at PWELL. On the new cell the junction and the forward-biased switch hold it at 1.1 V to 1.2 V in the simulation, an event that in silicon injects from the drain into the well and on into the deep n-well at VDD. A stage start that limits how much charge each transfer takes is needed to bring it under 0.3 V, and it is not built. The stress bench measures both junctions of every input switch's well (A over VIN, and A over GA, the gate-tracking switch's drain).
 
-The drawn stage with these wells and sizes (`signoff run signoff/stage.toml`, drawing of revision 972faa7) reads as follows, against the previous drawing in the clean-clone run of revision 581aacd.
+The drawn stage with these wells and sizes reads as follows in the clean-clone CI run of revision 645d4d9 (`signoff run signoff/stage.toml`), against the previous drawing in the clean-clone run of revision 581aacd.
 
 | Corner | rout, previous | rout, now | alpha, previous | alpha, now | Energy, previous | Energy, now |
 |---|---|---|---|---|---|---|
-| tt | 766 Ohm | 770 Ohm | 3.23 % | 2.72 % | 8.95 pJ | 8.86 pJ |
-| ss_hot | 1035 Ohm | 935 Ohm | 7.14 % | 3.48 % | 6.76 pJ | 6.81 pJ |
-| ss_cold | 1193 Ohm | 890 Ohm | 11.7 % | 3.50 % | 6.55 pJ | 6.62 pJ |
-| ff_cold | 666 Ohm | 669 Ohm | 2.60 % | 2.45 % | 12.0 pJ | 11.8 pJ |
+| tt | 766 Ohm | 771 Ohm | 3.23 % | 2.69 % | 8.95 pJ | 8.86 pJ |
+| ss_hot | 1035 Ohm | 936 Ohm | 7.14 % | 3.47 % | 6.76 pJ | 6.87 pJ |
+| ss_cold | 1193 Ohm | 883 Ohm | 11.7 % | 3.54 % | 6.55 pJ | 6.68 pJ |
+| ff_cold | 666 Ohm | 668 Ohm | 2.60 % | 2.44 % | 12.0 pJ | 11.85 pJ |
 
-The drawn wiring still adds about 1.4 points of alpha at the slow corners, so stage_parasitic_ratio misses its 3 % there by half a point. The three recorded attempts on it are the gate-tracking switch of 32 um (7.14 % and 11.7 %, design review finding 30), the input switch of 40 um in its own well (3.22 % and 3.29 % at ss_hot and ss_cold on the same wells with three columns of capacitors), and the cell above (3.48 % and 3.50 % in seven columns). The rest is the charge that each rising node gives its gate node through MXA and the plate straps, and a smaller MXA or shorter straps would be the next step.
+The drawn wiring still adds about 1.4 points of alpha at the slow corners, so stage_parasitic_ratio misses its 3 % there by half a point. The three recorded attempts on it are the gate-tracking switch of 32 um (7.14 % and 11.7 %, design review finding 30), the input switch of 40 um in its own well (3.22 % and 3.29 % at ss_hot and ss_cold on the same wells with three columns of capacitors), and the cell above (3.47 % and 3.54 % in seven columns). The rest is the charge that each rising node gives its gate node through MXA and the plate straps, and a smaller MXA or shorter straps would be the next step.
 
 Two well selectors were tried and dropped. Selectors gated by HA and HB, whose reset pulse lifts them above VIN, pulled PWELL up with the rising node: on the regulation copy PWELL stood 0.44 V over a node at tt and 0.47 V at ff_cold, and the loss rose to 7.3 % and 8.7 %. A well for each input switch driven by a cross-coupled pair towards the lower of its flying node and VIN floated while the node fell, so the node fell 0.38 V below that well at tt on the regulation copy and 0.67 V on the start-up copy.
 
