@@ -203,7 +203,7 @@ The macro with its drawn stage was read against its clean-clone sign-off run, wi
    * - 27
      - The pump's p-well forward-biases by 0.72 V to 0.75 V at every transfer of a newly enabled stage, and by 0.39 V to 0.54 V in regulation.
      - Serious
-     - Open. The input switches moved into p-wells of their own at their flying nodes (finding 30), so PWELL holds only the output switches, the well selector and the reset-pulse pair. The new wells add a junction of their own: each flying node jumps above VIN by the charge that its capacitor gave up when its bottom plate rises, and the input switch's drain at VIN then sits below its well. The stress bench now reads every junction of every isolated p-well from 1 us, after the drivers have settled from the all-zero start: 1.10 V at tt, a flying node over VIN at the first transfers of a stage, and 0.56 V in regulation at -5.3 V, while PWELL over the falling node still reads 0.76 V and 0.34 V (clean-clone CI run of revision 645d4d9). A stage start that limits each transfer's charge is needed and not built (design notes, The input switch in a well of its own). Two well selectors were tried and dropped there.
+     - Open. The input switches moved into p-wells of their own at their flying nodes (finding 30), so PWELL holds only the output switches, the well selector and the reset-pulse pair. The new wells add a junction of their own: each flying node jumps above VIN by the charge that its capacitor gave up when its bottom plate rises, and the input switch's drain at VIN then sits below its well. The stress bench now reads every junction of every isolated p-well from 1 us, after the drivers have settled from the all-zero start: 1.10 V at tt, a flying node over VIN at the first transfers of a stage, and 0.56 V in regulation at -5.3 V, while PWELL over the falling node still reads 0.76 V and 0.34 V (clean-clone CI run of revision a0f9f1a). A stage start that limits each transfer's charge is needed and not built (design notes, The input switch in a well of its own). Two well selectors were tried and dropped there.
      - ``stress`` (pwell_forward_v, and pwell_regulation_v printed beside it, with each junction's largest forward bias in its log). The stress cases of regulation at SET 12, the mode step and ff_cold are not built yet.
    * - 28
      - The sequencer clocked a stage for four cycles while its BYP was high, eight transfers into each closed bypass.
@@ -218,13 +218,13 @@ The macro with its drawn stage was read against its clean-clone sign-off run, wi
    * - 30
      - The input switch has almost no overdrive at the slow corners, so the stage reads 1204 Ohm and 11.1 % at ss_cold and the start-up at ss_cold misses.
      - Serious
-     - Fixed in part. Each input switch and its gate-tracking switch sit in a p-well at their flying node, so the switch has no body effect, and the switch is 28 um with a 0.27 pF boost. The extracted stage reads 936 Ohm and 3.47 % at ss_hot and 883 Ohm and 3.54 % at ss_cold, against 1193 Ohm and 11.7 % (clean-clone CI run of revision 645d4d9), and four stages reach -4.985 V at ss_cold in the settled-state run. The parasitic ratio still misses its 3 % at the slow corners (``signoff/pending``), and the new wells bring the junction of finding 27's row.
+     - Fixed in part. Each input switch and its gate-tracking switch sit in a p-well at their flying node, so the switch has no body effect, and the switch is 28 um with a 0.27 pF boost. The extracted stage reads 936 Ohm and 3.47 % at ss_hot and 883 Ohm and 3.54 % at ss_cold, against 1193 Ohm and 11.7 % (clean-clone CI run of revision a0f9f1a), and four stages reach -4.985 V at ss_cold in the settled-state run. The parasitic ratio still misses its 3 % at the slow corners (``signoff/pending``), and the new wells bring the junction of finding 27's row.
      - ``stage_rout`` in ``signoff/stage.toml``; the ``startup``, ``trim``, efficiency, ripple and mode-step rows at ss_cold.
    * - 31
      - CI took 436 CPU minutes on a clean clone, which a two-core machine cannot run within 120 minutes.
      - Serious
      - Not met. The extracted stage is simulated with its parallel devices merged, the settled windows are shorter, the trim reuses identical runs, the mode step stops once READY returns, and the stage bench runs once (design notes, Cost of a sign-off run). The tolerance that finding 26 needs and the runs at the production codes cost more than that saved: the clean-clone run of revision 11b6115 took 667 CPU minutes and 105 minutes on 8 cores. Where that time goes is in the design notes (Where the whole macro's time goes). The settled windows were then shortened further and the sweep's rising setpoints moved closer: the clean-clone run of revision 581aacd simulated 206 us against 258 us and took 460 CPU minutes and 75.2 minutes on 8 cores, against 495 for revision 64788b6. The budget is out of reach with the current cells: the four mode steps alone take about 16 us each and 65 to 100 CPU minutes, and solver settings that save time change the figures (design notes, Why the budget is out of reach with these cells). The levers left are the clock generator's device count and a faster mode step, both cell changes.
-     - The bench table in the README, from the clean-clone run of revision 581aacd.
+     - The bench table in the README, from the clean-clone run of revision a0f9f1a: 339 CPU minutes and 57.3 minutes on 8 cores, after the stages reached -5.0 V at ss_cold (finding 30) and the slow corner's start-up and mode step stopped waiting out their limits.
    * - 32
      - The settled benches ran at TRIM 16 while a production part runs at its trimmed code.
      - Minor

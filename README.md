@@ -23,30 +23,30 @@ The design follows the stage-selective negative voltage generator of Lin and Ker
 
 ## Results
 
-The figures below come from the clean-clone CI run of revision 581aacd (`.ci/run` in a fresh clone with an empty HOME, 8 cores), with the drawn stage extracted in all four places of the chain, at the corners of the locked limits: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, 0 C) and ff_cold (1.98 V, 0 C). In that run `make test` exited 0 with SIGNOFF OPEN for both `stage` and `renvra`: every miss is listed in `signoff/pending`, and both planted faults (`stage_cross_gate`, `comparator_buffer_load`) were caught. It is not signed off: only SIGNOFF PASS is. Every figure is a transistor-level simulation with the extracted stage and the schematic of the other blocks; none comes from the model, which is not built yet. The settled benches and the start-up run each corner at its production trim code (16 at tt, ss_hot and ss_cold, 17 at ff_cold, `benches/states/ship.inc`); the mode step and the sweep run at mid-code, as their rows ask.
+The figures below come from the clean-clone CI run of revision a0f9f1a (`.ci/run` in a fresh clone with an empty HOME, 8 cores), with the drawn stage extracted in all four places of the chain, at the corners of the locked limits: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, 0 C) and ff_cold (1.98 V, 0 C). In that run `make test` exited 0 with SIGNOFF OPEN for both `stage` and `renvra`: every miss is listed in `signoff/pending`, and both planted faults (`stage_cross_gate`, `comparator_buffer_load`) were caught. It is not signed off: only SIGNOFF PASS is. Every figure is a transistor-level simulation with the extracted stage and the schematic of the other blocks; none comes from the model, which is not built yet. The settled benches and the start-up run each corner at its production trim code (16 at every corner, `benches/states/ship.inc`); the mode step and the sweep run at mid-code, as their rows ask.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| output_after_trim | max 2 % | 0.132 | 0.159 | 5.90 | 0.00315 | open |
-| output_after_trim_mismatch | max 2 % | 0.343 (worst of 8) | | | | met |
-| efficiency_5v0 | min 40 % | 51.1 | 47.9 | no figure | 49.0 | open |
-| efficiency_1v2 | min 45 % | 49.1 | 49.8 | no figure | 45.2 | open |
-| stage_selection_gain | min 2 | 3.32 | | | | met |
-| startup_time | max 10 us | 3.83 | 8.46 | no figure | 2.73 | open |
-| ripple | max 80 mV | 56.0 | 43.4 | no figure | 71.9 | open |
-| idle_supply_current | max 100 uA | 41.5 | | | | met |
-| regulation_typical | max 3 % | 0.629 | | | | met |
-| regulation_corners | max 3 % | 0.344 | 0.145 | no figure | 0.861 | open |
-| untrimmed_error_mismatch (stretch) | max 3 % | 0.641 (worst of 8) | | | | met |
-| stress_pwell_forward | max 0.3 V | 0.747 | | | | open |
-| stress_gate | max 5.5 V | 5.36 | | | | met |
+| output_after_trim | max 2 % | 0.101 | 0.133 | 0.135 | 0.239 | met |
+| output_after_trim_mismatch | max 2 % | 0.397 (worst of 8) | | | | met |
+| efficiency_5v0 | min 40 % | 51.9 | 51.4 | 52.0 | 51.4 | met |
+| efficiency_1v2 | min 45 % | 48.8 | 50.7 | 50.2 | 45.7 | met |
+| stage_selection_gain | min 2 | 3.37 | | | | met |
+| startup_time | max 10 us | 4.01 | 6.94 | 6.86 | 2.74 | met |
+| ripple | max 80 mV | 57.1 | 42.9 | 32.4 | 81.7 | open |
+| idle_supply_current | max 100 uA | 44.7 | | | | met |
+| regulation_typical | max 3 % | 0.529 | | | | met |
+| regulation_corners | max 3 % | 0.431 | 0.155 | 0.192 | 1.01 | met |
+| untrimmed_error_mismatch (stretch) | max 3 % | 0.763 (worst of 8) | | | | met |
+| stress_pwell_forward | max 0.3 V | 1.10 | | | | open |
+| stress_gate | max 5.5 V | 5.37 | | | | met |
 | stress_bypassed_transfers | max 0 | 0 | | | | met |
-| startup_shallow_time | max 10 us | 2.34 | | | | met |
-| short_transfers_5v0 | max 0 | 0 | 2 | no figure | 0 | open |
-| short_transfers_1v2 | max 0 | 1 | 0 | no figure | 0 | open |
-| short_transfers_ripple | max 0 | 1 | 0 | no figure | 0 | open |
+| startup_shallow_time | max 10 us | 2.24 | | | | met |
+| short_transfers_5v0 | max 0 | 0 | 0 | 0 | 0 | met |
+| short_transfers_1v2 | max 0 | 0 | 0 | 0 | 0 | met |
+| short_transfers_ripple | max 0 | 0 | 0 | 0 | 0 | met |
 
-At ss_cold the four stages reach only about -4.70 V at 200 uA, and one stage only -1.162 V, because the input switch has almost no overdrive there (the stage reads 1193 Ohm and 11.7 % loss at ss_cold, design review finding 30). So at ss_cold the trimmed output misses, and the efficiency, ripple and start-up runs give no figure, because their output never regulates at its target. The mode step at ss_cold did not finish within its 30-minute limit: one stage never brought VOUT to -1.2 V, so the run waited for a skip that never came. efficiency_1v2 reads 45.2 % at ff_cold over this run's 1.25 us window, 0.2 points above its limit; the same trajectory over the 2.5 us window of the previous run read 44.8 %, so the margin is no larger than the window's effect (`signoff/pending`). The short transfers are a few transfers of 7 ns to 14 ns that start 12 ns to 19 ns after a clock edge, and a glitch of 0.55 ns at an edge at ss_hot: a comparator latch that resolves late in the half period near balance, while the clock generator starts a transfer whenever the decision arrives (`doc/design_notes.md`, The short transfers are slow decisions). They are not mended yet. Every block-bench row (bypass, clock generator, comparator, comparator in the loop's timing, and divider) is met at all four corners in the same run, and so are the stress rows other than stress_pwell_forward. `python3 -m renvra.results build/signoff/renvra/spec/values.csv` prints the whole table from a run. The crossings in `doc/crossings.md` were run on the schematic of an earlier cell and are not rerun.
+With each input switch in a p-well at its own flying node, the four stages now reach -5.0 V at ss_cold, so every row of the trim, efficiency, start-up and mode step is met at every corner. The clock generator lets no transfer start after a cut-off about 7 ns after each clock edge, and no short transfer is left. Two rows stay open. The ripple at ff_cold reads 81.7 mV against 80 mV, where the previous stage and clock generator read 71.9 mV; the cause is not traced. The forward bias of an isolated p-well junction reads 1.10 V in the stress run at tt: at the first transfers of a stage a flying node rises above VIN, and with it the well of its input switch, and PWELL still stands 0.76 V over a falling node (design notes, The input switch in a well of its own). efficiency_1v2 at ff_cold passes by 0.7 points. Every block-bench row (bypass, clock generator, comparator, comparator in the loop's timing, and divider) is met at all four corners in the same run, and so are the stress rows other than stress_pwell_forward. `python3 -m renvra.results build/signoff/renvra/spec/values.csv` prints the whole table from a run. The crossings in `doc/crossings.md` were run with `make crossings` on the schematic of the current cells.
 
 ![Setpoint sweep at tt](doc/sweep.png)
 
@@ -56,33 +56,33 @@ The two plots are drawn from the waves of the same run (`python3 -m renvra.plots
 
 ### CI time
 
-The same run took 75.2 minutes (75.1 minutes of it in `make test`) and 460 CPU minutes (27,477 s of user and 119 s of system time of `.ci/run` under `time`) on 8 cores, with nothing else running but two single-thread diagnostic copies of `eff_1v2` (design notes, The short transfers are slow decisions), which `time` does not count. That is over the budget of 200 CPU minutes and far over the 30-minute aim, and a two-core machine could not run it within 120 minutes. The run of 64788b6 before it took 495 CPU minutes. This one simulates 206 us of the whole macro against 258 us, because the settled windows are shorter (design notes, Where the whole macro's time goes), but the same decks cost up to a third more per run than in that run (the comparator bench, which did not change, 29.5 against 21.3 minutes), so the saving in CPU time is smaller than the saving in simulated time.
+The same run took 57.3 minutes (57.2 minutes of it in `make test`) and 339 CPU minutes (20,369 s of user and 134 s of system time of `.ci/run` under `time`) on 8 cores, with nothing else running. That is over the budget of 200 CPU minutes and over the 30-minute aim, and a two-core machine could not run it within 120 minutes. The run of 581aacd took 460 CPU minutes. The difference is mostly the slow corner: with the stages reaching -5.0 V at ss_cold, its start-up and mode step no longer wait out their time limits.
 
-The table below is read from the run folders' file times: each run is one ngspice thread, so its wall time is its CPU time when it has a core to itself. The start-up at ss_cold (28.5 minutes), the mode steps (26.8 minutes at ss_cold, which stopped at its 30-minute limit, and about 22 minutes at the other corners), the sweep halves (27.3 minutes), the stress run (16.5 minutes) and idle (14.5 minutes) are the longest runs; all but idle take more than the 15 minutes of one thread that a bench may take.
+The table below is read from the run folders' file times: each run is one ngspice thread, so its wall time is its CPU time when it has a core to itself. The sweep halves (23.0 minutes), the mode steps (up to 19.4 minutes) and the start-ups (up to 18.3 minutes) take more than the 15 minutes of one thread that a bench may take.
 
 | Bench | Runs | CPU minutes | Longest run, minutes | Simulated us | CPU s per simulated us |
 |---|---|---|---|---|---|
-| modestep | 4 | 98.7 | 26.8 | 58.1 | 80 |
-| startup | 4 | 75.9 | 28.5 | 37.1 | 123 |
-| trim | 22 | 62.3 | 3.7 | 33.0 | 113 |
-| sweep | 2 | 51.5 | 27.3 | 31.5 | 98 |
-| comparator_loop | 4 | 34.3 | 9.3 | | |
-| comparator | 4 | 29.5 | 7.6 | | |
-| stress | 1 | 16.5 | 16.5 | | |
-| idle | 1 | 14.5 | 14.5 | 15.0 | 58 |
-| ripple | 4 | 14.3 | 4.7 | 8.0 | 107 |
-| eff_5v0 | 4 | 11.2 | 3.5 | 7.0 | 96 |
-| eff_1v2 | 4 | 10.3 | 3.6 | 7.0 | 88 |
-| clockgen | 4 | 9.0 | 2.3 | | |
-| startup_12 | 1 | 7.3 | 7.3 | 6.0 | 73 |
-| eff_ratio | 2 | 5.0 | 2.6 | 3.5 | 85 |
-| divider | 4 | 2.9 | 0.8 | | |
-| bypass | 4 | 0.6 | 0.2 | | |
-| all renvra benches | 69 | 443.8 | | 206.2 | 96 |
+| bypass | 4 | 0.6 | 0.1 |  |  |
+| clockgen | 4 | 6.2 | 1.7 |  |  |
+| comparator | 4 | 17.1 | 4.6 |  |  |
+| comparator_loop | 4 | 20.1 | 5.4 |  |  |
+| divider | 4 | 2.6 | 0.9 |  |  |
+| eff_1v2 | 4 | 9.4 | 2.5 | 7.0 | 80 |
+| eff_5v0 | 4 | 9.9 | 2.8 | 7.0 | 85 |
+| eff_ratio | 2 | 4.8 | 2.4 | 3.5 | 82 |
+| idle | 1 | 14.8 | 14.8 | 15.0 | 59 |
+| modestep | 4 | 72.3 | 19.4 | 74.6 | 58 |
+| ripple | 4 | 12.7 | 3.9 | 8.0 | 96 |
+| startup | 4 | 60.9 | 18.3 | 33.3 | 110 |
+| startup_12 | 1 | 5.2 | 5.2 | 6.0 | 52 |
+| stress | 1 | 13.8 | 13.8 |  |  |
+| sweep | 2 | 44.6 | 23.0 | 34.0 | 79 |
+| trim | 20 | 43.7 | 3.0 | 30.0 | 87 |
+| all renvra benches | 67 | 338.7 | | 218.4 | 76 |
 
-The stage's own configuration (`signoff/stage.toml`, with its stage_rout runs) took 297 s of wall time, and the planted comparator fault reran the comparator bench at four corners in 294 s. The stress and block benches write no waves, so their simulated time is blank. `python3 -m renvra.cost build/signoff/renvra/spec` prints the table from a run.
+The stage's own configuration (`signoff/stage.toml`, with its stage_rout runs and the ring check) and the planted stage fault took about 3 minutes of wall time, and the planted comparator fault reran the comparator bench at four corners in 236 s. The stress and block benches write no waves, so their simulated time is blank. `python3 -m renvra.cost build/signoff/renvra/spec` prints the table from a run.
 
-What keeps the run above its budget: the mode step moves VOUT from -5.0 V to -1.2 V with only the 200 uA load lifting about 0.8 nF of output and node capacitance, which takes about 16 us at every corner, so its four runs alone cost about 80 to 100 CPU minutes; each microsecond of the whole macro costs 60 to 120 CPU seconds, half of it in clocking that runs whether or not the pump transfers; and solver settings that save time change the figures (design notes, Where the whole macro's time goes). The remaining levers are a cheaper circuit (the clock generator holds 511 of the macro's 891 MOSFETs, and the load time follows the device count) and a faster mode step (the p-well junctions of parked stages that slow the output's rise, design notes, A shallower setpoint waits for the load). Both change the cells and so the settled states.
+What keeps the run above its budget: the mode step and the start-up must move VOUT over volts with only the load or the pump, the two sweep halves and the four mode steps alone take about 117 CPU minutes, and each microsecond of the whole macro costs 50 to 110 CPU seconds, about half of it in clocking that runs whether or not the pump transfers; solver settings that save time change the figures (design notes, Where the whole macro's time goes). The remaining lever is a cheaper circuit: the clock generator holds about 520 of the macro's 900 MOSFETs, and the load time follows the device count.
 
 ## Layout
 
@@ -100,25 +100,26 @@ The pump transistors sit in isolated p-wells inside one deep n-well, whose n+ ri
 | CA, CB | metal 3 | bar under each flying-capacitor array |
 | BA, BB, RA, RB | metal 3 | bottom plate of each boost and reset capacitor |
 
-The figures below come from `signoff run signoff/stage.toml` in the same clean-clone run. The parasitic ratio misses its 3 % at tt, ss_hot and ss_cold, and the energy per transfer its 5 pJ design budget at ff_cold; both rows are open in `signoff/pending`. Every other check passes. The LVS device count, the wiring capacitance and the PWELL capacitance were read from the LVS report and the extracted netlist of the same drawing in an earlier run; the layout has not changed since.
+The figures below come from `signoff run signoff/stage.toml` in the same clean-clone run. The parasitic ratio misses its 3 % at ss_hot and ss_cold, and the energy per transfer its 5 pJ design budget at ff_cold; both rows are open in `signoff/pending`. Every other check passes. The PWELL capacitance was read from the extracted netlist of the same drawing.
 
 | Check | Result |
 |---|---|
 | DRC, KLayout deck and Magic's full rules | no violation |
-| LVS, Magic and Netgen | 45 devices and 12 ports match |
-| Area | 222,663 um2 (478.1 um by 465.7 um) |
-| Extracted wiring capacitance | 11.9 pF |
-| PWELL to VDD in the extracted netlist | 0.32 pF |
+| LVS, Magic and Netgen | 57 devices and 12 ports match |
+| Area | 155,883 um2 (about 582 um by 268 um) |
+| Extracted wiring capacitance | 12.3 pF |
+| PWELL to VDD in the extracted netlist | 0.24 pF |
+| Longest ring stretch without a contact to metal 1 (`stage_ring_contact_gap`, at most 3 um) | 0.705 um |
 | Planted fault `stage_cross_gate` | caught by LVS |
 
 | Corner | rout_ohm | loss of VDD at no load (alpha) | energy per transfer |
 |---|---|---|---|
-| tt | 766 | 3.23 % | 8.95 pJ |
-| ss_hot | 1035 | 7.14 % | 6.76 pJ |
-| ss_cold | 1193 | 11.7 % | 6.55 pJ |
-| ff_cold | 666 | 2.60 % | 12.0 pJ |
+| tt | 771 | 2.69 % | 8.86 pJ |
+| ss_hot | 936 | 3.47 % | 6.87 pJ |
+| ss_cold | 883 | 3.54 % | 6.68 pJ |
+| ff_cold | 668 | 2.44 % | 11.85 pJ |
 
-Before the gate-tracking switch grew from 8 um to 32 um, the stage bench read 1421 Ohm and 26.8 % at ss_hot: the gate of each input switch lagged its falling flying node, so the switch conducted backwards from VIN into the delivering node (design notes, The slow-corner loss traced to the gate-tracking switch). The extracted stage carries the junction capacitance of both p-wells, so the whole macro adds only the forward paths of the well junctions (`stage_wells`). The picture is made by `make doc/stage_layout.png` (`layout/render.py`, KLayout with the kit's layer colours, from the GDS).
+Before the gate-tracking switch grew from 8 um to 32 um, the stage bench read 1421 Ohm and 26.8 % at ss_hot: the gate of each input switch lagged its falling flying node, so the switch conducted backwards from VIN into the delivering node (design notes, The slow-corner loss traced to the gate-tracking switch). The extracted stage carries the junction capacitance of its p-wells, so the whole macro adds only the forward paths of the PWELL and bypass well junctions (`stage_wells`). The picture is made by `make doc/stage_layout.png` (`layout/render.py`, KLayout with the kit's layer colours, from the GDS).
 
 ## Using the macro
 

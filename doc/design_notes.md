@@ -689,7 +689,7 @@ With the body at its flying node the switch loses its body effect, so the loss a
 
 The new well has a junction of its own that the old one did not. A flying node is not always at or below VIN. When its bottom plate rises, the node jumps above VIN by the charge that the flying capacitor gave up, and the input switch then conducts from the node back into VIN. In these runs at 300 uA that step is about 0.3 V, which is the charge per transfer (7.5 pC) over the 30 pF flying capacitor. It forward-biases the junction between the switch's well and its drain at VIN by the same amount. At 200 uA the same arithmetic gives about 0.17 V. At the first transfers after a start, with the flying capacitors uncharged, the step is far larger. On the old cell the node rose 1.7 V to 1.8 V above VIN, which no junction saw because the switch's body was at PWELL. On the new cell the junction and the forward-biased switch hold it at 1.1 V to 1.2 V in the simulation, an event that in silicon injects from the drain into the well and on into the deep n-well at VDD. A stage start that limits how much charge each transfer takes is needed to bring it under 0.3 V, and it is not built. The stress bench measures both junctions of every input switch's well (A over VIN, and A over GA, the gate-tracking switch's drain).
 
-The drawn stage with these wells and sizes reads as follows in the clean-clone CI run of revision 645d4d9 (`signoff run signoff/stage.toml`), against the previous drawing in the clean-clone run of revision 581aacd.
+The drawn stage with these wells and sizes reads as follows in the clean-clone CI run of revision a0f9f1a (`signoff run signoff/stage.toml`), against the previous drawing in the clean-clone run of revision 581aacd.
 
 | Corner | rout, previous | rout, now | alpha, previous | alpha, now | Energy, previous | Energy, now |
 |---|---|---|---|---|---|---|
@@ -721,6 +721,8 @@ The rows below were open after the clean-clone run of revision 35556fd. Each lin
 | output_after_trim_mismatch | 2 | cycles found from crossings of a running mean, with the drift check kept (Cycles lost to a drifting output) | clean-clone run of 11b6115 | all 8 samples, 0.012 % to 0.346 %, met |
 
 Of these, only efficiency_1v2 at ff_cold misses a figure at a corner where the stages reach their setpoint. Its 0.23 points are mostly the energy per transfer, 12.0 pJ at ff_cold on the extracted stage against the 5 pJ budget, which is the main loss after the inherent drop from VDD to VOUT (Where the power goes at -1.2 V). That energy belongs to the input switch, its boost capacitor and the bottom-plate drivers, which are sized again with the input switch. At ss_cold the four stages reach only about -4.70 V at 200 uA, and one stage holds only -1.162 V at -1.2 V, so the trim, efficiency, start-up, ripple and mode-step rows have no figure or miss there. The stage's 1193 Ohm and 11.7 % loss at ss_cold (design review finding 30) set that reach, and the reach is worked with the input switch.
+
+With the input switch in its own well and the transfer cut-off (clean-clone CI run of revision a0f9f1a), the stages reach -5.0 V at ss_cold, and the trim (0.135 %), efficiency (52.0 % and 50.2 %), start-up (6.86 us) and mode-step (0.192 %) rows are met there; efficiency_1v2 at ff_cold reads 45.7 %, and no short transfer is left at any corner. The ripple at ff_cold rose from 71.9 mV to 81.7 mV, beyond its 80 mV, in the same run. Both the stage and the clock generator changed between the two runs, and which of them moved it was not traced.
 
 ### Where the whole macro's time goes
 
