@@ -68,18 +68,26 @@ crossings: rtl layout extracted
 	$(SIGNOFF) sim $(CROSSINGS) bypass comparator --samples 0 --schematic -j 4 \
 	    --corner sf_cold_low,fs_cold_low --out build/crossings/skew \
 	    > build/crossings.skew.log 2>&1; echo "exit status $$?" >> build/crossings.skew.log
+	$(SIGNOFF) sim $(CROSSINGS) eff_1v2 --samples 0 -j 7 \
+	    --corner tt_cold_low,tt_hot_low,tt_cold_high,ss_cold_high,ss_hot_high,ff_cold_low,ff_hot_low \
+	    --out build/crossings/efficiency > build/crossings.efficiency.log 2>&1; \
+	    echo "exit status $$?" >> build/crossings.efficiency.log
 	test -s build/crossings/ranges/spec/table.md
 	test -s build/crossings/skew/spec/table.md
+	test -s build/crossings/efficiency/spec/table.md
 	{ cat crossings/header.md; \
 	  echo; echo "## Range crossings"; echo; cat build/crossings/ranges/spec/table.md; \
 	  echo; echo "## Skewed devices"; echo; cat build/crossings/skew/spec/table.md; \
+	  echo; echo "## Efficiency at -1.2 V"; echo; cat build/crossings/efficiency/spec/table.md; \
 	  echo; echo "## Exit status of signoff sim"; echo; \
 	  tail -n 1 build/crossings.ranges.log | sed 's/^/- ranges: /'; \
-	  tail -n 1 build/crossings.skew.log | sed 's/^/- skew: /'; } > doc/crossings.md
+	  tail -n 1 build/crossings.skew.log | sed 's/^/- skew: /'; \
+	  tail -n 1 build/crossings.efficiency.log | sed 's/^/- efficiency: /'; } > doc/crossings.md
 
 # Settled states of the whole macro, outside CI
 # The production trim runs first at every corner, and each state is then taken
-# at its corner's production code. Each case runs once at every corner that
+# at its corner's production code. The state at 1.98 V and 85 C takes the
+# typical code. Each case runs once at every corner that
 # has a settled bench, and the runs'
 # last time points become benches/states. The all-stages case at tt runs beside
 # the corner runs, one thread each. The no-load case starts from the loaded
@@ -92,8 +100,8 @@ states: rtl layout extracted
 	$(PYTHON) -m renvra.states codes build/states_trim
 	$(SIGNOFF) sim $(STATES) state_shallow_all --samples 0 --corner tt --out build/states_all \
 	    > build/states_all.log 2>&1 & all=$$!; \
-	$(SIGNOFF) sim $(STATES) state_deep state_shallow --samples 0 -j 7 \
-	    --corner tt,ss_hot,ss_cold,ff_cold --out build/states; corners=$$?; \
+	$(SIGNOFF) sim $(STATES) state_deep state_shallow --samples 0 -j 8 \
+	    --corner tt,ss_hot,ss_cold,ff_cold,tt_hot_high --out build/states; corners=$$?; \
 	wait $$all; shallow_all=$$?; cat build/states_all.log; \
 	test $$corners -eq 0 -a $$shallow_all -eq 0
 	$(PYTHON) -m renvra.states collect build/states deep shallow

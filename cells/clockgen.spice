@@ -112,7 +112,7 @@ Xsense late other_low VDD VSS clockgen_inv wn=1.5 wp=0.42 $ trips near 0.35 V
 Xgate phase other_low pull_n VDD VSS clockgen_nand2 wn=1 wp=1
 Xpfirst pull_n pull VDD VSS clockgen_inv wn=2.5 wp=5
 Xpsecond pull pgate VDD VSS clockgen_inv wn=6 wp=20 $ switches XP off fast
-XP out pgate VDD VDD sky130_fd_pr__pfet_01v8 w=232 l=0.15 nf=32 ad=33.6 as=35.7 pd=243 ps=258 $ 31 pF rise in about 1.85 ns at ss_cold
+XP out pgate VDD VDD sky130_fd_pr__pfet_01v8_hvt w=320 l=0.15 nf=44 ad=46.4 as=49.2 pd=335 ps=356 $ 31 pF rise in about 1.85 ns at ss_cold, nA off at 85 C
 Xnfirst phase push_n VDD VSS clockgen_inv wn=0.42 wp=0.84
 Xnsecond push_n push VDD VSS clockgen_inv wn=1.5 wp=3
 Xnthird push ngate VDD VSS clockgen_inv wn=4 wp=2 $ switches XN off fast
@@ -157,14 +157,18 @@ Xsecond out_n out VDD VSS clockgen_inv wn={wn2} wp={wp2}
 * Both latches hold their state through a weak long-channel keeper that the
 * transmission gate overrides. The gate PMOS is 1 um, because at 0.42 um a
 * rising input fought the keeper and the output fell 1 ns late.
+* Its inverters keep the standard-threshold PMOS, because with high-threshold
+* ones the branch state missed its toggle at ss_cold.
 .subckt clockgen_register d clock clock_n q VDD VSS
 XNmaster d clock_n master VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPmaster d clock master VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xmasterinv master master_n VDD VSS clockgen_inv wn=0.42 wp=0.84
+XPmasterinv master_n master VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNmasterinv master_n master VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmasterkeep master_n master VDD VSS clockgen_keeper
 XNslave master_n clock slave VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPslave master_n clock_n slave VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xslaveinv slave q VDD VSS clockgen_inv wn=0.42 wp=0.84
+XPslaveinv q slave VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNslaveinv q slave VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xslavekeep q slave VDD VSS clockgen_keeper
 .ends clockgen_register
 
@@ -176,10 +180,10 @@ XN out in VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42
 
 * exclusive or, from both polarities of each input
 .subckt clockgen_xor a b a_n b_n out VDD VSS
-XP1 upper a VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP2 upper b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP3 out a_n upper VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP4 out b_n upper VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP1 upper a VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP2 upper b VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP3 out a_n upper VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP4 out b_n upper VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XN1 out a both VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XN2 both b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XN3 out a_n neither VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -212,15 +216,17 @@ XNenable4 clocked enabled4 VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377
 .ends clockgen_fire
 
 * inverter
+* The gates carry high-threshold PMOS, because a standard one of minimum
+* length leaks about 45 nA/um at ff, 1.98 V and 85 C.
 .subckt clockgen_inv in out VDD VSS wn=0.42 wp=0.84 l=0.15
-XP out in VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+XP out in VDD VDD sky130_fd_pr__pfet_01v8_hvt w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
 XN out in VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
 .ends clockgen_inv
 
 * two-input nand
 .subckt clockgen_nand2 a b out VDD VSS wn=0.84 wp=0.84
-XPa out a VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-XPb out b VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+XPa out a VDD VDD sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+XPb out b VDD VDD sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
 XNa out a stack VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
 XNb stack b VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
 .ends clockgen_nand2

@@ -58,8 +58,8 @@ XBGATE_EN a_gate_en GATE_EN VDD VSS logic_buffer
 
 * Output buffer
 .subckt logic_buffer A X VDD VSS
-XP1 middle A VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.9 ps=1.9
+XP1 middle A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.9 ps=1.9
 XN1 middle A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XP2 X middle VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XP2 X middle VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 XN2 X middle VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=2 ad=0.19 as=0.38 pd=1.88 ps=3.76
 .ends logic_buffer

@@ -6,11 +6,16 @@ Each block's shortest bench was run once, on the schematic, at the crossings of 
 
 | Corner | Devices | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
+| tt_cold_low | tt | 1.62 V | 0 C | nominal |
+| tt_hot_low | tt | 1.62 V | 85 C | nominal |
+| tt_cold_high | tt | 1.98 V | 0 C | nominal |
 | ss_cold_high | ss | 1.98 V | 0 C | low |
+| ss_hot_high | ss | 1.98 V | 85 C | low |
+| ff_cold_low | ff | 1.62 V | 0 C | high |
 | ff_hot_low | ff | 1.62 V | 85 C | high |
 | ss_rc_high | ss | 1.62 V | 85 C | high |
 | ff_rc_low | ff | 1.98 V | 0 C | low |
 | sf_cold_low | sf | 1.62 V | 0 C | nominal |
 | fs_cold_low | fs | 1.62 V | 0 C | nominal |
 
-The first four corners run the bypass, clock generator, comparator, divider and stage benches. The skewed corners run the level shifter (bypass) and the comparator only.
+ss_cold_high, ff_hot_low, ss_rc_high and ff_rc_low run the bypass, clock generator, comparator, divider and stage benches. The skewed corners run the level shifter (bypass) and the comparator only. The efficiency at -1.2 V, one stage, 200 uA runs on the whole macro, with the drawn stage extracted, at every crossing of 1.62 V and 1.98 V, 0 C and 85 C with typical, slow and fast devices that no configuration of CI runs: tt_cold_low, tt_hot_low, tt_cold_high, ss_cold_high, ss_hot_high, ff_cold_low and ff_hot_low. CI runs ss_hot, ss_cold and ff_cold in `signoff/renvra.toml`, and ff_hot_high and tt_hot_high in `signoff/renvra_hot.toml`. Each run starts from the settled state at its supply and temperature, which was taken with the devices of a sign-off corner, and its figure counts only if the run settles there.
