@@ -3,6 +3,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/renvra.toml
+HOT_CONFIG := signoff/renvra_hot.toml
 STAGE_CONFIG := signoff/stage.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
@@ -22,6 +23,7 @@ pytest:
 signoff: rtl layout extracted
 	$(SIGNOFF) run $(STAGE_CONFIG)
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run $(HOT_CONFIG)
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
@@ -79,6 +81,8 @@ crossings: rtl layout extracted
 	  echo; echo "## Range crossings"; echo; cat build/crossings/ranges/spec/table.md; \
 	  echo; echo "## Skewed devices"; echo; cat build/crossings/skew/spec/table.md; \
 	  echo; echo "## Efficiency at -1.2 V"; echo; cat build/crossings/efficiency/spec/table.md; \
+	  echo; awk -F, '$$1 == "efficiency_1v2" { printf "- %s: %.2f %%\n", $$2, $$3 }' \
+	      build/crossings/efficiency/spec/values.csv; \
 	  echo; echo "## Exit status of signoff sim"; echo; \
 	  tail -n 1 build/crossings.ranges.log | sed 's/^/- ranges: /'; \
 	  tail -n 1 build/crossings.skew.log | sed 's/^/- skew: /'; \

@@ -115,7 +115,7 @@ Xpsecond pull pgate VDD VSS clockgen_inv wn=6 wp=20 $ switches XP off fast
 XP out pgate VDD VDD sky130_fd_pr__pfet_01v8_hvt w=320 l=0.15 nf=44 ad=46.4 as=49.2 pd=335 ps=356 $ 31 pF rise in about 1.85 ns at ss_cold, nA off at 85 C
 Xnfirst phase push_n VDD VSS clockgen_inv wn=0.42 wp=0.84
 Xnsecond push_n push VDD VSS clockgen_inv wn=1.5 wp=3
-Xnthird push ngate VDD VSS clockgen_inv wn=4 wp=2 $ switches XN off fast
+Xnthird push ngate VDD VSS clockgen_inv wn=4 wp=4 $ switches XN off fast, on within the 2 ns edge at ff, 1.62 V, 85 C
 XN out ngate VSS VSS sky130_fd_pr__nfet_01v8 w=72 l=0.15 nf=12 ad=10.4 as=12.2 pd=76 ps=86 $ 31 pF fall in about 1.9 ns at ss_hot
 .ends clockgen_charge_driver
 

@@ -24,8 +24,11 @@ CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 
 def rows():
     config = tomllib.loads((ROOT / "signoff" / "renvra.toml").read_text())
-    limits = tomllib.loads((ROOT / config["include"]).read_text())
-    return limits.get("spec", []) + config.get("spec", [])
+    included = config["include"]
+    specs = []
+    for path in [included] if isinstance(included, str) else included:
+        specs += tomllib.loads((ROOT / path).read_text()).get("spec", [])
+    return specs + config.get("spec", [])
 
 
 def limit(row):

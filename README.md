@@ -150,15 +150,15 @@ The production trim measures VOUT once at SET = 50, TRIM = 16, 27 C and 1.8 V, a
 | `rtl/`, `tb/` | the sequencer in SystemVerilog, and the bench-only wrapper that starts it in a settled state |
 | `benches/` | plain ngspice decks, one a bench, with the shared testbench fixture and the settled states in `benches/states/` |
 | `states/` | the configuration that makes the settled states (`make states`) |
-| `renvra/` | Python product code: waveform reading, whole-cycle efficiency, ripple and idle current, production trim, the stage-selection ratio, the settled-state generator, plots |
+| `renvra/` | Python product code: waveform reading, whole-cycle efficiency, ripple and idle current, the sequencer's supply estimate, production trim, the stage-selection ratio, the settled-state generator, plots |
 | `layout/` | the Magic script that draws `stage`, and the script that renders its picture |
 | `tests/` | pytest tests of the Python code, with their own inputs in `tests/cases/`, and the planted fault patches in `tests/faults/` |
-| `signoff/` | the sign-off configurations (`renvra.toml` for the macro, `stage.toml` for the drawn stage), the copied locked limits and the list of open items (`pending`) |
+| `signoff/` | the sign-off configurations (`renvra.toml` for the macro, `renvra_hot.toml` for the efficiency at 1.98 V and 85 C, `stage.toml` for the drawn stage), the cells and solver settings that the macro's configurations share (`renvra.cells.toml`), the copied locked limits and the list of open items (`pending`) |
 | `doc/` | design review, design notes and plots |
 
 ## Running it
 
-The project needs the sign-off command `signoff`, which is installed on the design machines and in CI, Magic with the sky130A set-up for the layout, ngspice 45 with its Icarus co-simulation (ivlng), Icarus Verilog, the sky130A PDK in `$PDK_ROOT`, Python 3 with NumPy and pytest, and matplotlib for the plots. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs the sign-off command `signoff`, which is installed on the design machines and in CI, Magic with the sky130A set-up for the layout, ngspice 45 with its Icarus co-simulation (ivlng), Icarus Verilog, Yosys with `read_slang` for the sequencer's supply estimate, the sky130A PDK in `$PDK_ROOT`, Python 3 with NumPy and pytest, and matplotlib for the plots. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 To simulate the start-up and the setpoint sweep at typical and plot them into `doc/`:
 

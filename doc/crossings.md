@@ -6,14 +6,19 @@ Each block's shortest bench was run once, on the schematic, at the crossings of 
 
 | Corner | Devices | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
+| tt_cold_low | tt | 1.62 V | 0 C | nominal |
+| tt_hot_low | tt | 1.62 V | 85 C | nominal |
+| tt_cold_high | tt | 1.98 V | 0 C | nominal |
 | ss_cold_high | ss | 1.98 V | 0 C | low |
+| ss_hot_high | ss | 1.98 V | 85 C | low |
+| ff_cold_low | ff | 1.62 V | 0 C | high |
 | ff_hot_low | ff | 1.62 V | 85 C | high |
 | ss_rc_high | ss | 1.62 V | 85 C | high |
 | ff_rc_low | ff | 1.98 V | 0 C | low |
 | sf_cold_low | sf | 1.62 V | 0 C | nominal |
 | fs_cold_low | fs | 1.62 V | 0 C | nominal |
 
-The first four corners run the bypass, clock generator, comparator, divider and stage benches. The skewed corners run the level shifter (bypass) and the comparator only.
+ss_cold_high, ff_hot_low, ss_rc_high and ff_rc_low run the bypass, clock generator, comparator, divider and stage benches. The skewed corners run the level shifter (bypass) and the comparator only. The efficiency at -1.2 V, one stage, 200 uA runs on the whole macro, with the drawn stage extracted, at every crossing of 1.62 V and 1.98 V, 0 C and 85 C with typical, slow and fast devices that no configuration of CI runs: tt_cold_low, tt_hot_low, tt_cold_high, ss_cold_high, ss_hot_high, ff_cold_low and ff_hot_low. CI runs ss_hot, ss_cold and ff_cold in `signoff/renvra.toml`, and ff_hot_high and tt_hot_high in `signoff/renvra_hot.toml`. Each run starts from the settled state at its supply and temperature, which was taken with the devices of a sign-off corner, and its figure counts only if the run settles there.
 
 ## Range crossings
 
@@ -26,9 +31,9 @@ The first four corners run the bypass, clock generator, comparator, divider and 
 | largest gate-to-VL voltage of the bypass switch, bypassed from -5.3 V through 1 kOhm and 300 pF, and with VL forced from 0 V to -5.4 V | at most 5.5 | 4.2688 | V | ss_cold_high | 3.4802 | 4.2688 | met on the schematic |
 | largest voltage across any gate oxide of the switch, latch, clamps and cascodes in the same two cases | at most 5.5 | 5.4 | V | ss_cold_high | 5.4 | 5.4 | met on the schematic |
 | highest stage output with BYP high from time zero, started at 0 V and from the operating point, 200 uA into 60 pF | at most 0.3 | 0.020013 | V | ss_rc_high | 0.010498 | 0.020013 | met on the schematic |
-| 10-90 % edge into a flying capacitor | at most 2 | 2.3073 | ns | ss_rc_high | 1.0782 | 2.3073 | missed on the schematic |
-| smallest gap between the two flying-capacitor phases | at least 1 | 1.1205 | ns | ff_rc_low | 1.1205 | 1.943 | met on the schematic |
-| clock generator supply at 20 MHz with every stage enabled, no transfer (PUMPD low) and GCLK gated: clock buffer, comparator clock into the bench's comparator load, enable registers, clock gate and leakage | at most 40 | 57.367 | uW | ff_hot_low | 19.441 | 57.367 | missed on the schematic |
+| 10-90 % edge into a flying capacitor | at most 2 | 2.2484 | ns | ss_rc_high | 1.0877 | 2.2484 | missed on the schematic |
+| smallest gap between the two flying-capacitor phases | at least 1 | 1.3235 | ns | ff_rc_low | 1.3235 | 2.5689 | met on the schematic |
+| clock generator supply at 20 MHz with every stage enabled, no transfer (PUMPD low) and GCLK gated: clock buffer, comparator clock into the bench's comparator load, enable registers, clock gate and leakage | at most 40 | 23.903 | uW | ff_rc_low | 18.915 | 23.903 | met on the schematic |
 | decision at 1 mV overdrive | at most 5 | 2.1692 | ns | ss_rc_high | 1.1079 | 2.1692 | met on the schematic |
 | input-referred kickback offset with the real divider at SET 12 | at least -2, at most 2 | 1.0625 | mV | ss_cold_high | 0.0625 | 1.0625 | met on the schematic |
 | input-referred kickback offset with the real divider at SET 25 | at least -2, at most 2 | 0.6875 | mV | ss_rc_high | -0.1875 | 0.6875 | met on the schematic |
@@ -50,9 +55,9 @@ The first four corners run the bypass, clock generator, comparator, divider and 
 | TAP within 10 % of its final change after a 100 mV VOUT step at SET 32 | at most 10 | 1.56 | ns | ss_cold_high | 0.96668 | 1.56 | met on the schematic |
 | TAP within 10 % of its final change after a 100 mV VOUT step at SET 38 | at most 10 | 1.56 | ns | ss_cold_high | 0.94293 | 1.56 | met on the schematic |
 | TAP within 10 % of its final change after a 100 mV VOUT step at SET 50 | at most 10 | 1.56 | ns | ss_cold_high | 0.96679 | 1.56 | met on the schematic |
-| one stage at 20 MHz, input at 0 V, between 100 uA and 300 uA | at most 1000 | 864.7 | Ohm | ss_rc_high | 794.4 | 864.7 | met on the schematic |
-| open-circuit loss of one stage as a share of VDD | at most 3 | 2.035 | % | ss_rc_high | 1.6555 | 2.035 | met on the schematic |
-| supply energy per transfer beyond VDD times the delivered charge, at 1.98 V | at most 5 | 7.1754 | pJ | ff_rc_low | 4.8303 | 7.1754 | missed on the schematic |
+| one stage at 20 MHz, input at 0 V, between 100 uA and 300 uA | at most 1000 | 861.25 | Ohm | ss_rc_high | 790.68 | 861.25 | met on the schematic |
+| open-circuit loss of one stage as a share of VDD | at most 3 | 2.0434 | % | ss_rc_high | 1.671 | 2.0434 | met on the schematic |
+| supply energy per transfer beyond VDD times the delivered charge, at 1.98 V | at most 5 | 8.1636 | pJ | ff_rc_low | 5.2639 | 8.1636 | missed on the schematic |
 
 ## Skewed devices
 
@@ -72,7 +77,23 @@ The first four corners run the bypass, clock generator, comparator, divider and 
 | input-referred kickback offset with the real divider at SET 38 | at least -2, at most 2 | 0.0625 | mV | sf_cold_low | 0.0625 | 0.0625 | met on the schematic |
 | input-referred kickback offset with the real divider at SET 50 | at least -2, at most 2 | 0.0625 | mV | sf_cold_low | -0.0625 | 0.0625 | met on the schematic |
 
+## Efficiency at -1.2 V
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| over whole regulation cycles at -1.2 V, one stage, 200 uA | at least 45 | 43.087 | % | ss_hot_high | 43.087 | 51.01 | missed on the schematic |
+| transfer-start pulses shorter than 15 ns in the efficiency window at -1.2 V, 200 uA | at most 0 | 0 |  | tt_cold_low | 0 | 0 | met on the schematic |
+
+- tt_cold_low: 50.62 %
+- tt_hot_low: 48.98 %
+- tt_cold_high: 43.36 %
+- ss_cold_high: 43.24 %
+- ss_hot_high: 43.09 %
+- ff_cold_low: 51.01 %
+- ff_hot_low: 49.79 %
+
 ## Exit status of signoff sim
 
 - ranges: exit status 1
 - skew: exit status 0
+- efficiency: exit status 1

@@ -768,3 +768,36 @@ The sweep now takes each settled mean over the whole regulation cycles of the la
 #### Why the budget is out of reach with these cells
 
 The locked mode step at 200 uA moves VOUT from -5.0 V to -1.2 V in about 16 us at every corner (0.25 V/us on about 0.8 nF), and no bench setting shortens that. At the 60 to 80 CPU seconds per microsecond that a run mostly without transfers costs, the four mode steps alone take 65 to 100 CPU minutes, and the four start-ups, which must run from reset to regulation, about 75. With the trim's 8 mismatch samples, the sweep, the settled benches and the block benches, the run cannot come near 200 CPU minutes without a cheaper circuit or a faster mode step. The clock generator holds 511 of the macro's 891 MOSFETs, and an earlier measurement found the load time proportional to the device count (The whole macro cost 93 CPU seconds per simulated microsecond); the p-well junctions of parked stages slow the output's rise in the mode step to about half of what C_OUT alone would give (A shallower setpoint waits for the load). Both are cell changes, which need the settled states made again.
+
+## Efficiency at 1.98 V and 85 C
+
+The efficiency at -1.2 V, one stage, 200 uA was first run at the crossings of 1.98 V and 85 C with a copy of `eff_1v2` that puts a zero-volt source in series with the supply of each block and, inside the clock generator, of each stage's drivers and each shared gate. The copy is not part of the project. It started from the ff_cold state and averaged the same window as the bench (`signoff sim` with a scratch configuration that adds the two corners).
+
+| Corner | Efficiency | Clock generator | Comparator | Logic output buffers |
+|---|---|---|---|---|
+| ff_cold (ff, 1.98 V, 0 C) | 45.4 % | 508.5 uW | 20.7 uW | 0.1 uW |
+| ff_hot_high (ff, 1.98 V, 85 C) | 36.9 % | 625.3 uW | 24.1 uW | 2.5 uW |
+| tt_hot_high (tt, 1.98 V, 85 C) | 44.0 % | 521.8 uW | 22.7 uW | 0.4 uW |
+
+### An idle charge driver leaked 10 uA at 85 C
+
+At ff_hot_high each bypassed stage's drivers drew 23.2 uW with no transfer, and the shared gates of the clock generator 43.9 uW against 33.5 uW at ff_cold. The 232 um pull-up of a bottom-plate driver was a standard-threshold PMOS of minimum length. Off, with its drain low, it passed 10.3 uA at ff, 1.98 V and 85 C in an operating-point deck of the device alone (0.17 uA at ff_cold), and every stage holds one bottom plate low between transfers. The same device at 0.18 um passed 37 nA and the high-threshold one (pfet_01v8_hvt) at 0.15 um 1.4 nA. For the same rise at ss_cold the longer device needs 290 um and the high-threshold one 320 um, and in a deck of one driver pair into the flying-capacitor load both cost about 0.75 pJ more per transfer at ff_cold, so the high-threshold device was taken. The gates of the clock generator (inverters, NAND and XOR) now carry high-threshold PMOS as well, as the kit's standard cells do. The NOR gates that drive the boost and reset capacitors, the transfer start, the cut-off and the stage registers keep the standard device. Their stacked pull-ups leak little, and with high-threshold inverters inside the branch-state register the state missed its toggle at ss_cold (`clockgen` bench), so the register keeps its own standard-threshold inverters. The logic's output buffers take the kit buf_2's high-threshold PMOS.
+
+The `clockgen` bench on the schematic (`signoff sim` at each corner below) gave these figures before and after the change.
+
+| Figure | ff_cold | ff_hot_high | tt_hot_high | ss_cold |
+|---|---|---|---|---|
+| fixed power, before | 33.9 uW | 135.5 uW | 38.4 uW | 15.1 uW |
+| fixed power, after | 29.9 uW | 37.2 uW | 27.5 uW | 15.2 uW |
+| driver energy per transfer, before | 4.12 pJ | 4.47 pJ | 4.16 pJ | 2.51 pJ |
+| driver energy per transfer, after | 4.68 pJ | 5.06 pJ | 4.78 pJ | 2.86 pJ |
+| cut-off after the edge, before | 7.5 ns | 8.0 ns | 6.6 ns | 7.1 ns |
+| cut-off after the edge, after | 8.0 ns | 8.6 ns | 7.2 ns | 7.8 ns |
+
+With the high-threshold PMOS in the last inverter of the pull-down's gate chain, the fall into a flying capacitor at ff, 1.62 V and 85 C (ff_hot_low) took 2.04 ns in the crossings run, against the 2 ns edge row. That inverter's PMOS is now 4 um (from 2 um), and the edge there reads 1.99 ns, at ss_rc_high 2.25 ns (2.31 ns before the change) and at ss_hot 1.81 ns.
+
+Three attempts at the row are recorded in `signoff/pending`. The ammeter copy with the high-threshold pull-up and driver chains alone read 45.2 % at ff_cold, 42.6 % at ff_hot_high and 43.9 % at tt_hot_high, and with the clock generator's inverters, NAND and XOR gates high-threshold as well 45.9 %, 44.3 % and 44.3 %, all without the sequencer.
+
+### The sequencer's supply was not counted
+
+The co-simulated sequencer draws no current, so the efficiency and idle figures left out its supply. `renvra.logic_supply` now simulates the sequencer, synthesised on the kit's standard cells, for 0.45 us at the bench's corner with the free clock running and the gated clock stopped, as in regulation, and the efficiency, idle and stage-selection figures count it. In that run the free clock drives the 24 registers of the reset synchroniser and the EN, ALL_STAGES and SET synchronisers, and the other 32 registers hold. The estimate read 6.96 uA at ff_cold and 5.76 uA at tt (`signoff sim signoff/renvra.toml eff_1v2` at each corner), and it lowers the efficiency at -1.2 V by about 1.1 points at 1.98 V.
