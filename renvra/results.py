@@ -84,10 +84,14 @@ def main(argv):
             cells = [cell(found[corner]) if corner in found
                      else cell(logged(spec, row["figure"], corner)) if corner in judged else ""
                      for corner in CORNERS]
+        outside = [value for value in found.values()
+                   if ("min" in row and value < row["min"]) or ("max" in row and value > row["max"])]
         if row.get("stretch"):
             status = "stretch"
         elif f"renvra:spec:{row['name']} " in pending:
             status = "open"
+        elif outside:
+            status = "missed, not in signoff/pending"
         else:
             status = "met" if any(text not in ("", "no figure") for text in cells) else "not measured"
         print(f"| {row['name']} | {limit(row)} | " + " | ".join(cells) + f" | {status} |")

@@ -22,3 +22,11 @@ def test_a_corner_outside_the_row_is_left_empty(tmp_path, capsys):
     results.main([str(tmp_path / "values.csv")])
     row = next(line for line in capsys.readouterr().out.splitlines() if line.startswith("| idle_supply_current |"))
     assert "50" not in row
+
+
+def test_a_missed_row_outside_the_pending_list_is_not_met(tmp_path, capsys):
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\n"
+                                         "clock_edge,tt,1.5,ns,schematic\nclock_edge,ss_hot,2.3,ns,schematic\n")
+    results.main([str(tmp_path / "values.csv")])
+    row = next(line for line in capsys.readouterr().out.splitlines() if line.startswith("| clock_edge |"))
+    assert row.endswith("| missed, not in signoff/pending |")

@@ -23,30 +23,38 @@ The design follows the stage-selective negative voltage generator of Lin and Ker
 
 ## Results
 
-The figures below come from the clean-clone CI run of revision a0f9f1a (`.ci/run` in a fresh clone with an empty HOME, 8 cores), with the drawn stage extracted in all four places of the chain, at the corners of the locked limits: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, 0 C) and ff_cold (1.98 V, 0 C). In that run `make test` exited 0 with SIGNOFF OPEN for both `stage` and `renvra`: every miss is listed in `signoff/pending`, and both planted faults (`stage_cross_gate`, `comparator_buffer_load`) were caught. It is not signed off: only SIGNOFF PASS is. Every figure is a transistor-level simulation with the extracted stage and the schematic of the other blocks; none comes from the model, which is not built yet. The settled benches and the start-up run each corner at its production trim code (16 at every corner, `benches/states/ship.inc`); the mode step and the sweep run at mid-code, as their rows ask.
+The figures below come from the clean-clone CI run of revision 98850ba (`.ci/run` in a fresh clone with an empty HOME, 8 cores), with the drawn stage extracted in all four places of the chain, at the corners of the locked limits: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, 0 C) and ff_cold (1.98 V, 0 C). In that run `signoff run` gave SIGNOFF OPEN for `stage` and SIGNOFF FAIL for `renvra`, whose comparator_loop_offset_50 missed at ff_cold and was not yet listed in `signoff/pending` (it is now), so `make test` stopped there; `signoff run signoff/renvra_hot.toml`, run afterwards in the same clone, gave SIGNOFF OPEN. Both planted faults (`stage_cross_gate`, `comparator_buffer_load`) were caught. It is not signed off: only SIGNOFF PASS is. Every figure is a transistor-level simulation with the extracted stage and the schematic of the other blocks; none comes from the model, which is not built yet. The settled benches and the start-up run each corner at its production trim code (16 at every corner, `benches/states/ship.inc`); the mode step and the sweep run at mid-code, as their rows ask. The efficiency, idle and stage-selection figures count the sequencer's own supply current as an estimate: `renvra/logic_supply.py` simulates the sequencer, synthesised on the kit's hd standard cells, on transistors with the free clock running as in regulation, without a clock tree or wiring. Start-up times run from EN, accepted 40 clock cycles after reset is released, to VOUT's first crossing into the 2 % band.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| output_after_trim | max 2 % | 0.101 | 0.133 | 0.135 | 0.239 | met |
-| output_after_trim_mismatch | max 2 % | 0.397 (worst of 8) | | | | met |
-| efficiency_5v0 | min 40 % | 51.9 | 51.4 | 52.0 | 51.4 | met |
-| efficiency_1v2 | min 45 % | 48.8 | 50.7 | 50.2 | 45.7 | met |
-| stage_selection_gain | min 2 | 3.37 | | | | met |
-| startup_time | max 10 us | 4.01 | 6.94 | 6.86 | 2.74 | met |
-| ripple | max 80 mV | 57.1 | 42.9 | 32.4 | 81.7 | open |
-| idle_supply_current | max 100 uA | 44.7 | | | | met |
-| regulation_typical | max 3 % | 0.529 | | | | met |
-| regulation_corners | max 3 % | 0.431 | 0.155 | 0.192 | 1.01 | met |
-| untrimmed_error_mismatch (stretch) | max 3 % | 0.763 (worst of 8) | | | | met |
-| stress_pwell_forward | max 0.3 V | 1.10 | | | | open |
-| stress_gate | max 5.5 V | 5.37 | | | | met |
-| stress_bypassed_transfers | max 0 | 0 | | | | met |
-| startup_shallow_time | max 10 us | 2.24 | | | | met |
+| output_after_trim | max 2 % | 0.102 | 0.109 | 0.152 | 0.362 | met |
+| output_after_trim_mismatch | max 2 % | 0.371 (worst of 8) |  |  |  | met |
+| efficiency_5v0 | min 40 % | 51.8 | 49.2 | 51.5 | 48.5 | met |
+| efficiency_1v2 | min 45 % | 47.2 | 48.1 | 49.7 | 44.6 | open |
+| stage_selection_gain | min 2 | 3.32 |  |  |  | met |
+| startup_time | max 10 us | 4.03 | 6.96 | 6.92 | 2.76 | met |
+| ripple | max 80 mV | 58.4 | 44.5 | 47 | 66.8 | met |
+| idle_supply_current | max 100 uA | 49.4 |  |  |  | met |
+| regulation_typical | max 3 % | 0.561 |  |  |  | met |
+| regulation_corners | max 3 % | 0.362 | 0.239 | 0.201 | 1.15 | met |
+| comparator_loop_offset_50 | min -2 mV and max 2 mV | -0.744 | 0.106 | -0.0964 | -2.22 | open |
+| untrimmed_error_mismatch (stretch) | max 3 % | 0.653 (worst of 8) |  |  |  | met |
+| stress_pwell_forward | max 0.3 V | 1.12 |  |  |  | open |
+| stress_gate | max 5.5 V | 5.37 |  |  |  | met |
+| stress_bypassed_transfers | max 0 | 0 |  |  |  | met |
+| startup_shallow_time | max 10 us | 2.39 |  |  |  | met |
 | short_transfers_5v0 | max 0 | 0 | 0 | 0 | 0 | met |
 | short_transfers_1v2 | max 0 | 0 | 0 | 0 | 0 | met |
 | short_transfers_ripple | max 0 | 0 | 0 | 0 | 0 | met |
 
-With each input switch in a p-well at its own flying node, the four stages now reach -5.0 V at ss_cold, so every row of the trim, efficiency, start-up and mode step is met at every corner. The clock generator lets no transfer start after a cut-off about 7 ns after each clock edge, and no short transfer is left. Two rows stay open. The ripple at ff_cold reads 81.7 mV against 80 mV, where the previous stage and clock generator read 71.9 mV; the cause is not traced. The forward bias of an isolated p-well junction reads 1.10 V in the stress run at tt: at the first transfers of a stage a flying node rises above VIN, and with it the well of its input switch, and PWELL still stands 0.76 V over a falling node (design notes, The input switch in a well of its own). efficiency_1v2 at ff_cold passes by 0.7 points. Every block-bench row (bypass, clock generator, comparator, comparator in the loop's timing, and divider) is met at all four corners in the same run, and so are the stress rows other than stress_pwell_forward. `python3 -m renvra.results build/signoff/renvra/spec/values.csv` prints the whole table from a run. The crossings in `doc/crossings.md` were run with `make crossings` on the schematic of the current cells.
+`signoff/renvra_hot.toml` runs the efficiency at -1.2 V, one stage, 200 uA at two crossings that the locked corners leave out: ff_hot_high (ff, 1.98 V, 85 C, resistors and capacitors high) and tt_hot_high (tt, 1.98 V, 85 C).
+
+| Row | Limit | ff_hot_high | tt_hot_high | Status |
+|---|---|---|---|---|
+| efficiency_1v2_hot | min 45 % | 42.7 | 42.9 | open |
+| short_transfers_1v2_hot | max 0 | 0 | 0 | met |
+
+With each input switch in a p-well at its own flying node, the four stages reach -5.0 V at ss_cold, and every row of the trim, start-up and mode step, and efficiency_5v0, is met at the four sign-off corners. Efficiency at -1.2 V, one stage, 200 uA misses 45 % at 1.98 V: at ff_cold (44.6 %), at 85 C with fast and with typical transistors (the table above), and at the other 1.98 V crossings that `make crossings` runs (43.1 % to 43.4 %, `doc/crossings.md`); it is met at the 1.62 V corners and crossings. The idle leakage of the clock generator's charge drivers, which took ff, 1.98 V, 85 C down to about 37 %, is mended with high-threshold pull-ups, and the rest of the loss at 1.98 V is not reworked yet (design notes, Efficiency at 1.98 V and 85 C). The clock generator lets no transfer start after a cut-off about 7 ns after each clock edge, and no short transfer is left. The forward bias of an isolated p-well junction reads 1.12 V in the stress run at tt: at the first transfers of a stage a flying node rises above VIN, and with it the well of its input switch, and PWELL still stands 0.76 V over a falling node (design notes, The input switch in a well of its own). The comparator's offset in the loop's timing reads -2.22 mV at ff_cold, SET 50, against +-2 mV; it read -1.80 mV before the clock generator took high-threshold PMOS (design notes, The comparator's loop offset at ff_cold). Every other block-bench row (bypass, clock generator, comparator, comparator in the loop's timing, and divider) is met at all four corners in the same run, and so are the stress rows other than stress_pwell_forward. `python3 -m renvra.results build/signoff/renvra/spec/values.csv` prints the whole table from a run. The crossings in `doc/crossings.md` were run with `make crossings` on the current cells.
 
 ![Setpoint sweep at tt](doc/sweep.png)
 
@@ -56,33 +64,33 @@ The two plots are drawn from the waves of the same run (`python3 -m renvra.plots
 
 ### CI time
 
-The same run took 57.3 minutes (57.2 minutes of it in `make test`) and 339 CPU minutes (20,369 s of user and 134 s of system time of `.ci/run` under `time`) on 8 cores, with nothing else running. That is over the budget of 200 CPU minutes and over the 30-minute aim, and a two-core machine could not run it within 120 minutes. The run of 581aacd took 460 CPU minutes. The difference is mostly the slow corner: with the stages reaching -5.0 V at ss_cold, its start-up and mode step no longer wait out their time limits.
+The same run took 85.8 minutes and 494 CPU minutes (29,443 s of user and 168 s of system time of `.ci/run` under `time`) on 8 cores, with nothing else running, up to the point where `make test` stopped after `renvra`; `renvra_hot` adds two efficiency runs of about 4 minutes each. That is over the budget of 200 CPU minutes and over the 30-minute aim, and a two-core machine could not run it within 120 minutes. The run of a0f9f1a took 339 CPU minutes. Between the two runs the clock generator took high-threshold PMOS and the efficiency, idle and stage-selection benches gained the sequencer's supply estimate; the CPU seconds per simulated microsecond rose from 76 to 95 on average, and which change costs how much was not measured.
 
-The table below is read from the run folders' file times: each run is one ngspice thread, so its wall time is its CPU time when it has a core to itself. The sweep halves (23.0 minutes), the mode steps (up to 19.4 minutes) and the start-ups (up to 18.3 minutes) take more than the 15 minutes of one thread that a bench may take.
+The table below is read from the run folders' file times: each run is one ngspice thread, so its wall time is its CPU time when it has a core to itself. The sweep halves (up to 30.6 minutes), the mode steps (up to 26.2 minutes), the start-ups (up to 25.0 minutes), the stress run (23.6 minutes) and the idle run (17.5 minutes) take more than the 15 minutes of one thread that a bench may take.
 
 | Bench | Runs | CPU minutes | Longest run, minutes | Simulated us | CPU s per simulated us |
 |---|---|---|---|---|---|
-| bypass | 4 | 0.6 | 0.1 |  |  |
-| clockgen | 4 | 6.2 | 1.7 |  |  |
-| comparator | 4 | 17.1 | 4.6 |  |  |
-| comparator_loop | 4 | 20.1 | 5.4 |  |  |
-| divider | 4 | 2.6 | 0.9 |  |  |
-| eff_1v2 | 4 | 9.4 | 2.5 | 7.0 | 80 |
-| eff_5v0 | 4 | 9.9 | 2.8 | 7.0 | 85 |
-| eff_ratio | 2 | 4.8 | 2.4 | 3.5 | 82 |
-| idle | 1 | 14.8 | 14.8 | 15.0 | 59 |
-| modestep | 4 | 72.3 | 19.4 | 74.6 | 58 |
-| ripple | 4 | 12.7 | 3.9 | 8.0 | 96 |
-| startup | 4 | 60.9 | 18.3 | 33.3 | 110 |
-| startup_12 | 1 | 5.2 | 5.2 | 6.0 | 52 |
-| stress | 1 | 13.8 | 13.8 |  |  |
-| sweep | 2 | 44.6 | 23.0 | 34.0 | 79 |
-| trim | 20 | 43.7 | 3.0 | 30.0 | 87 |
-| all renvra benches | 67 | 338.7 | | 218.4 | 76 |
+| bypass | 4 | 0.6 | 0.2 |  |  |
+| clockgen | 4 | 8.4 | 2.2 |  |  |
+| comparator | 4 | 26.2 | 7.0 |  |  |
+| comparator_loop | 4 | 32.1 | 8.8 |  |  |
+| divider | 4 | 3.0 | 0.9 |  |  |
+| eff_1v2 | 8 | 17.2 | 3.9 | 14.0 | 74 |
+| eff_5v0 | 8 | 18.5 | 4.5 | 14.0 | 79 |
+| eff_ratio | 4 | 8.2 | 3.8 | 3.5 | 116 |
+| idle | 2 | 18.1 | 17.5 | 30.0 | 36 |
+| modestep | 4 | 99.6 | 26.2 | 74.5 | 80 |
+| ripple | 4 | 16.4 | 4.6 | 8.0 | 123 |
+| startup | 4 | 79.8 | 25.0 | 33.5 | 143 |
+| startup_12 | 1 | 8.3 | 8.3 | 6.0 | 83 |
+| stress | 1 | 23.6 | 23.6 |  |  |
+| sweep | 2 | 59.0 | 30.6 | 34.0 | 104 |
+| trim | 19 | 65.9 | 3.9 | 28.5 | 139 |
+| all renvra benches | 77 | 484.8 | | 245.9 | 95 |
 
-The stage's own configuration (`signoff/stage.toml`, with its stage_rout runs and the ring check) and the planted stage fault took about 3 minutes of wall time, and the planted comparator fault reran the comparator bench at four corners in 236 s. The stress and block benches write no waves, so their simulated time is blank. `python3 -m renvra.cost build/signoff/renvra/spec` prints the table from a run.
+The stage's own configuration (`signoff/stage.toml`, with its stage_rout runs and the ring check) and the planted stage fault took about 5 minutes of wall time, and the planted comparator fault reran the comparator bench at four corners in 310 s. The stress and block benches write no waves, so their simulated time is blank. `python3 -m renvra.cost build/signoff/renvra/spec` prints the table from a run.
 
-What keeps the run above its budget: the mode step and the start-up must move VOUT over volts with only the load or the pump, the two sweep halves and the four mode steps alone take about 117 CPU minutes, and each microsecond of the whole macro costs 50 to 110 CPU seconds, about half of it in clocking that runs whether or not the pump transfers; solver settings that save time change the figures (design notes, Where the whole macro's time goes). The remaining lever is a cheaper circuit: the clock generator holds about 520 of the macro's 900 MOSFETs, and the load time follows the device count.
+What keeps the run above its budget: the mode step and the start-up must move VOUT over volts with only the load or the pump, the two sweep halves and the four mode steps alone take about 159 CPU minutes, and each microsecond of the whole macro costs 36 to 143 CPU seconds, about half of it in clocking that runs whether or not the pump transfers; solver settings that save time change the figures (design notes, Where the whole macro's time goes). The remaining lever is a cheaper circuit: the clock generator holds about 520 of the macro's 900 MOSFETs, and the load time follows the device count.
 
 ## Layout
 
@@ -114,10 +122,10 @@ The figures below come from `signoff run signoff/stage.toml` in the same clean-c
 
 | Corner | rout_ohm | loss of VDD at no load (alpha) | energy per transfer |
 |---|---|---|---|
-| tt | 771 | 2.69 % | 8.86 pJ |
-| ss_hot | 936 | 3.47 % | 6.87 pJ |
-| ss_cold | 883 | 3.54 % | 6.68 pJ |
-| ff_cold | 668 | 2.44 % | 11.85 pJ |
+| tt | 769 | 2.73 % | 9.70 pJ |
+| ss_hot | 944 | 3.54 % | 7.35 pJ |
+| ss_cold | 903 | 3.64 % | 7.05 pJ |
+| ff_cold | 668 | 2.47 % | 12.37 pJ |
 
 Before the gate-tracking switch grew from 8 um to 32 um, the stage bench read 1421 Ohm and 26.8 % at ss_hot: the gate of each input switch lagged its falling flying node, so the switch conducted backwards from VIN into the delivering node (design notes, The slow-corner loss traced to the gate-tracking switch). The extracted stage carries the junction capacitance of its p-wells, so the whole macro adds only the forward paths of the PWELL and bypass well junctions (`stage_wells`). The picture is made by `make doc/stage_layout.png` (`layout/render.py`, KLayout with the kit's layer colours, from the GDS).
 

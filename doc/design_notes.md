@@ -801,3 +801,11 @@ Three attempts at the row are recorded in `signoff/pending`. The ammeter copy wi
 ### The sequencer's supply was not counted
 
 The co-simulated sequencer draws no current, so the efficiency and idle figures left out its supply. `renvra.logic_supply` now simulates the sequencer, synthesised on the kit's standard cells, for 0.45 us at the bench's corner with the free clock running and the gated clock stopped, as in regulation, and the efficiency, idle and stage-selection figures count it. In that run the free clock drives the 24 registers of the reset synchroniser and the EN, ALL_STAGES and SET synchronisers, and the other 32 registers hold. The estimate read 6.96 uA at ff_cold and 5.76 uA at tt (`signoff sim signoff/renvra.toml eff_1v2` at each corner), and it lowers the efficiency at -1.2 V by about 1.1 points at 1.98 V.
+
+### What keeps 1.98 V under 45 %
+
+At 1.98 V one stage gives at most 1.2/1.98 = 60.6 % at -1.2 V, so the row needs every loss together under about a quarter of the input. In `make crossings` on this revision the efficiency reads 43.09 % to 43.36 % at the three 1.98 V crossings it runs (tt_cold_high, ss_cold_high, ss_hot_high) and 48.98 % to 51.01 % at the four 1.62 V ones. At tt_hot_high the `signoff sim` run of `signoff/renvra_hot.toml` read 563.4 uW in for 241.9 uW out, with 10 transfers in its 1.5 us window; 45 % needs 537.6 uW, about 26 uW less. The fixed parts at tt_hot_high are the clock generator's 27.5 uW (`clockgen` bench), the comparator's 22.7 uW (ammeter copy above; the comparator is unchanged) and the sequencer's 13.9 uW (7.04 uA, estimate). The rest, about 100 uW above the ideal 396 uW, is mostly the active stage and its drivers, about 15 pJ per transfer at 6.7 transfers per microsecond, with the level shifters and the idle stages' leakage. None of these is reworked yet: the levers are a smaller per-transfer loss in the stage (stage_transfer_energy is open at 11.85 pJ against 5 pJ at ff_cold), a comparator that draws less per decision, and synchronisers that the free clock does not run between SET and EN changes.
+
+### The comparator's loop offset at ff_cold
+
+In the clean-clone CI run of 98850ba `comparator_loop` read -2.22 mV at ff_cold, SET 50, against +-2 mV, with -0.60 mV at SET 12 and -1.39 mV at SET 32. The same bench on the clock generator before its high-threshold PMOS read -1.80 mV at SET 50, and with the comparator clock's path (the two input inverters, the long delay, the XOR and the CMPCLK buffer) back on standard-threshold PMOS it read -2.01 mV (`signoff sim signoff/renvra.toml comparator_loop --corner ff_cold` on copies of the cells). The trips step about 0.43 mV between decisions on the ramp. The offset grows with SET, which fits a kick that the divider's larger source resistance at SET 50 turns into a larger tap error (A long reset moved the kickback balance); that was not traced further. The row had 0.2 mV to spare before the change; neither the clock nor the comparator is reworked for it yet.
