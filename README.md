@@ -23,7 +23,7 @@ The design follows the stage-selective negative voltage generator of Lin and Ker
 
 ## Results
 
-The figures below come from the clean-clone CI run of revision 98850ba (`.ci/run` in a fresh clone with an empty HOME, 8 cores), with the drawn stage extracted in all four places of the chain, at the corners of the locked limits: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, 0 C) and ff_cold (1.98 V, 0 C). In that run `signoff run` gave SIGNOFF OPEN for `stage` and SIGNOFF FAIL for `renvra`, whose comparator_loop_offset_50 missed at ff_cold and was not yet listed in `signoff/pending` (it is now), so `make test` stopped there; `signoff run signoff/renvra_hot.toml`, run afterwards in the same clone, gave SIGNOFF OPEN. Both planted faults (`stage_cross_gate`, `comparator_buffer_load`) were caught. It is not signed off: only SIGNOFF PASS is. Every figure is a transistor-level simulation with the extracted stage and the schematic of the other blocks; none comes from the model, which is not built yet. The settled benches and the start-up run each corner at its production trim code (16 at every corner, `benches/states/ship.inc`); the mode step and the sweep run at mid-code, as their rows ask. The efficiency, idle and stage-selection figures count the sequencer's own supply current as an estimate: `renvra/logic_supply.py` simulates the sequencer, synthesised on the kit's hd standard cells, on transistors with the free clock running as in regulation, without a clock tree or wiring. Start-up times run from EN, accepted 40 clock cycles after reset is released, to VOUT's first crossing into the 2 % band.
+The figures below come from the clean-clone CI run of revision 1a0c49f (`.ci/run` in a fresh clone with an empty HOME, 8 cores), with the drawn stage extracted in all four places of the chain, at the corners of the locked limits: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, 0 C) and ff_cold (1.98 V, 0 C). In that run `make test` exited 0 with SIGNOFF OPEN for `stage`, `renvra` and `renvra_hot`: every miss is listed in `signoff/pending`. Both planted faults (`stage_cross_gate`, `comparator_buffer_load`) were caught. It is not signed off: only SIGNOFF PASS is. Every figure is a transistor-level simulation with the extracted stage and the schematic of the other blocks; none comes from the model, which is not built yet. The settled benches and the start-up run each corner at its production trim code (16 at every corner, `benches/states/ship.inc`); the mode step and the sweep run at mid-code, as their rows ask. The efficiency, idle and stage-selection figures count the sequencer's own supply current as an estimate: `renvra/logic_supply.py` simulates the sequencer, synthesised on the kit's hd standard cells, on transistors with the free clock running as in regulation, without a clock tree or wiring. Start-up times run from EN, accepted 40 clock cycles after reset is released, to VOUT's first crossing into the 2 % band.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
@@ -64,33 +64,33 @@ The two plots are drawn from the waves of the same run (`python3 -m renvra.plots
 
 ### CI time
 
-The same run took 85.8 minutes and 494 CPU minutes (29,443 s of user and 168 s of system time of `.ci/run` under `time`) on 8 cores, with nothing else running, up to the point where `make test` stopped after `renvra`; `renvra_hot` adds two efficiency runs of about 4 minutes each. That is over the budget of 200 CPU minutes and over the 30-minute aim, and a two-core machine could not run it within 120 minutes. The run of a0f9f1a took 339 CPU minutes. Between the two runs the clock generator took high-threshold PMOS and the efficiency, idle and stage-selection benches gained the sequencer's supply estimate; the CPU seconds per simulated microsecond rose from 76 to 95 on average, and which change costs how much was not measured.
+The same run took 79.3 minutes (79.2 minutes of it in `make test`) and 438 CPU minutes (26,155 s of user and 151 s of system time of `.ci/run` under `time`) on 8 cores, with nothing else running. That is over the budget of 200 CPU minutes and over the 30-minute aim, and a two-core machine could not run it within 120 minutes. The run of a0f9f1a took 339 CPU minutes. Between the two runs the clock generator took high-threshold PMOS, the efficiency, idle and stage-selection benches gained the sequencer's supply estimate, and `renvra_hot` was added (168 s of wall time); which change costs how much was not measured. A run of the previous revision, 98850ba, on the same cells took 494 CPU minutes, so the figure varies by about a tenth from run to run.
 
-The table below is read from the run folders' file times: each run is one ngspice thread, so its wall time is its CPU time when it has a core to itself. The sweep halves (up to 30.6 minutes), the mode steps (up to 26.2 minutes), the start-ups (up to 25.0 minutes), the stress run (23.6 minutes) and the idle run (17.5 minutes) take more than the 15 minutes of one thread that a bench may take.
+The table below is read from the run folders' file times: each run is one ngspice thread, so its wall time is its CPU time when it has a core to itself. The sweep halves (up to 29.5 minutes), the mode steps (up to 24.6 minutes), the start-ups (up to 24.7 minutes), the stress run (21.8 minutes) and the idle run (19.0 minutes) take more than the 15 minutes of one thread that a bench may take.
 
 | Bench | Runs | CPU minutes | Longest run, minutes | Simulated us | CPU s per simulated us |
 |---|---|---|---|---|---|
-| bypass | 4 | 0.6 | 0.2 |  |  |
-| clockgen | 4 | 8.4 | 2.2 |  |  |
-| comparator | 4 | 26.2 | 7.0 |  |  |
-| comparator_loop | 4 | 32.1 | 8.8 |  |  |
+| bypass | 4 | 0.6 | 0.1 |  |  |
+| clockgen | 4 | 6.6 | 1.7 |  |  |
+| comparator | 4 | 21.1 | 5.4 |  |  |
+| comparator_loop | 4 | 27.4 | 7.4 |  |  |
 | divider | 4 | 3.0 | 0.9 |  |  |
-| eff_1v2 | 8 | 17.2 | 3.9 | 14.0 | 74 |
-| eff_5v0 | 8 | 18.5 | 4.5 | 14.0 | 79 |
-| eff_ratio | 4 | 8.2 | 3.8 | 3.5 | 116 |
-| idle | 2 | 18.1 | 17.5 | 30.0 | 36 |
-| modestep | 4 | 99.6 | 26.2 | 74.5 | 80 |
-| ripple | 4 | 16.4 | 4.6 | 8.0 | 123 |
-| startup | 4 | 79.8 | 25.0 | 33.5 | 143 |
-| startup_12 | 1 | 8.3 | 8.3 | 6.0 | 83 |
-| stress | 1 | 23.6 | 23.6 |  |  |
-| sweep | 2 | 59.0 | 30.6 | 34.0 | 104 |
-| trim | 19 | 65.9 | 3.9 | 28.5 | 139 |
-| all renvra benches | 77 | 484.8 | | 245.9 | 95 |
+| eff_1v2 | 8 | 11.7 | 2.8 | 14.0 | 50 |
+| eff_5v0 | 8 | 11.7 | 2.6 | 14.0 | 50 |
+| eff_ratio | 4 | 5.7 | 2.5 | 3.5 | 78 |
+| idle | 2 | 19.6 | 19.0 | 30.0 | 39 |
+| modestep | 4 | 95.8 | 24.6 | 74.5 | 77 |
+| ripple | 4 | 12.9 | 3.5 | 8.0 | 97 |
+| startup | 4 | 75.5 | 24.7 | 33.5 | 135 |
+| startup_12 | 1 | 6.9 | 6.9 | 6.0 | 69 |
+| stress | 1 | 21.8 | 21.8 |  |  |
+| sweep | 2 | 57.0 | 29.5 | 34.0 | 101 |
+| trim | 19 | 45.8 | 2.9 | 28.5 | 97 |
+| all renvra benches | 77 | 423.1 | | 245.9 | 83 |
 
-The stage's own configuration (`signoff/stage.toml`, with its stage_rout runs and the ring check) and the planted stage fault took about 5 minutes of wall time, and the planted comparator fault reran the comparator bench at four corners in 310 s. The stress and block benches write no waves, so their simulated time is blank. `python3 -m renvra.cost build/signoff/renvra/spec` prints the table from a run.
+The stage's own configuration (`signoff/stage.toml`, with its stage_rout runs and the ring check) and the planted stage fault took about 4 minutes of wall time, and the planted comparator fault reran the comparator bench at four corners in 390 s. The stress and block benches write no waves, so their simulated time is blank. `python3 -m renvra.cost build/signoff/renvra/spec` prints the table from a run.
 
-What keeps the run above its budget: the mode step and the start-up must move VOUT over volts with only the load or the pump, the two sweep halves and the four mode steps alone take about 159 CPU minutes, and each microsecond of the whole macro costs 36 to 143 CPU seconds, about half of it in clocking that runs whether or not the pump transfers; solver settings that save time change the figures (design notes, Where the whole macro's time goes). The remaining lever is a cheaper circuit: the clock generator holds about 520 of the macro's 900 MOSFETs, and the load time follows the device count.
+What keeps the run above its budget: the mode step and the start-up must move VOUT over volts with only the load or the pump, the two sweep halves and the four mode steps alone take about 153 CPU minutes, and each microsecond of the whole macro costs 39 to 135 CPU seconds, about half of it in clocking that runs whether or not the pump transfers; solver settings that save time change the figures (design notes, Where the whole macro's time goes). The remaining lever is a cheaper circuit: the clock generator holds about 520 of the macro's 900 MOSFETs, and the load time follows the device count.
 
 ## Layout
 
@@ -182,4 +182,8 @@ To run what CI runs (the Python tests, then `signoff run` on every configuration
 
 `.ci/run` installs the packages and calls `make test`. While you work, run one bench at one corner with `signoff sim signoff/renvra.toml BENCH --corner tt`.
 
-The efficiency, ripple, idle, trim and stage-selection benches start from settled states, one for each corner, setpoint and load, which `make states` takes from one long run each (12 us, or 20 us at no load from the loaded state) and writes to `benches/states/`. Before those runs it takes the production trim measurement on each corner's process and records the code in `benches/states/ship.inc`, so the states and the efficiency, ripple, idle, stage-selection and start-up benches run at the code that the part ships with. The mode step, the sweep and the stress bench keep their own codes (mid-code, and TRIM 0 for stress). A deck picks its corner's state from its supply and temperature, and stops with an error where the state file has none. Each settled bench fails unless its window holds at least three whole regulation cycles and no node between stages moves its cycle mean by more than 25 mV from the first half of the window to the last, and unless the output's mean over those cycles lies within 2 % of its target. After any change to a cell, run `make states` again (about 30 minutes on 8 cores) and commit the new files with the change.
+The efficiency, ripple, idle, trim and stage-selection benches start from settled states, one for each corner, setpoint and load, which `make states` takes from one long run each (12 us, or 20 us at no load from the loaded state) and writes to `benches/states/`. Before those runs it takes the production trim measurement on each corner's process and records the code in `benches/states/ship.inc`, so the states and the efficiency, ripple, idle, stage-selection and start-up benches run at the code that the part ships with. The mode step, the sweep and the stress bench keep their own codes (mid-code, and TRIM 0 for stress). A deck picks its corner's state from its supply and temperature, and stops with an error where the state file has none. Each settled bench fails unless its window holds at least three whole regulation cycles and no node between stages moves its cycle mean by more than 25 mV from the first half of the window to the last, and unless the output's mean over those cycles lies within 2 % of its target. After any change to a cell, run `make states` again (about an hour on 8 cores, for five corners) and commit the new files with the change.
+
+To run the block benches and the efficiency at -1.2 V at the crossings of the specification's ranges that the sign-off corners leave out, and write `doc/crossings.md` (about 30 minutes on 8 cores, outside CI):
+
+    make crossings

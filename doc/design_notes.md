@@ -796,7 +796,7 @@ The `clockgen` bench on the schematic (`signoff sim` at each corner below) gave 
 
 With the high-threshold PMOS in the last inverter of the pull-down's gate chain, the fall into a flying capacitor at ff, 1.62 V and 85 C (ff_hot_low) took 2.04 ns in the crossings run, against the 2 ns edge row. That inverter's PMOS is now 4 um (from 2 um), and the edge there reads 1.99 ns, at ss_rc_high 2.25 ns (2.31 ns before the change) and at ss_hot 1.81 ns.
 
-Three attempts at the row are recorded in `signoff/pending`. The ammeter copy with the high-threshold pull-up and driver chains alone read 45.2 % at ff_cold, 42.6 % at ff_hot_high and 43.9 % at tt_hot_high, and with the clock generator's inverters, NAND and XOR gates high-threshold as well 45.9 %, 44.3 % and 44.3 %, all without the sequencer.
+Three attempts at the row are recorded. The ammeter copy with the high-threshold pull-up and driver chains alone read 45.2 % at ff_cold, 42.6 % at ff_hot_high and 43.9 % at tt_hot_high, and with the clock generator's inverters, NAND and XOR gates high-threshold as well 45.9 %, 44.3 % and 44.3 %, both without the sequencer. The cells as they are, with the 4 um PMOS, read 44.55 %, 42.69 % and 42.94 % with the sequencer's estimate counted (45.72 %, 43.83 % and 44.03 % without it) in the clean-clone CI run of 98850ba.
 
 ### The sequencer's supply was not counted
 
@@ -804,7 +804,7 @@ The co-simulated sequencer draws no current, so the efficiency and idle figures 
 
 ### What keeps 1.98 V under 45 %
 
-At 1.98 V one stage gives at most 1.2/1.98 = 60.6 % at -1.2 V, so the row needs every loss together under about a quarter of the input. In `make crossings` on this revision the efficiency reads 43.09 % to 43.36 % at the three 1.98 V crossings it runs (tt_cold_high, ss_cold_high, ss_hot_high) and 48.98 % to 51.01 % at the four 1.62 V ones. At tt_hot_high the `signoff sim` run of `signoff/renvra_hot.toml` read 563.4 uW in for 241.9 uW out, with 10 transfers in its 1.5 us window; 45 % needs 537.6 uW, about 26 uW less. The fixed parts at tt_hot_high are the clock generator's 27.5 uW (`clockgen` bench), the comparator's 22.7 uW (ammeter copy above; the comparator is unchanged) and the sequencer's 13.9 uW (7.04 uA, estimate). The rest, about 100 uW above the ideal 396 uW, is mostly the active stage and its drivers, about 15 pJ per transfer at 6.7 transfers per microsecond, with the level shifters and the idle stages' leakage. None of these is reworked yet: the levers are a smaller per-transfer loss in the stage (stage_transfer_energy is open at 11.85 pJ against 5 pJ at ff_cold), a comparator that draws less per decision, and synchronisers that the free clock does not run between SET and EN changes.
+At 1.98 V one stage gives at most 1.2/1.98 = 60.6 % at -1.2 V, so the row needs every loss together under about a quarter of the input. In `make crossings` on the current cells the efficiency reads 43.09 % to 43.36 % at the three 1.98 V crossings it runs (tt_cold_high, ss_cold_high, ss_hot_high) and 48.98 % to 51.01 % at the four 1.62 V ones. At tt_hot_high `signoff/renvra_hot.toml` read 563.4 uW in for 241.9 uW out, with 10 transfers in its 1.5 us window; 45 % needs 537.6 uW, about 26 uW less. The fixed parts at tt_hot_high are the clock generator's 27.5 uW (`clockgen` bench), the comparator's 22.7 uW (ammeter copy above; the comparator is unchanged) and the sequencer's 13.9 uW (7.04 uA, estimate). The rest, about 100 uW above the ideal 396 uW, is mostly the active stage and its drivers, about 15 pJ per transfer at 6.7 transfers per microsecond, with the level shifters and the idle stages' leakage. None of these is reworked yet: the levers are a smaller per-transfer loss in the stage (stage_transfer_energy is open at 12.37 pJ against 5 pJ at ff_cold in the clean-clone CI run of 98850ba), a comparator that draws less per decision, and synchronisers that the free clock does not run between SET and EN changes.
 
 ### The comparator's loop offset at ff_cold
 
