@@ -74,6 +74,8 @@ module sequencer #(
     logic       en_meta, en_sync;
     logic       all_meta, all_sync;
     logic [5:0] set_meta, set_sync, set_last;
+    logic       pins_moved;
+    logic       wake_meta, wake_sync;
 
     logic       en_on;
     logic       all_on;
@@ -105,11 +107,26 @@ module sequencer #(
 
     assign rst_sync_n = reset_pipe[1];
 
-    // Synchronise the pins on the free clock
-    // These flops keep running while GCLK is stopped, so that a pin change
-    // can raise gate_en and wake the gated clock.
+    // Watch the pins on the free clock
+    // Only this pair and the reset pipe run while GCLK is stopped. A pin that
+    // differs from the accepted state raises gate_en, and the pin
+    // synchronisers then run on the gated clock. The compare can glitch while
+    // a pin moves, which at most wakes the gated clock for a few cycles.
+    assign pins_moved = en != en_on || all_stages != all_on || set != set_word;
+
     always_ff @(posedge clk_free or negedge rst_n) begin
         if (!rst_n) begin
+            wake_meta <= 1'b0;
+            wake_sync <= 1'b0;
+        end else begin
+            wake_meta <= pins_moved;
+            wake_sync <= wake_meta;
+        end
+    end
+
+    // Synchronise the pins on the gated clock
+    always_ff @(posedge clk or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
             en_meta  <= 1'b0;
             en_sync  <= 1'b0;
             all_meta <= 1'b0;
@@ -226,7 +243,7 @@ module sequencer #(
 
     assign inputs_moved = en_sync != en_on || all_sync != all_on
                           || set_sync != set_word || set_last != set_word;
-    assign gate_en = inputs_moved || code != code_target || active != count_target
+    assign gate_en = wake_sync || inputs_moved || code != code_target || active != count_target
                      || busy || (!en_on && !discharged);
 
 endmodule

@@ -39,6 +39,8 @@ module sequencer_settled (
 
         // Preset pin sampling and state
         force dut.reset_pipe      = 2'b11;
+        force dut.wake_meta       = 1'b0;
+        force dut.wake_sync       = 1'b0;
         force dut.en_meta         = en;
         force dut.en_sync         = en;
         force dut.all_meta        = all_stages;
@@ -59,6 +61,8 @@ module sequencer_settled (
         // Release into normal operation
         #1;
         release dut.reset_pipe;
+        release dut.wake_meta;
+        release dut.wake_sync;
         release dut.en_meta;
         release dut.en_sync;
         release dut.all_meta;

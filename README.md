@@ -1,6 +1,6 @@
 # Renvra
 
-Renvra is a negative charge-pump hard macro for SKY130 that supplies the stimulator rail of an implantable power-management chip. It regulates VOUT anywhere from -1.2 V to -5.0 V at loads up to 200 uA from a single 1.62 V to 1.98 V supply, over 0 C to 85 C. Four cross-coupled NMOS pump stages sit in series between ground and VOUT, and each stage has an NMOS bypass switch from ground to its output. The macro runs only the stages that the setpoint needs, so its efficiency holds at shallow outputs. A clocked comparator compares a divider tap with a trimmed reference and lets one charge transfer through whenever VOUT is shallower than its target (pulse skipping).
+Renvra is a negative charge-pump hard macro for SKY130 that supplies the stimulator rail of an implantable power-management chip. It regulates VOUT anywhere from -1.2 V to -5.0 V at loads up to 200 uA from a single 1.62 V to 1.98 V supply, over 0 C to 85 C. Four cross-coupled NMOS pump stages sit in series between ground and VOUT, and each stage has an NMOS bypass switch from ground to its output. The macro runs only the stages that the setpoint needs, so its efficiency holds at shallow outputs. A clocked comparator compares a divider tap with a trimmed reference and lets one charge transfer through whenever VOUT is shallower than its target (pulse skipping). Every bottom-plate edge of a stage starts on a small tank capacitor and is finished by its driver, so the falling plate hands about half of its parasitic charge to the rising one (charge recycling).
 
 The design follows the stage-selective negative voltage generator of Lin and Ker ("Design of Stage-Selective Negative Voltage Generator to Improve On-Chip Power Conversion Efficiency for Neuron Stimulation", IEEE TCAS-I, 2020, Section III) and the four-phase pump cell of Liu et al. ("An 82.9%-Efficiency Triple-Output Battery Management Unit for Implantable Neuron Stimulator in 180-nm Standard CMOS", IEEE TCAS-II, 2019, Section III).
 
@@ -54,7 +54,7 @@ The figures below come from the clean-clone CI run of revision 1a0c49f (`.ci/run
 | efficiency_1v2_hot | min 45 % | 42.7 | 42.9 | open |
 | short_transfers_1v2_hot | max 0 | 0 | 0 | met |
 
-With each input switch in a p-well at its own flying node, the four stages reach -5.0 V at ss_cold, and every row of the trim, start-up and mode step, and efficiency_5v0, is met at the four sign-off corners. Efficiency at -1.2 V, one stage, 200 uA misses 45 % at 1.98 V: at ff_cold (44.6 %), at 85 C with fast and with typical transistors (the table above), and at the other 1.98 V crossings that `make crossings` runs (43.1 % to 43.4 %, `doc/crossings.md`); it is met at the 1.62 V corners and crossings. The idle leakage of the clock generator's charge drivers, which took ff, 1.98 V, 85 C down to about 37 %, is mended with high-threshold pull-ups, and the rest of the loss at 1.98 V is not reworked yet (design notes, Efficiency at 1.98 V and 85 C). The clock generator lets no transfer start after a cut-off about 7 ns after each clock edge, and no short transfer is left. The forward bias of an isolated p-well junction reads 1.12 V in the stress run at tt: at the first transfers of a stage a flying node rises above VIN, and with it the well of its input switch, and PWELL still stands 0.76 V over a falling node (design notes, The input switch in a well of its own). The comparator's offset in the loop's timing reads -2.22 mV at ff_cold, SET 50, against +-2 mV; it read -1.80 mV before the clock generator took high-threshold PMOS (design notes, The comparator's loop offset at ff_cold). Every other block-bench row (bypass, clock generator, comparator, comparator in the loop's timing, and divider) is met at all four corners in the same run, and so are the stress rows other than stress_pwell_forward. `python3 -m renvra.results build/signoff/renvra/spec/values.csv` prints the whole table from a run. The crossings in `doc/crossings.md` were run with `make crossings` on the current cells.
+With each input switch in a p-well at its own flying node, the four stages reach -5.0 V at ss_cold, and every row of the trim, start-up and mode step, and efficiency_5v0, is met at the four sign-off corners. In that run, on the cells before the tank, efficiency at -1.2 V, one stage, 200 uA missed 45 % at 1.98 V. The cells of this revision add the tank to every charge driver, move the sequencer's pin synchronisers onto the gated clock and take new settled states, and the clean-clone CI run has not been repeated on them. On these cells `signoff sim` (`signoff/renvra.toml`, `signoff/renvra_hot.toml` and `crossings/renvra.toml`, eff_1v2) read 49.4 % at tt, 50.2 % at ss_hot, 50.6 % at ss_cold and 46.3 % at ff_cold, 45.8 % at tt_hot_high and 45.7 %, 45.6 % and 45.4 % at the other 1.98 V crossings (tt_cold_high, ss_cold_high, ss_hot_high) and 51.7 % to 54.1 % at the four 1.62 V crossings, so the row is met at every corner run except ff_hot_high, which reads 44.7 % (design notes, Charge recycling through a tank). In the same runs clock_edge read 1.38 ns to 1.85 ns, efficiency_5v0 50.6 % to 52.8 %, ripple at most 60.5 mV, and comparator_loop_offset_50 -2.22 mV at ff_cold, as before. The clock generator lets no transfer start after a cut-off about 7 ns after each clock edge, and no short transfer is left. The forward bias of an isolated p-well junction read 1.12 V in the stress run of 1a0c49f at tt: at the first transfers of a stage a flying node rises above VIN, and with it the well of its input switch, and PWELL still stands 0.76 V over a falling node (design notes, The input switch in a well of its own). The comparator's offset in the loop's timing reads -2.22 mV at ff_cold, SET 50, against +-2 mV; it read -1.80 mV before the clock generator took high-threshold PMOS (design notes, The comparator's loop offset at ff_cold). Every other block-bench row (bypass, clock generator, comparator, comparator in the loop's timing, and divider) was met at all four corners in the run of 1a0c49f, and so were the stress rows other than stress_pwell_forward. `python3 -m renvra.results build/signoff/renvra/spec/values.csv` prints the whole table from a run. The crossings in `doc/crossings.md` were run with `make crossings` on the cells of 1a0c49f, before the tank; `signoff/pending` gives what was rerun on the current cells.
 
 ![Setpoint sweep at tt](doc/sweep.png)
 
@@ -108,7 +108,7 @@ The pump transistors sit in isolated p-wells inside one deep n-well, whose n+ ri
 | CA, CB | metal 3 | bar under each flying-capacitor array |
 | BA, BB, RA, RB | metal 3 | bottom plate of each boost and reset capacitor |
 
-The figures below come from `signoff run signoff/stage.toml` in the same clean-clone run. The parasitic ratio misses its 3 % at ss_hot and ss_cold, and the energy per transfer its 5 pJ design budget at ff_cold; both rows are open in `signoff/pending`. Every other check passes. The PWELL capacitance was read from the extracted netlist of the same drawing.
+The figures below come from `signoff sim signoff/stage.toml stage_rout` on the cells of this revision, with the tank in the stage's drivers (the clean-clone run of 1a0c49f, before the tank, read 944 Ohm and 3.54 % at ss_hot and 12.37 pJ at ff_cold). The parasitic ratio misses its 3 % at ss_hot and ss_cold, and the energy per transfer its 5 pJ design budget at ff_cold; both rows are open in `signoff/pending`. The drawn stage is unchanged, and its other checks passed in the clean-clone run of 1a0c49f. The PWELL capacitance was read from the extracted netlist of the same drawing.
 
 | Check | Result |
 |---|---|
@@ -122,10 +122,10 @@ The figures below come from `signoff run signoff/stage.toml` in the same clean-c
 
 | Corner | rout_ohm | loss of VDD at no load (alpha) | energy per transfer |
 |---|---|---|---|
-| tt | 769 | 2.73 % | 9.70 pJ |
-| ss_hot | 944 | 3.54 % | 7.35 pJ |
-| ss_cold | 903 | 3.64 % | 7.05 pJ |
-| ff_cold | 668 | 2.47 % | 12.37 pJ |
+| tt | 805 | 2.67 % | 8.12 pJ |
+| ss_hot | 1042 | 4.08 % | 6.69 pJ |
+| ss_cold | 969 | 3.98 % | 6.61 pJ |
+| ff_cold | 688 | 2.37 % | 10.24 pJ |
 
 Before the gate-tracking switch grew from 8 um to 32 um, the stage bench read 1421 Ohm and 26.8 % at ss_hot: the gate of each input switch lagged its falling flying node, so the switch conducted backwards from VIN into the delivering node (design notes, The slow-corner loss traced to the gate-tracking switch). The extracted stage carries the junction capacitance of its p-wells, so the whole macro adds only the forward paths of the PWELL and bypass well junctions (`stage_wells`). The picture is made by `make doc/stage_layout.png` (`layout/render.py`, KLayout with the kit's layer colours, from the GDS).
 
@@ -146,7 +146,7 @@ Before the gate-tracking switch grew from 8 um to 32 um, the stage bench read 14
 | STAGES[2:0] | output | 0 to VDD | number of active stages |
 | READY | output | 0 to VDD | high when CODE equals the target and no stage change is pending |
 
-After reset is released, the logic waits 40 clock cycles (2 us) with every stage bypassed before it accepts EN, so VOUT always starts from 0 V. When EN is accepted, the divider code is loaded from SET and stages are enabled from the output end, one every four cycles, as the setpoint needs (SET 12 uses one stage, 13 to 25 two, 26 to 38 three, 39 to 50 four). A new SET word is accepted only when two successive samples agree, so a skewed bus change is never read as a wrong code. A deeper setpoint takes effect at once. A shallower one moves the code one step per cycle in which the comparator asks for charge, so the divider tap never falls more than one step below the reference. EN low stops every stage clock and bypasses the stages from the input end, which discharges VOUT to 0 V.
+After reset is released, the logic waits 40 clock cycles (2 us) with every stage bypassed before it accepts EN, so VOUT always starts from 0 V. When EN is accepted, the divider code is loaded from SET and stages are enabled from the output end, one every four cycles, as the setpoint needs (SET 12 uses one stage, 13 to 25 two, 26 to 38 three, 39 to 50 four). A new SET word is accepted only when two successive samples agree, so a skewed bus change is never read as a wrong code. While nothing is pending the logic clock is stopped and only a wake synchroniser watches the pins, so a deeper SET reaches the divider code eight clock cycles after it changes. A deeper setpoint takes effect at once. A shallower one moves the code one step per cycle in which the comparator asks for charge, so the divider tap never falls more than one step below the reference. EN low stops every stage clock and bypasses the stages from the input end, which discharges VOUT to 0 V.
 
 The production trim measures VOUT once at SET = 50, TRIM = 16, 27 C and 1.8 V, and computes the code that brings the output to -5.0 V (`renvra/trim.py`).
 
