@@ -245,9 +245,6 @@ foreach index 9 10 11 12 14 15
 end
 
 * energy of six transfers on four stages, less fixed power and load energy
-* Each rising plate takes part of its charge from the stage's tank, which the
-* falling plate filled, so the figure is what a transfer costs beyond charging
-* the loads from VDD, and it can be negative.
 let start = first + 9 * period
 let stop = first + 17 * period
 meas tran transfer_charge integ i(vdd) from=$&start to=$&stop

@@ -128,11 +128,11 @@ XLNs outns 0 0 vdd vdd lns sky130_fd_sc_hd__inv_1
 .option klu
 
 .control
-* bisection over +-16 mV in 8 halvings, 0.125 mV a step: the span reaches
+* bisection over +-32 mV in 9 halvings, 0.125 mV a step: the span reaches
 * well past the +-2 mV rows, so a latch with a gross imbalance is measured
 * and fails its row instead of leaving it without a figure
-set steps = 8
-set span = 16m
+set steps = 9
+set span = 32m
 set tstop = 167n
 
 * find the static balance of each divider
@@ -304,9 +304,11 @@ meas tran pump_edge when v(outp12)=0.5*supply rise=7
 meas tran skip_edge when v(outn50)=0.5*supply rise=7
 meas tran wrong_skip max v(outn12) from=162n to=172n
 meas tran wrong_pump max v(outp50) from=162n to=172n
+* A wrong decision prints no decision time, so that row fails while the
+* thresholds above keep their figures
 if wrong_skip > 0.5 * supply or wrong_pump > 0.5 * supply
-  echo "wrong decision at 1 mV overdrive"
-  quit 1
+  echo "wrong decision at 1 mV overdrive, no decision time printed"
+  quit
 end
 let tdec_ns = 1e9 * (pump_edge - clock_edge)
 if skip_edge > pump_edge

@@ -95,47 +95,28 @@ Xresetb state rising_b_n RB VDD VSS clockgen_nor2 wn=0.84 wp=3
 Xboosta state_n held RA BA VDD VSS clockgen_nor3 wn=1 wp=9 $ 0.3 pF in about 1 ns
 Xboostb state held RB BB VDD VSS clockgen_nor3 wn=1 wp=9
 
-* flying capacitor drivers and their tank
-Xchargea state CB CA cb_low tank VDD VSS clockgen_charge_driver
-Xchargeb state_n CA CB ca_low tank VDD VSS clockgen_charge_driver
-Xtank tank VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2 $ 3.7 pF, about twice one plate's parasitics; a larger tank moves a plate whose top is held past 10 % of its swing before the driver, which lengthens the edge
+* flying capacitor drivers
+Xchargea state CB CA cb_low VDD VSS clockgen_charge_driver
+Xchargeb state_n CA CB ca_low VDD VSS clockgen_charge_driver
 .ends clockgen_stage
 
 * flying capacitor driver
-* Each edge starts on the stage's tank and the output device finishes it. The
-* falling plate fills the tank and the rising plate empties it, so a rising
-* plate draws only about half of its parasitic charge from VDD. The pull-up
-* waits until the other branch's bottom plate has fallen, so the delivering
-* output switch is off before this node rises. The two output devices have
-* their own gate chains, each quick to switch its device off and slower to
-* switch it on, and the tank switch closes only while both are off.
-.subckt clockgen_charge_driver phase other out other_low tank VDD VSS
+* The pull-up waits until the other branch's bottom plate has fallen, so the
+* delivering output switch is off before this node rises. The two output
+* devices have their own gate chains, each quick to switch its device off
+* and slower to switch it on, so they never conduct together.
+.subckt clockgen_charge_driver phase other out other_low VDD VSS
 XR other late VSS sky130_fd_pr__res_high_po w=0.35 l=40
 XC late VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 Xsense late other_low VDD VSS clockgen_inv wn=1.5 wp=0.42 $ trips near 0.35 V
-
-* pull-up, after the tank step
 Xgate phase other_low pull_n VDD VSS clockgen_nand2 wn=1 wp=1
-Xrise pull_n rise VDD VSS clockgen_inv wn=0.42 wp=0.84
-Xrisedelay rise pull_n rise_late_n rise_late VDD VSS clockgen_delay_rise length=24 $ tank step of the rising plate, about 1 ns
-Xpfirst rise_late_n pull VDD VSS clockgen_inv wn=2.5 wp=5
+Xpfirst pull_n pull VDD VSS clockgen_inv wn=2.5 wp=5
 Xpsecond pull pgate VDD VSS clockgen_inv wn=6 wp=20 $ switches XP off fast
 XP out pgate VDD VDD sky130_fd_pr__pfet_01v8_hvt w=320 l=0.15 nf=44 ad=46.4 as=49.2 pd=335 ps=356 $ 31 pF rise in about 1.85 ns at ss_cold, nA off at 85 C
-
-* pull-down, after the tank step
 Xnfirst phase push_n VDD VSS clockgen_inv wn=0.42 wp=0.84
-Xfalldelay push_n phase fall_late_n fall_late VDD VSS clockgen_delay_rise length=40 $ tank step of the falling plate, about 1.5 ns from the phase, of which XP takes the first 0.5 ns to turn off
-Xnsecond fall_late push VDD VSS clockgen_inv wn=1.5 wp=3
-Xnthird push ngate VDD VSS clockgen_inv wn=4 wp=8 $ switches XN off fast, on within the 2 ns edge at ff, 1.62 V, 85 C
+Xnsecond push_n push VDD VSS clockgen_inv wn=1.5 wp=3
+Xnthird push ngate VDD VSS clockgen_inv wn=4 wp=4 $ switches XN off fast, on within the 2 ns edge at ff, 1.62 V, 85 C
 XN out ngate VSS VSS sky130_fd_pr__nfet_01v8 w=72 l=0.15 nf=12 ad=10.4 as=12.2 pd=76 ps=86 $ 31 pF fall in about 1.9 ns at ss_hot
-
-* tank switch, closed from the start of each edge until its output device takes over
-Xrisestep rise rise_late_n rise_step_n VDD VSS clockgen_nand2 wn=0.84 wp=0.84
-Xfallstep push_n fall_late_n pgate fall_step_n VDD VSS clockgen_nand3 wn=1.26 wp=0.84 $ waits for XP to be off
-Xstep rise_step_n fall_step_n share VDD VSS clockgen_nand2 wn=1.5 wp=3
-Xstepinv share share_n VDD VSS clockgen_inv wn=1.5 wp=3
-XTN out share tank VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ settles about 2 pF of plate and driver parasitics within the step; a wider pair costs more gate charge than it returns
-XTP out share_n tank VDD sky130_fd_pr__pfet_01v8_hvt w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
 .ends clockgen_charge_driver
 
 * RC delay of the rising edge, both polarities out
@@ -249,16 +230,6 @@ XPb out b VDD VDD sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={0.29*wp} as={0.2
 XNa out a stack VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
 XNb stack b VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
 .ends clockgen_nand2
-
-* three-input nand
-.subckt clockgen_nand3 a b c out VDD VSS wn=1.26 wp=0.84
-XPa out a VDD VDD sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-XPb out b VDD VDD sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-XPc out c VDD VDD sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-XNa out a upper VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-XNb upper b lower VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-XNc lower c VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-.ends clockgen_nand3
 
 * three-input nor
 .subckt clockgen_nor3 a b c out VDD VSS wn=0.42 wp=2.5

@@ -7,8 +7,8 @@ XMCN CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=
 
 * tail and input pair
 XMT TAIL CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ limits the pair's overdrive, 1.5 ns at 1 mV
-XM1 DA INP TAIL VDD sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 2.4 mV of the offset sigma
-XM2 DB INN TAIL VDD sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XM1 DA INP TAIL VDD sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ its gate charge sets most of the decision energy; about 4 mV offset sigma, which trim removes
+XM2 DB INN TAIL VDD sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * regenerative latch
 XM3 XA XB DA VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ short and wide, least input-referred offset

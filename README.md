@@ -1,6 +1,6 @@
 # Renvra
 
-Renvra is a negative charge-pump hard macro for SKY130 that supplies the stimulator rail of an implantable power-management chip. It regulates VOUT anywhere from -1.2 V to -5.0 V at loads up to 200 uA from a single 1.62 V to 1.98 V supply, over 0 C to 85 C. Four cross-coupled NMOS pump stages sit in series between ground and VOUT, and each stage has an NMOS bypass switch from ground to its output. The macro runs only the stages that the setpoint needs, so its efficiency holds at shallow outputs. A clocked comparator compares a divider tap with a trimmed reference and lets one charge transfer through whenever VOUT is shallower than its target (pulse skipping). Every bottom-plate edge of a stage starts on a small tank capacitor and is finished by its driver, so the falling plate hands about half of its parasitic charge to the rising one (charge recycling).
+Renvra is a negative charge-pump hard macro for SKY130 that supplies the stimulator rail of an implantable power-management chip. It regulates VOUT anywhere from -1.2 V to -5.0 V at loads up to 200 uA from a single 1.62 V to 1.98 V supply, over 0 C to 85 C. Four cross-coupled NMOS pump stages sit in series between ground and VOUT, and each stage has an NMOS bypass switch from ground to its output. The macro runs only the stages that the setpoint needs, so its efficiency holds at shallow outputs. A clocked comparator compares a divider tap with a trimmed reference and lets one charge transfer through whenever VOUT is shallower than its target (pulse skipping).
 
 The design follows the stage-selective negative voltage generator of Lin and Ker ("Design of Stage-Selective Negative Voltage Generator to Improve On-Chip Power Conversion Efficiency for Neuron Stimulation", IEEE TCAS-I, 2020, Section III) and the four-phase pump cell of Liu et al. ("An 82.9%-Efficiency Triple-Output Battery Management Unit for Implantable Neuron Stimulator in 180-nm Standard CMOS", IEEE TCAS-II, 2019, Section III).
 
@@ -108,7 +108,7 @@ The pump transistors sit in isolated p-wells inside one deep n-well, whose n+ ri
 | CA, CB | metal 3 | bar under each flying-capacitor array |
 | BA, BB, RA, RB | metal 3 | bottom plate of each boost and reset capacitor |
 
-The figures below come from `signoff sim signoff/stage.toml stage_rout` on the cells of this revision, with the tank in the stage's drivers (the clean-clone run of 1a0c49f, before the tank, read 944 Ohm and 3.54 % at ss_hot and 12.37 pJ at ff_cold). The parasitic ratio misses its 3 % at ss_hot and ss_cold, and the energy per transfer its 5 pJ design budget at ff_cold; both rows are open in `signoff/pending`. The drawn stage is unchanged, and its other checks passed in the clean-clone run of 1a0c49f. The PWELL capacitance was read from the extracted netlist of the same drawing.
+The figures below come from `signoff run signoff/stage.toml` in the same clean-clone run. The parasitic ratio misses its 3 % at ss_hot and ss_cold, and the energy per transfer its 5 pJ design budget at ff_cold; both rows are open in `signoff/pending`. Every other check passes. The PWELL capacitance was read from the extracted netlist of the same drawing.
 
 | Check | Result |
 |---|---|
@@ -122,10 +122,10 @@ The figures below come from `signoff sim signoff/stage.toml stage_rout` on the c
 
 | Corner | rout_ohm | loss of VDD at no load (alpha) | energy per transfer |
 |---|---|---|---|
-| tt | 805 | 2.67 % | 8.12 pJ |
-| ss_hot | 1042 | 4.08 % | 6.69 pJ |
-| ss_cold | 969 | 3.98 % | 6.61 pJ |
-| ff_cold | 688 | 2.37 % | 10.24 pJ |
+| tt | 769 | 2.73 % | 9.70 pJ |
+| ss_hot | 944 | 3.54 % | 7.35 pJ |
+| ss_cold | 903 | 3.64 % | 7.05 pJ |
+| ff_cold | 668 | 2.47 % | 12.37 pJ |
 
 Before the gate-tracking switch grew from 8 um to 32 um, the stage bench read 1421 Ohm and 26.8 % at ss_hot: the gate of each input switch lagged its falling flying node, so the switch conducted backwards from VIN into the delivering node (design notes, The slow-corner loss traced to the gate-tracking switch). The extracted stage carries the junction capacitance of its p-wells, so the whole macro adds only the forward paths of the PWELL and bypass well junctions (`stage_wells`). The picture is made by `make doc/stage_layout.png` (`layout/render.py`, KLayout with the kit's layer colours, from the GDS).
 

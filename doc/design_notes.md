@@ -804,21 +804,31 @@ The co-simulated sequencer draws no current, so the efficiency and idle figures 
 
 ### What kept 1.98 V under 45 %
 
-At 1.98 V one stage gives at most 1.2/1.98 = 60.6 % at -1.2 V, so the row needs every loss together under about a quarter of the input. On the cells of 1a0c49f, `make crossings` read 43.09 % to 43.36 % at the three 1.98 V crossings it runs (tt_cold_high, ss_cold_high, ss_hot_high) and 48.98 % to 51.01 % at the four 1.62 V ones. At tt_hot_high `signoff/renvra_hot.toml` read 563.4 uW in for 241.9 uW out, with 10 transfers in its 1.5 us window, and 45 % needed 537.6 uW, about 26 uW less. The fixed parts at tt_hot_high were the clock generator's 27.5 uW (`clockgen` bench), the comparator's 22.7 uW (ammeter copy above) and the sequencer's 13.9 uW (7.04 uA, estimate). The rest, about 100 uW above the ideal 396 uW, was mostly the active stage and its drivers, about 15 pJ per transfer at 6.7 transfers per microsecond. The levers were a smaller per-transfer loss in the stage (stage_transfer_energy read 12.37 pJ against 5 pJ at ff_cold in the clean-clone CI run of 98850ba), a comparator that draws less per decision, and synchronisers that the free clock does not run between SET and EN changes. The next two sections take the first and the last.
+At 1.98 V one stage gives at most 1.2/1.98 = 60.6 % at -1.2 V, so the row needs every loss together under about a quarter of the input. On the cells of 1a0c49f, `make crossings` read 43.09 % to 43.36 % at the three 1.98 V crossings it runs (tt_cold_high, ss_cold_high, ss_hot_high) and 48.98 % to 51.01 % at the four 1.62 V ones. At tt_hot_high `signoff/renvra_hot.toml` read 563.4 uW in for 241.9 uW out, with 10 transfers in its 1.5 us window, and 45 % needed 537.6 uW, about 26 uW less. The fixed parts at tt_hot_high were the clock generator's 27.5 uW (`clockgen` bench), the comparator's 22.7 uW (ammeter copy above) and the sequencer's 13.9 uW (7.04 uA, estimate). The rest, about 100 uW above the ideal 396 uW, was mostly the active stage and its drivers, about 15 pJ per transfer at 6.7 transfers per microsecond. The levers were a smaller per-transfer loss in the stage (stage_transfer_energy read 12.37 pJ against 5 pJ at ff_cold in the clean-clone CI run of 98850ba), a comparator that draws less per decision, and synchronisers that the free clock does not run between SET and EN changes. The sections below take all three.
 
 ### Charge recycling through a tank
 
 An ammeter copy of `eff_1v2` at tt_hot_high on the cells of 1a0c49f, with a zero-volt source in series with each block's supply and with each output device of the stage-1 drivers (window 0.5 us to 1.75 us, 11 transfers), split the 544 uW that VDD supplied. The two pull-ups of stage 1 carried 232.3 uA against the 201.2 uA that the load and R_BOT took, about 3.5 pC per transfer, which fits the plate parasitics of the extracted stage (0.52 pF from each bottom plate to VSS, the driver drains, the middle plate and the flying node) charged through a whole supply. The rest went to the drivers' gate chains (20.6 uW), the shared part of the clock generator (27.7 uW), the comparator (22.9 uW), the boost and reset drivers (6.8 uW) and the sequencer's estimate (13.9 uW).
 
-The waveforms of that copy show both flying nodes floating while their plates move: the falling node drops 0.7 V below VOUT and the rising node rises 0.7 V above VIN before any switch conducts. The edges therefore carry only the parasitics, and half of that charge can be returned. A switch straight between the two bottom plates, as first planned, would close while the delivering node's output switch still conducts, because that switch turns off only once the falling node has dropped about 0.5 V, so part of the rising plate's charge would flow back into VOUT. Each stage has a tank capacitor instead. Every edge first connects its plate to the tank and then hands over to the output device. The falling plate fills the tank, and the rising plate, which still starts only after the other has fallen, empties it, so the order of the phases is kept.
+The waveforms of that copy show both flying nodes floating while their plates move: the falling node drops 0.7 V below VOUT and the rising node rises 0.7 V above VIN before any switch conducts. The edges therefore carry only the parasitics, and half of that charge can be returned. A switch straight between the two bottom plates, as first planned, would close while the delivering node's output switch still conducts, because that switch turns off only once the falling node has dropped about 0.5 V, so part of the rising plate's charge would flow back into VOUT. Each stage got a tank capacitor instead. Every edge first connected its plate to the tank and then handed over to the output device. The falling plate filled the tank, and the rising plate, which still started only after the other had fallen, emptied it, so the order of the phases was kept.
 
-The sizes were chosen on the same ammeter copy at tt_hot_high, started from the settled state of 1a0c49f with the tank at half supply. VDD drew 274.8 uA without the tank. With a 16/32 um switch pair and an 11 pF tank it drew 264.5 uA with delay lengths of 20 and 36 for the rising and falling steps, and 261.8 uA with 34 and 56. Wider pairs (24/48 um to 48/96 um) drew 265.3 uA to 270.2 uA with similar steps, because their gate charge outweighed the faster step, and a 3.7 pF tank drew 1.4 uA more than the 11 pF one. On the `clockgen` bench, whose flying capacitors have their top plates tied to ground, a 5.6 pF tank moved the plate past 90 % of its swing before the driver took over, and the edge at ff_cold read 2.05 ns, while 3.7 pF kept it at 1.39 ns. A shorter RC filter in the sense of the other plate (l=24 in place of 40) saved another 1.2 uW but raised the stage's parasitic ratio at ss_hot from 4.1 % to 4.9 % on `stage_rout`, so it was dropped. The cell keeps a 3.7 pF tank, the 16/32 um pair and delay lengths of 24 and 40. In the crossings run of these cells the fall at ff, 1.62 V and 85 C (ff_hot_low) then read 2.05 ns against the 2 ns edge row, where it had read 1.99 ns. The tank step takes the plate 0.11 V down before the pull-down starts, so the 90 % point now falls while the pull-down's gate is still rising. Holding each output device off until the tank switch is open changed nothing (2.04 ns). The last inverter of the pull-down chain now has an 8 um PMOS (from 4 um), and the `clockgen` bench on a copy with it read 1.95 ns at ff_hot_low and 2.23 ns at ss_rc_high (2.29 ns before).
+The sizes were chosen on the same ammeter copy at tt_hot_high, started from the settled state of 1a0c49f with the tank at half supply. VDD drew 274.8 uA without the tank. With a 16/32 um switch pair and an 11 pF tank it drew 264.5 uA with delay lengths of 20 and 36 for the rising and falling steps, and 261.8 uA with 34 and 56. Wider pairs (24/48 um to 48/96 um) drew 265.3 uA to 270.2 uA with similar steps, because their gate charge outweighed the faster step, and a 3.7 pF tank drew 1.4 uA more than the 11 pF one. On the `clockgen` bench, whose flying capacitors have their top plates tied to ground, a 5.6 pF tank moved the plate past 90 % of its swing before the driver took over, and the edge at ff_cold read 2.05 ns, while 3.7 pF kept it at 1.39 ns. A shorter RC filter in the sense of the other plate (l=24 in place of 40) saved another 1.2 uW but raised the stage's parasitic ratio at ss_hot from 4.1 % to 4.9 % on `stage_rout`, so it was dropped. The cell kept a 3.7 pF tank, the 16/32 um pair and delay lengths of 24 and 40. In the crossings run of these cells the fall at ff, 1.62 V and 85 C (ff_hot_low) then read 2.05 ns against the 2 ns edge row, where it had read 1.99 ns. The tank step takes the plate 0.11 V down before the pull-down starts, so the 90 % point now falls while the pull-down's gate is still rising. Holding each output device off until the tank switch is open changed nothing (2.04 ns). The last inverter of the pull-down chain then got an 8 um PMOS (from 4 um), and the `clockgen` bench on a copy with it read 1.95 ns at ff_hot_low and 2.23 ns at ss_rc_high (2.29 ns before).
 
-The tank steps delay the rising plate, and with it the boost, so each transfer has less time to charge its flying capacitor. On `stage_rout` (`signoff sim signoff/stage.toml stage_rout` on a copy with the tank and the 4 um PMOS) the output resistance went from 943 Ohm to 1044 Ohm at ss_hot and from 769 Ohm to 807 Ohm at tt, and the parasitic ratio from 3.54 % to 4.11 % at ss_hot and from 2.73 % to 2.69 % at tt. On the final cells the same bench read 1042 Ohm and 4.08 % at ss_hot, and 10.24 pJ per transfer at ff_cold against 12.37 pJ before the tank. With the settled states of these cells, eff_1v2 (`signoff sim` with `signoff/renvra.toml`, `signoff/renvra_hot.toml` and `crossings/renvra.toml`) read 46.27 % at ff_cold, 45.76 % at tt_hot_high, 45.35 % to 45.71 % at the other 1.98 V crossings and 51.73 % to 54.09 % at the 1.62 V ones, and 44.65 % at ff_hot_high, which still misses 45 % by about 4 uW of input. A 5.6 pF tank with delay lengths of 30 and 48 read 45.52 % at ff_hot_high on a copy started from the older states, but that tank lengthened the edge at ff_cold to 2.05 ns, as above. The energy per transfer on the `clockgen` bench now counts the tank's share as a saving and reads below zero, because the bench's grounded top plates take far more charge from the tank than a floating flying node does.
+The tank steps delay the rising plate, and with it the boost, so each transfer has less time to charge its flying capacitor. On `stage_rout` (`signoff sim signoff/stage.toml stage_rout` on a copy with the tank and the 4 um PMOS) the output resistance went from 943 Ohm to 1044 Ohm at ss_hot and from 769 Ohm to 807 Ohm at tt, and the parasitic ratio from 3.54 % to 4.11 % at ss_hot and from 2.73 % to 2.69 % at tt. On the final cells the same bench read 1042 Ohm and 4.08 % at ss_hot, and 10.24 pJ per transfer at ff_cold against 12.37 pJ before the tank. With the settled states of these cells, eff_1v2 (`signoff sim` with `signoff/renvra.toml`, `signoff/renvra_hot.toml` and `crossings/renvra.toml`) read 46.27 % at ff_cold, 45.76 % at tt_hot_high, 45.35 % to 45.71 % at the other 1.98 V crossings and 51.73 % to 54.09 % at the 1.62 V ones, and 44.65 % at ff_hot_high, which still misses 45 % by about 4 uW of input. A 5.6 pF tank with delay lengths of 30 and 48 read 45.52 % at ff_hot_high on a copy started from the older states, but that tank lengthened the edge at ff_cold to 2.05 ns, as above. The energy per transfer on the `clockgen` bench counted the tank's share as a saving and read below zero, because the bench's grounded top plates take far more charge from the tank than a floating flying node does.
+
+#### The tank is not kept
+
+The tank added 30 MOSFETs to each of the eight bottom-plate drivers (48 against 18), so the clock generator went from about 520 to 760 of the macro's 1,130 MOSFETs. A copy of `eff_1v2` at tt took 259 s of one thread on the cells with the tank against 176 s on the cells of 1a0c49f, with 6,896 time points against 6,307, so each time point cost about a third more. In a clean-clone run of 5a5fd5c on this machine, which scratch runs shared, the mode step runs at tt and at ss_hot ended at their 30-minute limit without a figure, and the CI run of 5a5fd5c failed its spec check after 6,940 s, close to the 120 minutes past which a run does not land (the part of its log that was kept does not name the row). A tank with fewer devices was not designed. The drivers are back to the cells of 1a0c49f, with the 4 um PMOS in the last inverter of the pull-down chain, and the settled states were made again.
 
 ### The pin synchronisers on the gated clock
 
 The free clock ran 24 registers in regulation: the reset synchroniser and the two-stage synchronisers of EN, ALL_STAGES and SET, with the SET history register. Only the reset synchroniser and one two-stage wake synchroniser run on the free clock now. The wake synchroniser samples a compare of the pins with the accepted EN, ALL_STAGES and SET, and while it is high gate_en keeps the gated clock running, on which the pin synchronisers now sit. A scratch Icarus bench (not part of the project) with a latch clock gate ran reset, SET steps, ALL_STAGES and EN toggles on both versions. A deeper SET reached CODE eight clock cycles after the pin changed, against six before, every step reached the same stage count and code, and the gated clock stayed stopped in regulation. The sequencer's supply estimate at tt_hot_high fell from 7.04 uA to 1.44 uA (`renvra.logic_supply` on the deck of that corner).
+
+### The comparator's decision energy
+
+An ammeter copy of `eff_1v2` at ff_hot_high on the cells of 5a5fd5c, run outside `signoff` with a zero-volt source in each block's supply (window 0.5 us to 1.75 us), put the comparator at 12.3 uA, 24.4 uW of the 540 uW that VDD supplied. At 40 million decisions a second that is 0.61 pJ a decision. Most of it recharges the tail node. The reset pulls DA and DB to ground, and the tail follows them through the input pair, so each evaluation lifts the tail, and with it the pair's gate-to-source capacitance, by about a volt again (from 1.02 V to 1.99 V in the scratch run below). A scratch run of the comparator alone at ff_hot_high, clocked as CMPCLK is (low for 2 ns in every 25 ns), drew 22.9 uW with the 12/1 um pair, 17.3 uW with 8/1, 14.5 uW with 6/1 and 11.9 uW with 4/1, and decided a 1 mV step in 0.62 ns, 0.59 ns, 0.58 ns and 0.58 ns.
+
+The pair is now 6/1 um. Scratch mismatch runs at tt (INP ramped by 30 mV over 4 us against VT, 16 seeds) put the offset sigma at 3.6 mV, and on the six seeds that were run with both pairs it read 4.4 mV against 3.1 mV for the 12/1 pair. The production trim takes this offset out with the rest of the error at SET 50. The `comparator` and `comparator_loop` benches (`signoff sim signoff/renvra.toml comparator comparator_loop` at the four corners, on the cells without the tank) met every row except comparator_loop_offset_50 at ff_cold, which read -2.42 mV against -2.22 mV with the 12/1 pair. The decision at 1 mV overdrive took at most 2.40 ns (ss_cold), and the kickback offsets read -1.44 mV to -0.06 mV.
 
 ### The comparator's loop offset at ff_cold
 
