@@ -299,17 +299,19 @@ alter VO12 dc = $v12
 alter VO50 dc = $v50
 save v(ck) v(outp12) v(outn12) v(outp50) v(outn50) i(VDDC)
 tran 25p 172n
-meas tran clock_edge when v(ck)=0.5*supply rise=7
-meas tran pump_edge when v(outp12)=0.5*supply rise=7
-meas tran skip_edge when v(outn50)=0.5*supply rise=7
 meas tran wrong_skip max v(outn12) from=162n to=172n
 meas tran wrong_pump max v(outp50) from=162n to=172n
+
 * A wrong decision prints no decision time, so that row fails while the
-* thresholds above keep their figures
+* thresholds above keep their figures. The edges are measured only after
+* this check, because a failed measure voids every figure of the run.
 if wrong_skip > 0.5 * supply or wrong_pump > 0.5 * supply
   echo "wrong decision at 1 mV overdrive, no decision time printed"
   quit
 end
+meas tran clock_edge when v(ck)=0.5*supply rise=7
+meas tran pump_edge when v(outp12)=0.5*supply rise=7
+meas tran skip_edge when v(outn50)=0.5*supply rise=7
 let tdec_ns = 1e9 * (pump_edge - clock_edge)
 if skip_edge > pump_edge
   let tdec_ns = 1e9 * (skip_edge - clock_edge)
