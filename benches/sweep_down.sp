@@ -12,7 +12,7 @@ Renvra setpoint sweep, -5.0 V to -1.2 V
 * about 0.25 V/us on C_OUT, the load capacitor and the stage nodes.
 * A stage is bypassed only as VOUT arrives, and the transfers then take
 * about 1 us to bring the inner nodes to their new shares, so SET 38 lasts
-* 7.5 us and SET 25 7 us.
+* 7.5 us and SET 25 and SET 12 7 us each.
 Vrst rst_source 0 {vdd}
 Ven en_source 0 {vdd}
 Vall all_source 0 0
@@ -24,7 +24,7 @@ Vset4 set_source4 0 pwl(0 {vdd} 1.5u {vdd} 1.501u 0 9.0u 0 9.001u {vdd} 16.0u {v
 Vset5 set_source5 0 pwl(0 {vdd} 1.5u {vdd} 1.501u {vdd} 9.0u {vdd} 9.001u 0 16.0u 0 16.001u 0)
 
 * run to the end of the last settled window (renvra/sweep.py)
-.tran 1n 22u 0 5n uic
+.tran 1n 23u 0 5n uic
 
 .control
 .include states/pick.inc

@@ -251,7 +251,7 @@ The macro with its drawn stage was read against its clean-clone sign-off run, wi
      - Fixed. Each flying-capacitor array is seven columns (six of five units and one of three), so the stage is about 582 um by 268 um, 155,883 um2 against 222,663 um2 (design notes, Split p-wells and strapped rings).
      - The README's area and the layout picture.
    * - 37
-     - Efficiency at -1.2 V was never run at 1.98 V and 85 C, where idle drivers leaked, and omitted the sequencer's supply.
+     - Efficiency at -1.2 V never ran at 1.98 V and 85 C, where idle drivers leaked, and omitted the sequencer's supply.
      - Serious
-     - High-threshold driver PMOS, tank charge recycling, gated pin synchronisers, sequencer supply estimated. Missed only at ff_hot_high.
+     - High-threshold pull-ups, gated synchronisers, smaller comparator pair, sequencer supply estimated. Still missed at 1.98 V.
      - ``signoff/renvra_hot.toml``, ``make crossings``.

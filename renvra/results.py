@@ -92,8 +92,10 @@ def main(argv):
             status = "open"
         elif outside:
             status = "missed, not in signoff/pending"
+        elif "no figure" in cells:
+            status = "not measured"
         else:
-            status = "met" if any(text not in ("", "no figure") for text in cells) else "not measured"
+            status = "met" if any(cells) else "not measured"
         print(f"| {row['name']} | {limit(row)} | " + " | ".join(cells) + f" | {status} |")
 
 

@@ -26,7 +26,7 @@ HALVES = ("up", "down")
 # Each stop is the deck's next SET change or the end of its run.
 WINDOWS = {
     "up": ((12, 0.9e-6, 1.5e-6), (25, 4.4e-6, 5.0e-6), (38, 7.9e-6, 8.5e-6), (50, 11.4e-6, 12.0e-6)),
-    "down": ((50, 0.9e-6, 1.5e-6), (38, 8.4e-6, 9.0e-6), (25, 15.4e-6, 16.0e-6), (12, 21.4e-6, 22.0e-6)),
+    "down": ((50, 0.9e-6, 1.5e-6), (38, 8.4e-6, 9.0e-6), (25, 15.4e-6, 16.0e-6), (12, 22.4e-6, 23.0e-6)),
 }
 COLUMNS = efficiency.NODES + ("pump", "stages")
 

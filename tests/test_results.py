@@ -30,3 +30,15 @@ def test_a_missed_row_outside_the_pending_list_is_not_met(tmp_path, capsys):
     results.main([str(tmp_path / "values.csv")])
     row = next(line for line in capsys.readouterr().out.splitlines() if line.startswith("| clock_edge |"))
     assert row.endswith("| missed, not in signoff/pending |")
+
+
+
+def test_a_row_with_a_corner_that_printed_nothing_is_not_met(tmp_path, capsys):
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\n"
+                                         "clock_edge,tt,1.5,ns,schematic\nclock_edge,ss_hot,1.8,ns,schematic\n"
+                                         "clock_edge,ss_cold,1.8,ns,schematic\n")
+    (tmp_path / "clockgen" / "ff_cold").mkdir(parents=True)
+    (tmp_path / "clockgen" / "ff_cold" / "run.log").write_text("clockgen bench: transient done\n")
+    results.main([str(tmp_path / "values.csv")])
+    row = next(line for line in capsys.readouterr().out.splitlines() if line.startswith("| clock_edge |"))
+    assert row.endswith("| 1.5 | 1.8 | 1.8 | no figure | not measured |")

@@ -23,72 +23,72 @@ The design follows the stage-selective negative voltage generator of Lin and Ker
 
 ## Results
 
-The figures below come from the clean-clone CI run of revision 1a0c49f (`.ci/run` in a fresh clone with an empty HOME, 8 cores), with the drawn stage extracted in all four places of the chain, at the corners of the locked limits: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, 0 C) and ff_cold (1.98 V, 0 C). In that run `make test` exited 0 with SIGNOFF OPEN for `stage`, `renvra` and `renvra_hot`: every miss is listed in `signoff/pending`. Both planted faults (`stage_cross_gate`, `comparator_buffer_load`) were caught. It is not signed off: only SIGNOFF PASS is. Every figure is a transistor-level simulation with the extracted stage and the schematic of the other blocks; none comes from the model, which is not built yet. The settled benches and the start-up run each corner at its production trim code (16 at every corner, `benches/states/ship.inc`); the mode step and the sweep run at mid-code, as their rows ask. The efficiency, idle and stage-selection figures count the sequencer's own supply current as an estimate: `renvra/logic_supply.py` simulates the sequencer, synthesised on the kit's hd standard cells, on transistors with the free clock running as in regulation, without a clock tree or wiring. Start-up times run from EN, accepted 40 clock cycles after reset is released, to VOUT's first crossing into the 2 % band.
+The figures below come from the clean-clone CI run of revision 1ef29fc (`.ci/run` in a fresh clone with an empty HOME, 8 cores), with the drawn stage extracted in all four places of the chain, at the corners of the locked limits: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, 0 C) and ff_cold (1.98 V, 0 C). In that run `signoff run` gave SIGNOFF OPEN for `stage` and SIGNOFF FAIL for `renvra`, because the start-up at ff_cold and the sweep printed no figure (below), so `make test` stopped before `renvra_hot`. Both planted faults (`stage_cross_gate`, `comparator_buffer_load`) were caught. It is not signed off: only SIGNOFF PASS is. Every figure is a transistor-level simulation with the extracted stage and the schematic of the other blocks; none comes from the model, which is not built yet. The settled benches and the start-up run each corner at its production trim code (16 at every corner, `benches/states/ship.inc`); the mode step and the sweep run at mid-code, as their rows ask. The efficiency, idle and stage-selection figures count the sequencer's own supply current as an estimate: `renvra/logic_supply.py` simulates the sequencer, synthesised on the kit's hd standard cells, on transistors with the free clock running as in regulation, without a clock tree or wiring. Start-up times run from EN, accepted 40 clock cycles after reset is released, to VOUT's first crossing into the 2 % band.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| output_after_trim | max 2 % | 0.102 | 0.109 | 0.152 | 0.362 | met |
-| output_after_trim_mismatch | max 2 % | 0.371 (worst of 8) |  |  |  | met |
-| efficiency_5v0 | min 40 % | 51.8 | 49.2 | 51.5 | 48.5 | met |
-| efficiency_1v2 | min 45 % | 47.2 | 48.1 | 49.7 | 44.6 | open |
-| stage_selection_gain | min 2 | 3.32 |  |  |  | met |
-| startup_time | max 10 us | 4.03 | 6.96 | 6.92 | 2.76 | met |
-| ripple | max 80 mV | 58.4 | 44.5 | 47 | 66.8 | met |
-| idle_supply_current | max 100 uA | 49.4 |  |  |  | met |
-| regulation_typical | max 3 % | 0.561 |  |  |  | met |
-| regulation_corners | max 3 % | 0.362 | 0.239 | 0.201 | 1.15 | met |
-| comparator_loop_offset_50 | min -2 mV and max 2 mV | -0.744 | 0.106 | -0.0964 | -2.22 | open |
-| untrimmed_error_mismatch (stretch) | max 3 % | 0.653 (worst of 8) |  |  |  | met |
+| output_after_trim | max 2 % | 0.0483 | 0.0823 | 0.086 | 0.477 | met |
+| output_after_trim_mismatch | max 2 % | 0.603 (worst of 8) |  |  |  | met |
+| efficiency_5v0 | min 40 % | 51.3 | 50.9 | 51.1 | 53.2 | met |
+| efficiency_1v2 | min 45 % | 48.1 | 49.7 | 50.2 | 46.4 | met |
+| stage_selection_gain | min 2 | 3.37 |  |  |  | met |
+| startup_time | max 10 us | 4.13 | 7.06 | 7.02 | no figure | open |
+| ripple | max 80 mV | 58.2 | 43.5 | 42.9 | 71.5 | met |
+| idle_supply_current | max 100 uA | 44.2 |  |  |  | met |
+| regulation_typical | max 3 % | no figure |  |  |  | not measured |
+| regulation_corners | max 3 % | 0.334 | 0.268 | 0.181 | 0.962 | met |
+| comparator_loop_offset_50 | min -2 mV and max 2 mV | -1.16 | -0.517 | -0.72 | -2.42 | open |
+| untrimmed_error_mismatch (stretch) | max 3 % | 0.899 (worst of 8) |  |  |  | met |
 | stress_pwell_forward | max 0.3 V | 1.12 |  |  |  | open |
 | stress_gate | max 5.5 V | 5.37 |  |  |  | met |
 | stress_bypassed_transfers | max 0 | 0 |  |  |  | met |
-| startup_shallow_time | max 10 us | 2.39 |  |  |  | met |
+| startup_shallow_time | max 10 us | 2.51 |  |  |  | met |
 | short_transfers_5v0 | max 0 | 0 | 0 | 0 | 0 | met |
 | short_transfers_1v2 | max 0 | 0 | 0 | 0 | 0 | met |
 | short_transfers_ripple | max 0 | 0 | 0 | 0 | 0 | met |
 
-`signoff/renvra_hot.toml` runs the efficiency at -1.2 V, one stage, 200 uA at two crossings that the locked corners leave out: ff_hot_high (ff, 1.98 V, 85 C, resistors and capacitors high) and tt_hot_high (tt, 1.98 V, 85 C).
+`signoff/renvra_hot.toml` runs the efficiency at -1.2 V, one stage, 200 uA at two crossings that the locked corners leave out: ff_hot_high (ff, 1.98 V, 85 C, resistors and capacitors high) and tt_hot_high (tt, 1.98 V, 85 C). The CI run above stopped before it, so the figures below come from `signoff sim signoff/renvra_hot.toml eff_1v2` on the same cells and settled states.
 
 | Row | Limit | ff_hot_high | tt_hot_high | Status |
 |---|---|---|---|---|
-| efficiency_1v2_hot | min 45 % | 42.7 | 42.9 | open |
+| efficiency_1v2_hot | min 45 % | 44.5 | 44.3 | open |
 | short_transfers_1v2_hot | max 0 | 0 | 0 | met |
 
-With each input switch in a p-well at its own flying node, the four stages reach -5.0 V at ss_cold, and every row of the trim, start-up and mode step, and efficiency_5v0, is met at the four sign-off corners. In that run, on the cells before the tank, efficiency at -1.2 V, one stage, 200 uA missed 45 % at 1.98 V. The cells of this revision add the tank to every charge driver, move the sequencer's pin synchronisers onto the gated clock and take new settled states, and the clean-clone CI run has not been repeated on them. On these cells `signoff sim` (`signoff/renvra.toml`, `signoff/renvra_hot.toml` and `crossings/renvra.toml`, eff_1v2) read 49.4 % at tt, 50.2 % at ss_hot, 50.6 % at ss_cold and 46.3 % at ff_cold, 45.8 % at tt_hot_high and 45.7 %, 45.6 % and 45.4 % at the other 1.98 V crossings (tt_cold_high, ss_cold_high, ss_hot_high) and 51.7 % to 54.1 % at the four 1.62 V crossings, so the row is met at every corner run except ff_hot_high, which reads 44.7 % (design notes, Charge recycling through a tank). In the same runs clock_edge read 1.38 ns to 1.85 ns, efficiency_5v0 50.6 % to 52.8 %, ripple at most 60.5 mV, and comparator_loop_offset_50 -2.22 mV at ff_cold, as before. The clock generator lets no transfer start after a cut-off about 7 ns after each clock edge, and no short transfer is left. The forward bias of an isolated p-well junction read 1.12 V in the stress run of 1a0c49f at tt: at the first transfers of a stage a flying node rises above VIN, and with it the well of its input switch, and PWELL still stands 0.76 V over a falling node (design notes, The input switch in a well of its own). The comparator's offset in the loop's timing reads -2.22 mV at ff_cold, SET 50, against +-2 mV; it read -1.80 mV before the clock generator took high-threshold PMOS (design notes, The comparator's loop offset at ff_cold). Every other block-bench row (bypass, clock generator, comparator, comparator in the loop's timing, and divider) was met at all four corners in the run of 1a0c49f, and so were the stress rows other than stress_pwell_forward. `python3 -m renvra.results build/signoff/renvra/spec/values.csv` prints the whole table from a run. The crossings in `doc/crossings.md` were run with `make crossings` on the cells of 1a0c49f, before the tank; `signoff/pending` gives what was rerun on the current cells.
+With each input switch in a p-well at its own flying node, the four stages reach -5.0 V at ss_cold, and the trim, the mode step, efficiency_5v0 and efficiency_1v2 are met at the four sign-off corners. Efficiency at -1.2 V, one stage, 200 uA misses 45 % at 85 C and 1.98 V with fast and with typical transistors (the table above) and at two of the other three 1.98 V crossings, 44.50 % at ss_cold_high and 44.87 % at ss_hot_high, with 45.92 % at tt_cold_high and 51.1 % to 52.5 % at the four 1.62 V crossings (`signoff sim crossings/renvra.toml eff_1v2` on this revision). The comparator's input pair is 6/1 um, which cuts its supply by about a third, and the sequencer's pin synchronisers run on the gated clock. A charge-recycling tank in the bottom-plate drivers met the row everywhere but ff_hot_high, and it is not kept, because it made every whole-macro run about a third slower, which pushed the mode step past its time limit in CI (design notes, Charge recycling through a tank, and The comparator's decision energy). At ff_cold the start-up crosses into the 2 % band 2.86 us after EN, but it reaches -5.135 V within the next microsecond, so the bench prints no time; the cause is not traced. In the same run the sweep's last falling step, to SET 12, had not settled by the end of its 6 us window: VOUT reached -1.2 V about 0.25 us later than in the run of 1a0c49f. The pin synchronisers, which now wait for the wake synchroniser, are the likely cause, and this was not traced. The step now lasts 7 us, and `signoff sim signoff/renvra.toml sweep --corner tt` on this revision reads a worst settled error of 0.618 % (the last falling step 0.402 %, with 6 whole cycles in its window). The clock generator lets no transfer start after a cut-off about 7 ns after each clock edge, and no short transfer is left. The forward bias of an isolated p-well junction reads 1.12 V in the stress run at tt: at the first transfers of a stage a flying node rises above VIN, and with it the well of its input switch, and PWELL still stands 0.76 V over a falling node (design notes, The input switch in a well of its own). The comparator's offset in the loop's timing reads -2.42 mV at ff_cold, SET 50, against +-2 mV (design notes, The comparator's loop offset at ff_cold). Every other block-bench row (bypass, clock generator, comparator, comparator in the loop's timing, and divider) is met at all four corners in the same run, and so are the stress rows other than stress_pwell_forward. `python3 -m renvra.results build/signoff/renvra/spec/values.csv` prints the whole table from a run. The crossings in `doc/crossings.md` were run with `make crossings` on the cells of 1a0c49f, which differ from these in the comparator's input pair and the sequencer; `signoff/pending` gives what was rerun.
 
 ![Setpoint sweep at tt](doc/sweep.png)
 
 ![Start-up at tt](doc/startup.png)
 
-The two plots are drawn from the waves of the same run (`python3 -m renvra.plots build/signoff/renvra/spec doc`).
+The two plots are drawn from the waves of the clean-clone run of 1a0c49f (`python3 -m renvra.plots build/signoff/renvra/spec doc`), whose clock generator and comparator pair differ from these, and were not redrawn.
 
 ### CI time
 
-The same run took 79.3 minutes (79.2 minutes of it in `make test`) and 438 CPU minutes (26,155 s of user and 151 s of system time of `.ci/run` under `time`) on 8 cores, with nothing else running. That is over the budget of 200 CPU minutes and over the 30-minute aim, and a two-core machine could not run it within 120 minutes. The run of a0f9f1a took 339 CPU minutes. Between the two runs the clock generator took high-threshold PMOS, the efficiency, idle and stage-selection benches gained the sequencer's supply estimate, and `renvra_hot` was added (168 s of wall time); which change costs how much was not measured. A run of the previous revision, 98850ba, on the same cells took 494 CPU minutes, so the figure varies by about a tenth from run to run.
+The clean-clone run of 1ef29fc took 75.4 minutes and 435 CPU minutes (25,973 s of user and 147 s of system time of `.ci/run` under `time`) on 8 cores. It stopped after `renvra` with SIGNOFF FAIL, so `renvra_hot` (about 3 minutes in earlier runs) did not run. For its first 10 minutes the efficiency runs at the crossings shared the machine, and for its last 5 minutes a scratch sweep did. That is over the budget of 200 CPU minutes and over the 30-minute aim, and a two-core machine could not run it within 120 minutes. The run of 1a0c49f, on the same clock generator, took 438 CPU minutes and 79.3 minutes with nothing else running.
 
-The table below is read from the run folders' file times: each run is one ngspice thread, so its wall time is its CPU time when it has a core to itself. The sweep halves (up to 29.5 minutes), the mode steps (up to 24.6 minutes), the start-ups (up to 24.7 minutes), the stress run (21.8 minutes) and the idle run (19.0 minutes) take more than the 15 minutes of one thread that a bench may take.
+The table below is read from the run folders' file times: each run is one ngspice thread, so its wall time is its CPU time when it has a core to itself. The sweep halves (up to 28.8 minutes), the mode steps (up to 25.4 minutes), the start-ups (up to 22.5 minutes), the stress run (19.8 minutes) and the idle run (16.8 minutes) take more than the 15 minutes of one thread that a bench may take.
 
 | Bench | Runs | CPU minutes | Longest run, minutes | Simulated us | CPU s per simulated us |
 |---|---|---|---|---|---|
-| bypass | 4 | 0.6 | 0.1 |  |  |
-| clockgen | 4 | 6.6 | 1.7 |  |  |
-| comparator | 4 | 21.1 | 5.4 |  |  |
-| comparator_loop | 4 | 27.4 | 7.4 |  |  |
-| divider | 4 | 3.0 | 0.9 |  |  |
-| eff_1v2 | 8 | 11.7 | 2.8 | 14.0 | 50 |
-| eff_5v0 | 8 | 11.7 | 2.6 | 14.0 | 50 |
-| eff_ratio | 4 | 5.7 | 2.5 | 3.5 | 78 |
-| idle | 2 | 19.6 | 19.0 | 30.0 | 39 |
-| modestep | 4 | 95.8 | 24.6 | 74.5 | 77 |
-| ripple | 4 | 12.9 | 3.5 | 8.0 | 97 |
-| startup | 4 | 75.5 | 24.7 | 33.5 | 135 |
-| startup_12 | 1 | 6.9 | 6.9 | 6.0 | 69 |
-| stress | 1 | 21.8 | 21.8 |  |  |
-| sweep | 2 | 57.0 | 29.5 | 34.0 | 101 |
-| trim | 19 | 45.8 | 2.9 | 28.5 | 97 |
-| all renvra benches | 77 | 423.1 | | 245.9 | 83 |
+| bypass | 4 | 0.7 | 0.2 |  |  |
+| clockgen | 4 | 7.8 | 2.0 |  |  |
+| comparator | 4 | 27.0 | 7.1 |  |  |
+| comparator_loop | 4 | 26.4 | 7.0 |  |  |
+| divider | 4 | 2.9 | 0.9 |  |  |
+| eff_1v2 | 8 | 11.7 | 2.5 | 14.0 | 50 |
+| eff_5v0 | 8 | 12.6 | 2.9 | 14.0 | 54 |
+| eff_ratio | 4 | 5.4 | 2.2 | 3.5 | 73 |
+| idle | 2 | 17.4 | 16.8 | 30.0 | 35 |
+| modestep | 4 | 96.6 | 25.4 | 75.0 | 77 |
+| ripple | 4 | 13.2 | 3.7 | 8.0 | 99 |
+| startup | 4 | 68.0 | 22.5 | 33.9 | 120 |
+| startup_12 | 1 | 6.0 | 6.0 | 6.0 | 60 |
+| stress | 1 | 19.8 | 19.8 |  |  |
+| sweep | 2 | 56.0 | 28.8 | 34.0 | 99 |
+| trim | 20 | 52.4 | 3.1 | 30.0 | 105 |
+| all renvra benches | 78 | 423.9 | | 248.4 | 82 |
 
-The stage's own configuration (`signoff/stage.toml`, with its stage_rout runs and the ring check) and the planted stage fault took about 4 minutes of wall time, and the planted comparator fault reran the comparator bench at four corners in 390 s. The stress and block benches write no waves, so their simulated time is blank. `python3 -m renvra.cost build/signoff/renvra/spec` prints the table from a run.
+The stage's own configuration (`signoff/stage.toml`, with its stage_rout runs and the ring check) and the planted stage fault took about 4 minutes of wall time, and the planted comparator fault reran the comparator bench at four corners in 398 s. The stress and block benches write no waves, so their simulated time is blank. `python3 -m renvra.cost build/signoff/renvra/spec` prints the table from a run.
 
 What keeps the run above its budget: the mode step and the start-up must move VOUT over volts with only the load or the pump, the two sweep halves and the four mode steps alone take about 153 CPU minutes, and each microsecond of the whole macro costs 39 to 135 CPU seconds, about half of it in clocking that runs whether or not the pump transfers; solver settings that save time change the figures (design notes, Where the whole macro's time goes). The remaining lever is a cheaper circuit: the clock generator holds about 520 of the macro's 900 MOSFETs, and the load time follows the device count.
 

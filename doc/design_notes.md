@@ -527,6 +527,8 @@ Note that the new edges sit at the local mean, so VOUT at the first and the last
 
 The threshold search covered +-8 mV. With the planted buffer fault the thresholds at ff_cold fell outside it, so the bench printed no figure, the row had an error instead of a miss, and signoff did not count the fault as caught. The search now covers +-16 mV in 8 halvings, the same 0.125 mV step; with the fault applied to a copy, ff_cold reads -8.19 mV at SET 12 (the row that the fault names) to -9.31 mV at SET 50 (`signoff sim signoff/renvra.toml comparator --corner ff_cold`), and the unchanged comparator at tt reads -0.19 mV to +0.69 mV at the five codes (`comparator --corner tt`).
 
+With the 6/1 um input pair (The comparator's decision energy) the fault moved the thresholds at ff_cold to about -16 mV, past the search, and the comparator at SET 50 then pumped at 1 mV beyond its threshold, so the decision check quit the run and its thresholds went with it. The search now covers +-32 mV in 9 halvings, and the bench checks the two decisions before it measures their edges, because a failed measure voids every figure of the run. A wrong decision now leaves only the decision time unprinted. With the fault on a copy, ff_cold reads -15.44 mV at SET 12 to -16.44 mV at SET 50 and prints no decision time, and the unchanged comparator reads the same kickback figures as before the change at tt and ff_cold (`signoff sim signoff/renvra.toml comparator --corner tt,ff_cold`).
+
 ### The start-up bench restarted its logic when VOUT never crossed
 
 In the clean-clone run of revision 35556fd the start-up at ss_cold never reached -4.9 V in its 12.5 us, so the first run ended without the crossing, and the bench's `resume` for the window after the crossing started a second run. ngspice cannot reuse the co-simulated sequencer in a second run ("This VVP simulation has already run and can not be reused"), so the logic stopped, the bypass switches opened, and the waves written at the end showed VOUT at +0.67 V, one junction above VSS. The bench printed no figure, which was right, but its waves described a run that never happened. The bench now stops after the first run when it ends without the crossing, prints the output at 12.5 us, writes the waves of that run and exits with 1. The same run also showed that at tt and TRIM 16 the output settles at a mean of -5.087 V with its lowest point at -5.130 V, outside the 2 % band: the untrimmed output at tt sits 1.75 % deep (trim bench), and the ripple adds half its height. The bench runs at mid-code; a run at the corner's own trim code is not built.
@@ -829,6 +831,14 @@ The free clock ran 24 registers in regulation: the reset synchroniser and the tw
 An ammeter copy of `eff_1v2` at ff_hot_high on the cells of 5a5fd5c, run outside `signoff` with a zero-volt source in each block's supply (window 0.5 us to 1.75 us), put the comparator at 12.3 uA, 24.4 uW of the 540 uW that VDD supplied. At 40 million decisions a second that is 0.61 pJ a decision. Most of it recharges the tail node. The reset pulls DA and DB to ground, and the tail follows them through the input pair, so each evaluation lifts the tail, and with it the pair's gate-to-source capacitance, by about a volt again (from 1.02 V to 1.99 V in the scratch run below). A scratch run of the comparator alone at ff_hot_high, clocked as CMPCLK is (low for 2 ns in every 25 ns), drew 22.9 uW with the 12/1 um pair, 17.3 uW with 8/1, 14.5 uW with 6/1 and 11.9 uW with 4/1, and decided a 1 mV step in 0.62 ns, 0.59 ns, 0.58 ns and 0.58 ns.
 
 The pair is now 6/1 um. Scratch mismatch runs at tt (INP ramped by 30 mV over 4 us against VT, 16 seeds) put the offset sigma at 3.6 mV, and on the six seeds that were run with both pairs it read 4.4 mV against 3.1 mV for the 12/1 pair. The production trim takes this offset out with the rest of the error at SET 50. The `comparator` and `comparator_loop` benches (`signoff sim signoff/renvra.toml comparator comparator_loop` at the four corners, on the cells without the tank) met every row except comparator_loop_offset_50 at ff_cold, which read -2.42 mV against -2.22 mV with the 12/1 pair. The decision at 1 mV overdrive took at most 2.40 ns (ss_cold), and the kickback offsets read -1.44 mV to -0.06 mV.
+
+With the settled states of these cells (drivers without the tank, the 6/1 pair, the pin synchronisers on the gated clock), `eff_1v2` read 48.08 % at tt, 49.65 % at ss_hot, 50.19 % at ss_cold and 46.38 % at ff_cold (`signoff sim signoff/renvra.toml eff_1v2`), 44.52 % at ff_hot_high and 44.31 % at tt_hot_high (`signoff/renvra_hot.toml`), and 45.92 % at tt_cold_high, 44.50 % at ss_cold_high, 44.87 % at ss_hot_high and 51.06 % to 52.55 % at the four 1.62 V crossings (`crossings/renvra.toml`), each with the sequencer's estimate counted. At the fast corners the smaller pair saves about as much as the tank did, and at 85 C with typical transistors the tank saved more. The row still needs 5.8 uW less input at ff_hot_high, 8.4 uW at tt_hot_high, 6.1 uW at ss_cold_high and 1.5 uW at ss_hot_high. The plate parasitics and the pull-ups' gate charge are the largest losses left. A tank with far fewer devices would reach the first. The pull-up's size follows the project's 2 ns clock_edge row, while finding 15 of the design review names an edge of about 4 ns; the row is unchanged.
+
+### Two rows lost in the clean-clone run of 1ef29fc
+
+The sweep at tt printed no figure: its last falling step, from SET 25 to 12 at 16 us, still had the second stage running at 21.4 us, and the window from 21.4 us to 22 us held no whole regulation cycle. VOUT read -1.261 V at 21.5 us, where the run of 1a0c49f read -1.204 V, and the stage count fell to one about 0.25 us later than there. The SET change now passes the wake synchroniser before the pin synchronisers, which are the likely cause of the lag; this was not traced. The SET 12 step of the falling half now lasts 7 us (window 22.4 us to 23 us), as SET 25 does. `signoff sim signoff/renvra.toml sweep --corner tt` then read a worst settled error of 0.618 %, with 0.402 % and 6 whole cycles at the last falling step.
+
+The start-up at ff_cold printed no time. VOUT crossed -4.9 V 2.86 us after EN, and over the next microsecond it averaged -5.081 V and reached -5.135 V at the end, beyond the 2 % band, where the run of 1a0c49f averaged -5.051 V with its lowest point at -5.071 V. The production code at ff_cold is now 16 (17 before) and the comparator's pair is 6/1 um; which of them deepens the output after the start-up was not traced, and the row is open in `signoff/pending`.
 
 ### The comparator's loop offset at ff_cold
 
