@@ -54,7 +54,7 @@ The figures below come from the clean-clone CI run of revision 1ef29fc (`.ci/run
 | efficiency_1v2_hot | min 45 % | 44.5 | 44.3 | open |
 | short_transfers_1v2_hot | max 0 | 0 | 0 | met |
 
-With each input switch in a p-well at its own flying node, the four stages reach -5.0 V at ss_cold, and the trim, the mode step, efficiency_5v0 and efficiency_1v2 are met at the four sign-off corners. Efficiency at -1.2 V, one stage, 200 uA misses 45 % at 85 C and 1.98 V with fast and with typical transistors (the table above) and at two of the other three 1.98 V crossings, 44.50 % at ss_cold_high and 44.87 % at ss_hot_high, with 45.92 % at tt_cold_high and 51.1 % to 52.5 % at the four 1.62 V crossings (`signoff sim crossings/renvra.toml eff_1v2` on this revision). The comparator's input pair is 6/1 um, which cuts its supply by about a third, and the sequencer's pin synchronisers run on the gated clock. A charge-recycling tank in the bottom-plate drivers met the row everywhere but ff_hot_high, and it is not kept, because it made every whole-macro run about a third slower, which pushed the mode step past its time limit in CI (design notes, Charge recycling through a tank, and The comparator's decision energy). At ff_cold the start-up crosses into the 2 % band 2.86 us after EN, but it reaches -5.135 V within the next microsecond, so the bench prints no time; the cause is not traced. In the same run the sweep's last falling step, to SET 12, had not settled by the end of its 6 us window: VOUT reached -1.2 V about 0.25 us later than in the run of 1a0c49f. The pin synchronisers, which now wait for the wake synchroniser, are the likely cause, and this was not traced. The step now lasts 7 us, and `signoff sim signoff/renvra.toml sweep --corner tt` on this revision reads a worst settled error of 0.618 % (the last falling step 0.402 %, with 6 whole cycles in its window). The clock generator lets no transfer start after a cut-off about 7 ns after each clock edge, and no short transfer is left. The forward bias of an isolated p-well junction reads 1.12 V in the stress run at tt: at the first transfers of a stage a flying node rises above VIN, and with it the well of its input switch, and PWELL still stands 0.76 V over a falling node (design notes, The input switch in a well of its own). The comparator's offset in the loop's timing reads -2.42 mV at ff_cold, SET 50, against +-2 mV (design notes, The comparator's loop offset at ff_cold). Every other block-bench row (bypass, clock generator, comparator, comparator in the loop's timing, and divider) is met at all four corners in the same run, and so are the stress rows other than stress_pwell_forward. `python3 -m renvra.results build/signoff/renvra/spec/values.csv` prints the whole table from a run. The crossings in `doc/crossings.md` were run with `make crossings` on the cells of 1a0c49f, which differ from these in the comparator's input pair and the sequencer; `signoff/pending` gives what was rerun.
+With each input switch in a p-well at its own flying node, the four stages reach -5.0 V at ss_cold, and the trim, the mode step, efficiency_5v0 and efficiency_1v2 are met at the four sign-off corners. Efficiency at -1.2 V, one stage, 200 uA misses 45 % at 85 C and 1.98 V with fast and with typical transistors (the table above) and at two of the other three 1.98 V crossings, 44.50 % at ss_cold_high and 44.87 % at ss_hot_high, with 45.92 % at tt_cold_high and 51.1 % to 52.5 % at the four 1.62 V crossings (`signoff sim crossings/renvra.toml eff_1v2` on this revision). The comparator's input pair is 6/1 um, which cuts its supply by about a third, and the sequencer's pin synchronisers run on the gated clock. A charge-recycling tank in the bottom-plate drivers met the row everywhere but ff_hot_high, and it is not kept, because it made every whole-macro run about a third slower, which pushed the mode step past its time limit in CI (design notes, Charge recycling through a tank, and The comparator's decision energy). At ff_cold the start-up crosses into the 2 % band 2.86 us after EN, but it reaches -5.135 V within the next microsecond, so the bench prints no time. A scratch copy at the previous production code (17, now 16) met the band (design notes, Two rows lost in the clean-clone run of 1ef29fc). In the same run the sweep's last falling step, to SET 12, had not settled by the end of its 6 us window: VOUT reached -1.2 V about 0.25 us later than in the run of 1a0c49f. The pin synchronisers, which now wait for the wake synchroniser, are the likely cause, and this was not traced. The step now lasts 7 us, and `signoff sim signoff/renvra.toml sweep --corner tt` on this revision reads a worst settled error of 0.618 % (the last falling step 0.402 %, with 6 whole cycles in its window). The clock generator lets no transfer start after a cut-off about 7 ns after each clock edge, and no short transfer is left. The forward bias of an isolated p-well junction reads 1.12 V in the stress run at tt: at the first transfers of a stage a flying node rises above VIN, and with it the well of its input switch, and PWELL still stands 0.76 V over a falling node (design notes, The input switch in a well of its own). The comparator's offset in the loop's timing reads -2.42 mV at ff_cold, SET 50, against +-2 mV (design notes, The comparator's loop offset at ff_cold). Every other block-bench row (bypass, clock generator, comparator, comparator in the loop's timing, and divider) is met at all four corners in the same run, and so are the stress rows other than stress_pwell_forward. `python3 -m renvra.results build/signoff/renvra/spec/values.csv` prints the whole table from a run. The crossings in `doc/crossings.md` were run with `make crossings` on the cells of 1a0c49f, which differ from these in the comparator's input pair and the sequencer; `signoff/pending` gives what was rerun.
 
 ![Setpoint sweep at tt](doc/sweep.png)
 
