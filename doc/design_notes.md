@@ -838,7 +838,7 @@ With the settled states of these cells (drivers without the tank, the 6/1 pair, 
 
 The sweep at tt printed no figure: its last falling step, from SET 25 to 12 at 16 us, still had the second stage running at 21.4 us, and the window from 21.4 us to 22 us held no whole regulation cycle. VOUT read -1.261 V at 21.5 us, where the run of 1a0c49f read -1.204 V, and the stage count fell to one about 0.25 us later than there. The SET change now passes the wake synchroniser before the pin synchronisers, which are the likely cause of the lag; this was not traced. The SET 12 step of the falling half now lasts 7 us (window 22.4 us to 23 us), as SET 25 does. `signoff sim signoff/renvra.toml sweep --corner tt` then read a worst settled error of 0.618 %, with 0.402 % and 6 whole cycles at the last falling step.
 
-The start-up at ff_cold printed no time. VOUT crossed -4.9 V 2.86 us after EN, and over the next microsecond it averaged -5.081 V and reached -5.135 V at the end, beyond the 2 % band, where the run of 1a0c49f averaged -5.051 V with its lowest point at -5.071 V. The production code at ff_cold is now 16 (17 before) and the comparator's pair is 6/1 um. A scratch copy of that run's deck, run outside `signoff` with the same compatibility and truncation settings, read a lowest point of -5.102 V at code 16, and -5.090 V with a time of 2.86 us at code 17. So the one-step deeper code accounts for most of the loss, and at either code the check has only about 10 mV of margin after a start-up at ff_cold. The row is open in `signoff/pending`.
+The start-up at ff_cold printed no time. VOUT crossed -4.9 V 2.86 us after EN, and over the next microsecond it averaged -5.081 V and reached -5.135 V at the end, beyond the 2 % band, where the run of 1a0c49f averaged -5.051 V with its lowest point at -5.071 V. The production code at ff_cold is now 16 (17 before) and the comparator's pair is 6/1 um. A scratch copy of that run's deck, run outside `signoff` with the same compatibility and truncation settings, read a lowest point of -5.102 V at code 16, and -5.090 V with a time of 2.86 us at code 17. So the one-step deeper code accounts for most of the loss, and even at code 17 the check keeps only 10 mV of margin after a start-up at ff_cold. The row is open in `signoff/pending`.
 
 ### The comparator's loop offset at ff_cold
 
