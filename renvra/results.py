@@ -92,10 +92,10 @@ def main(argv):
             status = "open"
         elif outside:
             status = "missed, not in signoff/pending"
-        elif "no figure" in cells:
+        elif "no figure" in cells or not any(cells):
             status = "not measured"
         else:
-            status = "met" if any(cells) else "not measured"
+            status = "met"
         print(f"| {row['name']} | {limit(row)} | " + " | ".join(cells) + f" | {status} |")
 
 

@@ -32,7 +32,6 @@ def test_a_missed_row_outside_the_pending_list_is_not_met(tmp_path, capsys):
     assert row.endswith("| missed, not in signoff/pending |")
 
 
-
 def test_a_row_with_a_corner_that_printed_nothing_is_not_met(tmp_path, capsys):
     (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\n"
                                          "clock_edge,tt,1.5,ns,schematic\nclock_edge,ss_hot,1.8,ns,schematic\n"
